@@ -1,0 +1,241 @@
+"""Testbench fixture for the whole filter: deck writing, ngspice runs and the code search."""
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+
+CODES = 16
+MID_CODE = 8
+SOURCE_OHMS = 50.0          # each side of the 100 ohm differential source
+LOAD_FARADS = 1e-12         # ADC sampling load on each output
+PIN_OHMS = 1e3              # CMOS driver behind each code and band pin
+EDGE = 1e-9                 # pin edges in transients
+SWEEP = "dec 40 10k 100meg"
+NGSPICE_STEPS = 200000
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    vref: float
+    iref: float
+    band_mhz: int
+    name: str = "tt"
+
+    @property
+    def band(self):
+        return 1 if self.band_mhz == 5 else 0
+
+    @property
+    def nominal_hz(self):
+        return self.band_mhz * 1e6
+
+
+def corner_from_env(band_mhz=None):
+    """Read the corner that the sign-off tool hands a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vref = float(os.environ["SIGNOFF_VREF"])
+        iref = float(os.environ["SIGNOFF_IREF"])
+    except KeyError as missing:
+        raise BenchError(f"the sign-off environment has no {missing}") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    if band_mhz is None:
+        band_mhz = int(float(os.environ.get("SIGNOFF_BAND_MHZ", "10")))
+    if band_mhz not in (5, 10):
+        raise BenchError(f"band_mhz must be 5 or 10, got {band_mhz}")
+    return Corner(header, netlist, workdir, vdd, vref, iref, band_mhz,
+                  os.environ.get("SIGNOFF_CORNER", "tt"))
+
+
+def code_bits(code):
+    if not 0 <= code < CODES:
+        raise BenchError(f"code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+@dataclass
+class Stimulus:
+    """What drives the filter: code, band, input, supply."""
+    code: int
+    band: int
+    diff_ac: float = 1.0
+    cm_ac: float = 0.0
+    diff_dc: float = 0.0
+    wave_p: str = ""
+    wave_n: str = ""
+    supply: str = ""
+    pins: dict = field(default_factory=dict)
+
+
+def pin_source(name, node, level, wave=""):
+    if wave:
+        return [f"V{name} {node}_drv 0 {wave}", f"R{name} {node}_drv {node} {PIN_OHMS:g}"]
+    return [f"V{name} {node}_drv 0 dc {level:g}", f"R{name} {node}_drv {node} {PIN_OHMS:g}"]
+
+
+def pin_wave(levels, vdd, ramp=None):
+    """PWL for a pin that steps through (time, bit) pairs with real edges.
+
+    With a ramp, the pin starts at 0 V and rises with the supply to its first level.
+    """
+    points = [(0.0, 0.0), (ramp, levels[0][1] * vdd)] if ramp else [(0.0, levels[0][1] * vdd)]
+    for time, bit in levels[1:]:
+        points += [(time, points[-1][1]), (time + EDGE, bit * vdd)]
+    return "pwl(" + " ".join(f"{time:g} {level:g}" for time, level in points) + ")"
+
+
+def fixture(corner, stimulus, extra=()):
+    """Deck lines around the top cell: supplies, references, pins, source and load."""
+    vdd = corner.vdd
+    lines = [
+        f"* nicaf testbench, {corner.name}, {corner.band_mhz} MHz range",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'cells' / 'nicaf.sp'}",
+        stimulus.supply or f"Vdd vdd 0 dc {vdd:g}",
+        f"Vref vref 0 dc {corner.vref:g}",
+        f"Iref 0 iref dc {corner.iref:g}",
+    ]
+
+    bits = code_bits(stimulus.code)
+    for bit in range(4):
+        wave = stimulus.pins.get(f"code{bit}", "")
+        lines += pin_source(f"code{bit}", f"code{bit}", bits[bit] * vdd, wave)
+    lines += pin_source("band", "band", stimulus.band * vdd, stimulus.pins.get("band", ""))
+
+    # 100 ohm differential source, common mode from the vcm pin
+    half_dc = stimulus.diff_dc / 2
+    lines += [
+        f"Vsp sp vcmx dc {half_dc:g} ac {stimulus.diff_ac / 2:g} {stimulus.wave_p}",
+        f"Vsn sn vcmx dc {-half_dc:g} ac {-stimulus.diff_ac / 2:g} {stimulus.wave_n}",
+        f"Vcm vcmx vcm dc 0 ac {stimulus.cm_ac:g}",
+        f"Rsp sp inp {SOURCE_OHMS:g}",
+        f"Rsn sn inn {SOURCE_OHMS:g}",
+        "Xdut inp inn outp outn vcm vref iref code0 code1 code2 code3 band vdd 0 nicaf",
+        f"Clp outp 0 {LOAD_FARADS:g}",
+        f"Cln outn 0 {LOAD_FARADS:g}",
+    ]
+    lines += list(extra)
+    return lines
+
+
+def osdi_init(workdir):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = [f"osdi {kit / name}" for name in ("psp103.osdi", "r3_cmc.osdi")]
+    (workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(corner, name, lines, control):
+    """Write DECK.sp in the run folder, run ngspice once, and return its log."""
+    workdir = corner.workdir
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi_init(workdir)
+    deck = workdir / f"{name}.sp"
+    body = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    body += control + [".endc", ".end"]
+    deck.write_text("\n".join(body) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    fatal = [line for line in log.splitlines()
+             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line
+             or "simulation interrupted" in line.lower() or "doanalyses" in line.lower()]
+    if result.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit {result.returncode}"
+        raise BenchError(f"ngspice failed in {deck}: {detail}")
+    return log
+
+
+def ac_response(corner, code, band, name):
+    """Differential response from the source EMF to the outputs, in dB."""
+    control = [
+        "op",
+        f"ac {SWEEP}",
+        "let h = db(abs(v(outp) - v(outn)))",
+        f"wrdata {name}.txt h",
+    ]
+    run_deck(corner, name, fixture(corner, Stimulus(code, band)), control)
+    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "h"])
+    return data["frequency"], data["h"]
+
+
+class Search:
+    """Bisection over the monotonic code for the cutoff nearest the range's nominal."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cache = {}
+
+    def response(self, code):
+        if code not in self.cache:
+            band = self.corner.band
+            freq, mag = ac_response(self.corner, code, band, f"ac_b{band}_c{code:02d}")
+            self.cache[code] = (freq, mag, measure.cutoff_hz(freq, mag))
+        return self.cache[code]
+
+    def cutoff(self, code):
+        return self.response(code)[2]
+
+    def best(self):
+        target = self.corner.nominal_hz
+        low, high = 0, CODES - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.cutoff(middle) < target:
+                low = middle
+            else:
+                high = middle
+        errors = {code: abs(self.cutoff(code) - target) for code in (low, high)}
+        return min(errors, key=errors.get)
+
+
+def best_code(corner):
+    return Search(corner).best()
+
+
+def main_guard(function):
+    """Run a bench body; any failure prints why and exits non-zero."""
+    try:
+        function()
+    except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def db(value):
+    return 20 * math.log10(value)
+
+
+RAMP = 1e-6
+
+
+def supply_ramp(corner, stimulus, ramp=RAMP):
+    """Power up from 0 V: the supply and every CMOS pin ramp together."""
+    vdd = corner.vdd
+    stimulus.supply = f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"
+    bits = code_bits(stimulus.code) + [stimulus.band]
+    names = [f"code{bit}" for bit in range(4)] + ["band"]
+    for name, bit in zip(names, bits):
+        if name not in stimulus.pins:
+            stimulus.pins[name] = f"pwl(0 0 {ramp:g} {bit * vdd:g})"
+    return stimulus

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""switch: range change both ways with a DC input, error 1 us after each switch against the final level."""
+from nicaf_bench import (RAMP, Search, Stimulus, code_bits, corner_from_env, fixture, main_guard, pin_wave,
+                         run_deck, supply_ramp)
+import measure
+
+INPUT_DC = 0.1            # differential DC input
+FIRST_SWITCH = 12e-6      # after power-up in the 10 MHz range
+WINDOW = 2e-6
+CHECK = 1e-6
+
+
+def final_level(corner, code, band, name):
+    control = ["op", "let out = v(outp) - v(outn)", "print out"]
+    stimulus = Stimulus(code, band, diff_ac=0.0, diff_dc=INPUT_DC)
+    log = run_deck(corner, name, fixture(corner, stimulus), control)
+    for line in log.splitlines():
+        if line.strip().startswith("out ="):
+            return float(line.split("=")[1])
+    raise measure.MeasureError(f"{name}: no output level in the log")
+
+
+def switch():
+    wide = corner_from_env(band_mhz=10)
+    narrow = corner_from_env(band_mhz=5)
+    code_wide = Search(wide).best()
+    code_narrow = Search(narrow).best()
+    level_wide = final_level(wide, code_wide, 0, "switch_op_10")
+    level_narrow = final_level(wide, code_narrow, 1, "switch_op_5")
+
+    # power up in the 10 MHz range, then change band and code together, and back
+    back = FIRST_SWITCH + WINDOW
+    stop = back + WINDOW
+    stimulus = supply_ramp(wide, Stimulus(code_wide, 0, diff_ac=0.0, diff_dc=INPUT_DC))
+    states = [(0.0, code_wide, 0), (FIRST_SWITCH, code_narrow, 1), (back, code_wide, 0)]
+    for pin in range(5):
+        name = "band" if pin == 4 else f"code{pin}"
+        levels = [(time, band if pin == 4 else code_bits(code)[pin]) for time, code, band in states]
+        stimulus.pins[name] = pin_wave(levels, wide.vdd, ramp=RAMP)
+
+    control = [f"tran 5n {stop:g} 0 10n", "let out = v(outp) - v(outn)", "wrdata switch_tran.txt out"]
+    run_deck(wide, "switch_tran", fixture(wide, stimulus), control)
+    data = measure.read_wrdata(wide.workdir / "switch_tran.txt", ["time", "out"])
+
+    to_narrow = measure.settle_error_pct(data["time"], data["out"], FIRST_SWITCH + CHECK, level_narrow)
+    to_wide = measure.settle_error_pct(data["time"], data["out"], back + CHECK, level_wide)
+    measure.print_figure("code_10mhz", code_wide)
+    measure.print_figure("code_5mhz", code_narrow)
+    measure.print_figure("to_5mhz_error_pct", to_narrow)
+    measure.print_figure("to_10mhz_error_pct", to_wide)
+    measure.print_figure("settle_error_pct", max(to_narrow, to_wide))
+
+
+if __name__ == "__main__":
+    main_guard(switch)

@@ -1,0 +1,53 @@
+* nicaf_bq2: second biquad, Q 1.307, two-integrator loop of four cells
+.subckt nicaf_bq2 inp inn outp outn vreg vss band_en
+
+* integrator loop
+Xin inp inn n1p n1n vreg vss nicaf_gm           ; input
+Xq n1p n1n n1n n1p vreg vss nicaf_gm            ; damping, wired as a resistor
+Xfb outp outn n1n n1p vreg vss nicaf_gm         ; feedback, inverting
+X2 n1p n1n outp outn vreg vss nicaf_gm          ; second integrator
+
+* common-mode loads
+Xl1 n1p n1n vreg vss nicaf_cml3
+Xl2 outp outn vreg vss nicaf_cml1
+
+* integrating capacitors, split in two antiparallel halves for symmetry
+XC1a n1p n1n cap_cmim w=79.4u l=79.4u        ; C1 = 18.9 pF at Gm 0.91 mS, Q 1.307, 10 MHz
+XC1b n1n n1p cap_cmim w=79.4u l=79.4u        ; second half
+XC2a outp outn cap_cmim w=60.7u l=60.7u      ; C2 = 11.1 pF
+XC2b outn outp cap_cmim w=60.7u l=60.7u      ; second half
+
+* 5 MHz banks: 2 C1 from each node to a grounded switch
+XB1p1 n1p b1p cap_cmim w=79.4u l=79.4u       ; four halves make 2 C1 per side
+XB1p2 n1p b1p cap_cmim w=79.4u l=79.4u
+XB1p3 n1p b1p cap_cmim w=79.4u l=79.4u
+XB1p4 n1p b1p cap_cmim w=79.4u l=79.4u
+XB1n1 n1n b1n cap_cmim w=79.4u l=79.4u
+XB1n2 n1n b1n cap_cmim w=79.4u l=79.4u
+XB1n3 n1n b1n cap_cmim w=79.4u l=79.4u
+XB1n4 n1n b1n cap_cmim w=79.4u l=79.4u
+XS1p b1p band_en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    ; 17 ohm at ss_cold, Ron C 0.6 ns on 37.9 pF
+XS1n b1n band_en vss vss sg13_lv_nmos w=40u l=0.13u ng=8    ; same
+XR1p b1p vss vss rppd w=0.5u l=81u           ; 42 kOhm bleed keeps the open plate at vss, 1.6 us on 37.9 pF
+XR1n b1n vss vss rppd w=0.5u l=81u           ; same
+
+* 5 MHz banks: 2 C2 from each node
+XB2p1 outp b2p cap_cmim w=60.7u l=60.7u      ; four halves make 2 C2 per side
+XB2p2 outp b2p cap_cmim w=60.7u l=60.7u
+XB2p3 outp b2p cap_cmim w=60.7u l=60.7u
+XB2p4 outp b2p cap_cmim w=60.7u l=60.7u
+XB2n1 outn b2n cap_cmim w=60.7u l=60.7u
+XB2n2 outn b2n cap_cmim w=60.7u l=60.7u
+XB2n3 outn b2n cap_cmim w=60.7u l=60.7u
+XB2n4 outn b2n cap_cmim w=60.7u l=60.7u
+XS2p b2p band_en vss vss sg13_lv_nmos w=25u l=0.13u ng=5    ; 26 ohm at ss_cold, Ron C 0.6 ns on 22.2 pF
+XS2n b2n band_en vss vss sg13_lv_nmos w=25u l=0.13u ng=5   ; same
+XR2p b2p vss vss rppd w=0.5u l=138u          ; 72 kOhm bleed, 1.6 us on 22.2 pF
+XR2n b2n vss vss rppd w=0.5u l=138u          ; same
+
+* wiring
+XCw1p n1p vss cparasitic c=60f     ; estimated wire load, node 1
+XCw1n n1n vss cparasitic c=60f
+XCw2p outp vss cparasitic c=60f    ; estimated wire load, node 2
+XCw2n outn vss cparasitic c=60f
+.ends nicaf_bq2

@@ -1,0 +1,25 @@
+"""Measurements on ngspice results for the NICAF benches."""
+from .checks import MeasureError
+from .figures import print_figure, worst
+from .noise import integrate_noise_vrms
+from .response import (attenuation_db, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
+                       passband_error_db, phase_margin_deg)
+from .waveform import harmonic_dbc, settle_error_pct
+from .wrdata import read_wrdata
+
+__all__ = [
+    "MeasureError",
+    "read_wrdata",
+    "cutoff_hz",
+    "gain_at_db",
+    "dc_gain_db",
+    "attenuation_db",
+    "butterworth_db",
+    "passband_error_db",
+    "harmonic_dbc",
+    "settle_error_pct",
+    "phase_margin_deg",
+    "integrate_noise_vrms",
+    "worst",
+    "print_figure",
+]

@@ -1,0 +1,81 @@
+"""Figures of transient waveforms."""
+import math
+
+import numpy as np
+
+from .checks import MeasureError, axis, inside, number, paired, positive, whole
+
+SAMPLES_PER_PERIOD = 256
+
+
+def _waveform(time, signal):
+    time = axis(time, "time")
+    return time, paired(time, signal, "time", "signal")
+
+
+def _cubic(time, signal, points):
+    """Four-point Lagrange interpolation on the uneven time steps."""
+    start = np.searchsorted(time, points, side="right") - 2
+    start = np.clip(start, 0, time.size - 4)
+    nodes = start[:, None] + np.arange(4)
+    t = time[nodes]
+    y = signal[nodes]
+
+    result = np.zeros(points.size)
+    for j in range(4):
+        weight = np.ones(points.size)
+        for k in range(4):
+            if k != j:
+                weight *= (points - t[:, k]) / (t[:, j] - t[:, k])
+        result += weight * y[:, j]
+    return result
+
+
+def harmonic_dbc(time, signal, f0, harmonic=3, periods=None):
+    """Level of a harmonic against the fundamental, over whole periods ending at the last sample."""
+    time, signal = _waveform(time, signal)
+    if time.size < 4:
+        raise MeasureError(f"the waveform has {time.size} points, at least 4 are needed")
+    f0 = positive(f0, "f0")
+    harmonic = whole(harmonic, "harmonic", 2)
+    if harmonic >= SAMPLES_PER_PERIOD // 2:
+        raise MeasureError(f"harmonic {harmonic} is beyond the resampled band")
+
+    # Count a period that is short by a part in a million as whole, so that
+    # rounding in the time values cannot drop the last period.
+    fit = math.floor((time[-1] - time[0]) * f0 + 1e-6)
+    count = fit if periods is None else whole(periods, "periods", 2)
+    if count > fit:
+        raise MeasureError(f"{count} periods of {f0:.4g} Hz asked for, only {fit} fit in the waveform")
+    if count < 2:
+        raise MeasureError(f"only {fit} whole period(s) of {f0:.4g} Hz in the waveform, at least 2 are needed")
+
+    # Resample with cubic rather than linear interpolation. On 50 uneven steps
+    # a period, linear interpolation of a clean sine leaves a floor near
+    # -95 dBc, cubic near -130 dBc.
+    samples = count * SAMPLES_PER_PERIOD
+    step = count / f0 / samples
+    grid = time[-1] - step * np.arange(samples - 1, -1, -1)
+    spectrum = np.abs(np.fft.rfft(_cubic(time, signal, grid)))
+
+    # one-sided AC power, Nyquist bin once
+    weights = np.full(spectrum.size, 2.0)
+    weights[0] = 0
+    weights[-1] = 1
+    total = np.sum(weights * spectrum**2)
+    fundamental = spectrum[count]
+    if fundamental == 0 or 2 * fundamental**2 < 0.01 * total:
+        raise MeasureError(f"no fundamental at {f0:.4g} Hz: it carries under 1 % of the signal's AC power")
+    return float(20 * np.log10(spectrum[harmonic * count] / fundamental))
+
+
+def settle_error_pct(time, signal, t_check, final, reference=None):
+    """100 |v(t_check) - final| / |reference|, the reference being final unless given."""
+    time, signal = _waveform(time, signal)
+    t_check = inside(time, number(t_check, "t_check"), "t_check", "waveform")
+    final = number(final, "final")
+    reference = final if reference is None else number(reference, "reference")
+    if reference == 0:
+        raise MeasureError("the reference level is 0, so a relative error has no meaning")
+    level = float(np.interp(t_check, time, signal))
+    return 100 * abs(level - final) / abs(reference)
