@@ -1,12 +1,15 @@
 * nicaf_gm_in block bench: Gm, common-mode transconductance, copy gain, output conductance
-.param tap_code8=0.0699
-
-* regulator stand-in: replica stack servoed to the code-8 tap
-Vreg vreg vreg_servo 0
-Bservo vreg_servo 0 v = 0.3 + 1e3*(tap_code8 - v(f))
-XMps vreg f1 f1 vreg sg13_lv_pmos w=15u l=0.5u ng=3
-XMns f1 f1 f 0 sg13_lv_nmos w=5u l=0.5u ng=1
-Istack f 0 8u
+* the real regulator and decoder at code 8
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Iref 0 iref {iref}
+Vc0 code0 0 0
+Vc1 code1 0 0
+Vc2 code2 0 0
+Vc3 code3 0 {vdd}
+Vb band 0 0
+Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
+Xreg vdd 0 vref iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * trip point reference, a unit inverter tied in to out
 XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
@@ -19,12 +22,13 @@ Vdn inn cm dc 0 ac -0.5
 Eout om 0 vm 0 1
 Vop outp om dc 0 ac 0
 Von outn om 0
-Xdut inp inn outp outn vreg 0 nicaf_gm_in
+Vrail vreg vcell 0
+Xdut inp inn outp outn vcell 0 nicaf_gm_in
 
 .control
 set num_threads=1
 op
-let idd_cell_ua = -i(vreg)*1e6
+let idd_cell_ua = -i(vrail)*1e6
 let vreg_v = v(vreg)
 print idd_cell_ua vreg_v
 

@@ -26,6 +26,8 @@ WIDTH_UM = 5.0
 VDS = 0.3
 VGS_STEP = 0.01
 FIELDS = ["ids", "gm", "gds", "cgg", "vth"]
+FINGER_UM = [1, 2, 5, 10, 16, 32, 64]
+FINGER_TOTAL_UM = 64
 
 
 def deck(device, corner, vds):
@@ -95,6 +97,41 @@ def tabulate(device, corner, header, data):
     return out
 
 
+def finger_deck(device, corner):
+    """Threshold against finger width at 0.5 um length, the same total width."""
+    lib, temp = CORNERS[corner]
+    sign = 1 if device == "nmos" else -1
+    lines = [f"* finger width {device} {corner}", f".lib {MODELS}/cornerMOSlv.lib {lib}", f".temp {temp}",
+             f"vg g 0 {sign * 0.5}", f"vd d 0 {sign * VDS}"]
+    for index, finger in enumerate(FINGER_UM):
+        fingers = max(1, round(FINGER_TOTAL_UM / finger))
+        lines.append(f"x{index} d g 0 0 sg13_lv_{device} w={FINGER_TOTAL_UM}u l=0.5u ng={fingers}")
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print @n.x{index}.nsg13_lv_{device}[vth]" for index in range(len(FINGER_UM))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def finger_table(out):
+    rows = []
+    for device in ("nmos", "pmos"):
+        for corner in ("tt", "ss_cold"):
+            workdir = out / f"fingers_{device}_{corner}"
+            workdir.mkdir(parents=True, exist_ok=True)
+            (workdir / ".spiceinit").write_text(f"osdi {OSDI / 'psp103.osdi'}\n")
+            (workdir / "fingers.sp").write_text(finger_deck(device, corner))
+            result = subprocess.run(["ngspice", "-b", "fingers.sp"], cwd=workdir, capture_output=True, text=True)
+            values = [line.split("=")[1] for line in result.stdout.splitlines() if "[vth]" in line and "=" in line]
+            if result.returncode != 0 or len(values) != len(FINGER_UM):
+                raise RuntimeError(f"finger sweep failed for {device} {corner}")
+            for finger, value in zip(FINGER_UM, values):
+                rows.append([device, corner, finger, f"{abs(float(value)):.4f}"])
+    with open(out / "fingers.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["device", "corner", "finger_um", "vth"])
+        writer.writerows(rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gmid")
@@ -127,7 +164,8 @@ def main():
                     vt[device] = abs(pick[0]["vth"]) if pick else float("nan")
                 writer.writerow([corner, length, f"{vt['nmos']:.4f}", f"{vt['pmos']:.4f}",
                                  f"{vt['nmos'] + vt['pmos']:.4f}"])
-    print(f"gmid: {len(rows)} rows in {out / 'gmid.csv'}, thresholds in {out / 'vth.csv'}")
+    finger_table(out)
+    print(f"gmid: {len(rows)} rows in {out / 'gmid.csv'}, thresholds in {out / 'vth.csv'} and {out / 'fingers.csv'}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""cm: common mode of every filter node pair, each biquad's common-mode loop gain, and a start from the rails."""
+import numpy
+
+from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
+import measure
+
+PAIRS = {
+    "bq1_n1": ("xdut.xbq1.n1p", "xdut.xbq1.n1n"),
+    "bq1_n2": ("xdut.m1p", "xdut.m1n"),
+    "bq2_n1": ("xdut.xbq2.n1p", "xdut.xbq2.n1n"),
+    "bq2_n2": ("xdut.m2p", "xdut.m2n"),
+    "out": ("outp", "outn"),
+}
+BIQUADS = {"bq1": ("bq1_n1", "bq1_n2"), "bq2": ("bq2_n1", "bq2_n2")}
+LOOP_HZ = 1e3
+RECOVERY_STOP = 10e-6
+TOLERANCE = 2e-3
+
+
+def offsets(corner, code):
+    control = ["op"]
+    for name, (plus, minus) in PAIRS.items():
+        control += [f"let {name} = (v({plus}) + v({minus}))/2 - v(vcm)", f"print {name}"]
+    log = run_deck(corner, "cm_op", fixture(corner, Stimulus(code, corner.band)), control)
+    found = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in PAIRS:
+            found[parts[0].strip()] = float(parts[1])
+    missing = set(PAIRS) - set(found)
+    if missing:
+        raise measure.MeasureError(f"cm_op: no level printed for {sorted(missing)}")
+    return found
+
+
+def loop_gain(corner, code, biquad):
+    first, second = BIQUADS[biquad]
+    columns = {}
+    for source in (first, second):
+        plus, minus = PAIRS[source]
+        extra = [f"Iinjp 0 {plus} dc 0 ac 1u", f"Iinjn 0 {minus} dc 0 ac 1u"]
+        name = f"cm_{biquad}_{source}"
+        control = ["op", f"ac lin 1 {LOOP_HZ:g} {LOOP_HZ:g}"]
+        for node in (first, second):
+            p, m = PAIRS[node]
+            control.append(f"let {node}_cm = (v({p}) + v({m}))/2")
+        control.append(f"wrdata {name}.txt {first}_cm {second}_cm")
+        run_deck(corner, name, fixture(corner, Stimulus(code, corner.band, diff_ac=0.0)) + extra, control)
+        data = measure.read_wrdata(corner.workdir / f"{name}.txt", [f"{first}_cm", f"{second}_cm"])
+        columns[source] = (complex(data[f"{first}_cm"][0]), complex(data[f"{second}_cm"][0]))
+
+    # node 2 sees Gm_2's common-mode current, node 1 sees Gm_fb's: T is their product
+    into_first, _ = columns[first]
+    forward = columns[first][1] / into_first
+    back = columns[second][0] / columns[second][1]
+    return (forward * back).real
+
+
+def recovery(corner, code, level, name):
+    nodes = [node for pair in PAIRS.values() for node in pair if node.startswith("xdut.")]
+    held = " ".join(f"v({node})={level:g}" for node in nodes)
+    control = [f"tran 10n {RECOVERY_STOP:g} 0 20n"]
+    control += [f"let s{index} = v({node})" for index, node in enumerate(nodes)]
+    control.append(f"wrdata {name}.txt " + " ".join(f"s{index}" for index in range(len(nodes))))
+    lines = fixture(corner, Stimulus(code, corner.band, diff_ac=0.0)) + [f".ic {held}"]
+    run_deck(corner, name, lines, control)
+    data = measure.read_wrdata(corner.workdir / f"{name}.txt")
+    time = data["time"]
+    worst = 0.0
+    for index in range(len(nodes)):
+        wave = data[f"s{index}"]
+        outside = numpy.flatnonzero(numpy.abs(wave - wave[-1]) > TOLERANCE)
+        if outside.size and outside[-1] == len(time) - 1:
+            raise measure.MeasureError(f"{name}: {nodes[index]} has not recovered at the end of the run")
+        if outside.size:
+            worst = max(worst, float(time[outside[-1] + 1]))
+    return worst
+
+
+def cm():
+    corner = corner_from_env(band_mhz=10)
+    code = Search(corner).best()
+    measure.print_figure("code", code)
+    levels = offsets(corner, code)
+    for name, value in levels.items():
+        measure.print_figure(f"{name}_offset_mv", 1e3 * value)
+    measure.print_figure("offset_mv", max(abs(value) for value in levels.values()) * 1e3)
+    for biquad in BIQUADS:
+        measure.print_figure(f"{biquad}_loop_gain", loop_gain(corner, code, biquad))
+    measure.print_figure("rail_low_recovery_us", recovery(corner, code, 0.0, "cm_rail_low") * 1e6)
+    measure.print_figure("rail_high_recovery_us", recovery(corner, code, corner.vdd, "cm_rail_high") * 1e6)
+
+
+if __name__ == "__main__":
+    main_guard(cm)

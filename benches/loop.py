@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""loop: tuning regulator phase margin at codes 0 and 15 with the whole filter as its load."""
+import numpy
+
+from nicaf_bench import BenchError, Stimulus, corner_from_env, fixture, main_guard, run_deck
+import measure
+
+CODES = (0, 15)
+TAP_TOLERANCE = 2e-3
+PASS = "@n.xdut.xreg.xmp.nsg13_lv_pmos"
+EA_PMOS = "@n.xdut.xreg.xea.xmop.nsg13_lv_pmos"
+EA_NMOS = "@n.xdut.xreg.xea.xmoc.nsg13_lv_nmos"
+
+# Middlebrook voltage injection between F and the amplifier input, and a double
+# injection at the stack sink's gate, put into a copy of the regulator.
+EDITS = [
+    ("XEA f vtap ", "XEA fa vtap "),
+    ("XMk f gs vss ", "XMk f gsa vss "),
+    (".ends nicaf_reg\n", "Vmain fa f dc 0 ac 0\nVsink gsa gs dc 0 ac 0\nIsink 0 gs dc 0 ac 0\n.ends nicaf_reg\n"),
+]
+
+
+def broken_netlist(corner):
+    text = corner.netlist.read_text()
+    for old, new in EDITS:
+        if text.count(old) != 1:
+            raise BenchError(f"cannot break the regulator loop: '{old.strip()}' is not in the netlist exactly once")
+        text = text.replace(old, new)
+    path = corner.workdir / "cells_loop.spice"
+    path.write_text(text)
+    return path
+
+
+def regulation(log, code, vdd):
+    """Operating point of the regulator; raises when it is not regulating."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("op_"):
+            values[parts[0].strip()] = float(parts[1])
+    needed = ["op_vreg", "op_f", "op_vtap", "op_pass_vds", "op_pass_vdss", "op_eap_vds", "op_eap_vdss",
+              "op_ean_vds", "op_ean_vdss"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise measure.MeasureError(f"code {code}: no operating point for {missing}")
+    faults = []
+    if abs(values["op_pass_vds"]) <= abs(values["op_pass_vdss"]):
+        faults.append("the pass device is out of saturation")
+    for name in ("eap", "ean"):
+        if abs(values[f"op_{name}_vds"]) <= abs(values[f"op_{name}_vdss"]):
+            faults.append("the amplifier output is at a rail")
+    if abs(values["op_f"] - values["op_vtap"]) > TAP_TOLERANCE:
+        faults.append(f"F misses the tap by {1e3 * (values['op_f'] - values['op_vtap']):.1f} mV")
+    if faults:
+        raise BenchError(f"code {code}: vreg {values['op_vreg']:.4f} V is out of regulation: " + ", ".join(faults))
+    return values
+
+
+def sink_return_ratio(voltage, current):
+    """Double injection: combine the voltage and current return ratios."""
+    return (voltage * current - 1) / (voltage + current + 2)
+
+
+def loop():
+    corner = corner_from_env(band_mhz=10)
+    netlist = broken_netlist(corner)
+    for code in CODES:
+        name = f"loop_c{code:02d}"
+        lines = fixture(corner, Stimulus(code, corner.band, diff_ac=0.0))
+        lines = [line.replace(f".include {corner.netlist}", f".include {netlist}") for line in lines]
+        control = [
+            "op",
+            "let op_vreg = v(xdut.vreg)",
+            "let op_f = v(xdut.xreg.f)",
+            "let op_vtap = v(xdut.xreg.vtap)",
+            f"let op_pass_vds = {PASS}[vds]",
+            f"let op_pass_vdss = {PASS}[vdss]",
+            f"let op_eap_vds = {EA_PMOS}[vds]",
+            f"let op_eap_vdss = {EA_PMOS}[vdss]",
+            f"let op_ean_vds = {EA_NMOS}[vds]",
+            f"let op_ean_vdss = {EA_NMOS}[vdss]",
+            "print op_vreg op_f op_vtap op_pass_vds op_pass_vdss op_eap_vds op_eap_vdss op_ean_vds op_ean_vdss",
+            "alter @v.xdut.xreg.vmain[acmag] = 1",
+            "ac dec 20 10 1g",
+            "let main_t = -v(xdut.xreg.f)/v(xdut.xreg.fa)",
+            f"wrdata {name}_main.txt main_t",
+            "alter @v.xdut.xreg.vmain[acmag] = 0",
+            "alter @v.xdut.xreg.vsink[acmag] = 1",
+            "ac dec 20 10 1g",
+            "let sink_tv = -v(xdut.xreg.gs)/v(xdut.xreg.gsa)",
+            f"wrdata {name}_sinkv.txt sink_tv",
+            "alter @v.xdut.xreg.vsink[acmag] = 0",
+            "alter @i.xdut.xreg.isink[acmag] = 1",
+            "ac dec 20 10 1g",
+            "let sink_ti = (1 + i(v.xdut.xreg.vsink))/(-i(v.xdut.xreg.vsink))",
+            f"wrdata {name}_sinki.txt sink_ti",
+        ]
+        log = run_deck(corner, name, lines, control)
+        values = regulation(log, code, corner.vdd)
+
+        main = measure.read_wrdata(corner.workdir / f"{name}_main.txt", ["frequency", "main_t"])
+        voltage = measure.read_wrdata(corner.workdir / f"{name}_sinkv.txt", ["frequency", "sink_tv"])
+        current = measure.read_wrdata(corner.workdir / f"{name}_sinki.txt", ["frequency", "sink_ti"])
+        if not numpy.array_equal(voltage["frequency"], current["frequency"]):
+            raise measure.MeasureError(f"code {code}: the two sink sweeps differ")
+        sink = sink_return_ratio(voltage["sink_tv"], current["sink_ti"])
+
+        measure.print_figure("pm_deg", measure.phase_margin_deg(main["frequency"], main["main_t"]))
+        measure.print_figure("sink_pm_deg", measure.phase_margin_deg(voltage["frequency"], sink))
+        measure.print_figure(f"vreg_code{code}_v", values["op_vreg"])
+        if code == CODES[-1]:
+            measure.print_figure("headroom_mv", 1e3 * (corner.vdd - values["op_vreg"]))
+            measure.print_figure("pass_margin_mv", 1e3 * (abs(values["op_pass_vds"]) - abs(values["op_pass_vdss"])))
+
+
+if __name__ == "__main__":
+    main_guard(loop)
