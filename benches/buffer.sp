@@ -37,7 +37,10 @@ let h = db(abs(v(outp) - v(outn)))
 meas ac low find h at=100k
 meas ac high max h
 let peaking_db = high - low
-print peaking_db
+let edge = low - 3
+meas ac bw when h=edge fall=1
+let bandwidth_mhz = bw/1e6
+print peaking_db bandwidth_mhz
 
 * code 15
 alterparam allbits=1
@@ -47,6 +50,9 @@ let h = db(abs(v(outp) - v(outn)))
 meas ac low find h at=100k
 meas ac high max h
 let peaking_db = high - low
-print peaking_db
+let edge = low - 3
+meas ac bw when h=edge fall=1
+let bandwidth_mhz = bw/1e6
+print peaking_db bandwidth_mhz
 .endc
 .end

@@ -4,8 +4,9 @@
 * bias from iref
 XMb0c iref ncas bm vss sg13_lv_nmos w=30u l=2u ng=15  ; cascode, holds the master at the same Vds as the stack reference
 XMb0 bm iref vss vss sg13_lv_nmos w=30u l=4u ng=15    ; 10 uA master, 15 units of 0.67 uA, long for mirror accuracy
-XMb1c pbias ncas bp vss sg13_lv_nmos w=6u l=2u ng=3  ; cascode, so the PMOS currents follow the master ratio
-XMb1 bp iref vss vss sg13_lv_nmos w=6u l=4u ng=3       ; 2 uA into the PMOS bias diode
+* XMb1 has no cascode: ncas comes from pbias, so a cascode here gated by ncas held
+* the whole bias off at power-up (the ss_cold startup bench started only after 18 us).
+XMb1 pbias iref vss vss sg13_lv_nmos w=6u l=4u ng=3    ; 2 uA into the PMOS bias diode
 XMb2 pbias pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2  ; PMOS bias diode, 1 uA per finger
 XMb3 ncas pbias vdd vdd sg13_lv_pmos w=5u l=4u ng=1    ; 1 uA for the cascode bias
 XMb4 ncas ncas vss vss sg13_lv_nmos w=1u l=8u ng=1     ; high density puts the mirror Vds near 0.15 V
@@ -78,6 +79,11 @@ XC0 vreg vss cap_cmim w=57.7u l=57.7u   ; 5 pF, four make the 20 pF
 XC1 vreg vss cap_cmim w=57.7u l=57.7u   ; same as XC0
 XC2 vreg vss cap_cmim w=57.7u l=57.7u   ; same as XC0
 XC3 vreg vss cap_cmim w=57.7u l=57.7u   ; same as XC0
+
+* wiring
+XCwg pg vss cparasitic c=50f       ; estimated wire load, amplifier to the wide pass gate
+XCwt vtap vss cparasitic c=30f     ; estimated wire load, tap bus across the ladder
+XCwf f vss cparasitic c=20f        ; estimated wire load, stack to amplifier
 
 * common-mode reference
 XMcn vcm vcm vss vss sg13_lv_nmos w=5u l=0.5u ng=1     ; cell n/p ratio and finger width
