@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """cm: common mode of every filter node pair, each biquad's common-mode loop gain, and a start from the rails."""
+import sys
+
 import numpy
 
 from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
@@ -78,7 +80,7 @@ def recovery(corner, code, level, name):
     return worst
 
 
-def cm():
+def cm(offsets_only=False):
     corner = corner_from_env(band_mhz=10)
     code = Search(corner).best()
     measure.print_figure("code", code)
@@ -86,6 +88,8 @@ def cm():
     for name, value in levels.items():
         measure.print_figure(f"{name}_offset_mv", 1e3 * value)
     measure.print_figure("offset_mv", max(abs(value) for value in levels.values()) * 1e3)
+    if offsets_only:
+        return
     for biquad in BIQUADS:
         measure.print_figure(f"{biquad}_loop_gain", loop_gain(corner, code, biquad))
     measure.print_figure("rail_low_recovery_us", recovery(corner, code, 0.0, "cm_rail_low") * 1e6)
@@ -93,4 +97,4 @@ def cm():
 
 
 if __name__ == "__main__":
-    main_guard(cm)
+    main_guard(lambda: cm(offsets_only=sys.argv[1:] == ["offsets"]))

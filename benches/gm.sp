@@ -28,7 +28,7 @@ Xdut inp inn outp outn vcell 0 nicaf_gm
 .control
 set num_threads=1
 op
-let idd_cell_ua = -i(vrail)*1e6
+let idd_cell_ua = i(vrail)*1e6
 let vreg_v = v(vreg)
 print idd_cell_ua vreg_v
 

@@ -1,7 +1,31 @@
 #!/usr/bin/env python3
 """tune: best code for the range, then cutoff, attenuation, DC gain and passband."""
-from nicaf_bench import MID_CODE, CODES, Search, corner_from_env, main_guard
+from nicaf_bench import CODES, MID_CODE, Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
 import measure
+
+# bank switches and the plate capacitance each one grounds (four cap_cmim halves)
+SWITCHES = {
+    "bq1_s1": ("xdut.xbq1.xs1p", 15.7e-12),
+    "bq1_s2": ("xdut.xbq1.xs2p", 53.5e-12),
+    "bq2_s1": ("xdut.xbq2.xs1p", 37.9e-12),
+    "bq2_s2": ("xdut.xbq2.xs2p", 22.2e-12),
+}
+
+
+def switch_resistance(corner, code):
+    """On resistance of every bank switch in the 5 MHz range, from the operating point."""
+    control = ["op"]
+    for name, (switch, _) in SWITCHES.items():
+        control += [f"let ron_{name} = 1/@n.{switch}.nsg13_lv_nmos[gds]", f"print ron_{name}"]
+    log = run_deck(corner, "tune_switches", fixture(corner, Stimulus(code, corner.band)), control)
+    found = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("ron_"):
+            found[parts[0].strip()[4:]] = float(parts[1])
+    if set(found) != set(SWITCHES):
+        raise measure.MeasureError(f"tune_switches: on resistance missing for {sorted(set(SWITCHES) - set(found))}")
+    return found
 
 
 def tune():
@@ -27,6 +51,11 @@ def tune():
     steps = [abs(search.cutoff(c) / fc - 1) * 100 for c in neighbours]
     measure.print_figure("step_pct", max(steps))
     measure.print_figure("span", search.cutoff(CODES - 1) / search.cutoff(0))
+
+    if corner.band:
+        resistance = switch_resistance(corner, code)
+        measure.print_figure("bank_ron_ohm", max(resistance.values()))
+        measure.print_figure("bank_ronc_ns", max(resistance[name] * SWITCHES[name][1] for name in SWITCHES) * 1e9)
 
 
 if __name__ == "__main__":
