@@ -21,13 +21,15 @@ def main(run_folder, output):
         data = measure.read_wrdata(path, ["frequency", "gain_db"])
         freq, gain = data["frequency"], data["gain_db"]
         fc = measure.cutoff_hz(freq, gain)
-        axes.semilogx(freq, gain, label=f"{path.parent.name}: fc {fc / 1e6:.2f} MHz")
+        corner, _, band = path.parent.name.partition("_band_mhz_")
+        label = f"{corner}, {float(band):g} MHz range: fc {fc / 1e6:.2f} MHz"
+        axes.semilogx(freq, gain, label=label)
         axes.semilogx(freq, gain[0] + measure.butterworth_db(freq, fc), "k:", linewidth=0.8)
     axes.set_xlim(1e5, 1e8)
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title("NICAF schematic, best code (dotted: ideal Butterworth)")
+    axes.set_title("tune bench on the schematic, best code (dotted: ideal Butterworth)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
