@@ -2,9 +2,7 @@
 """cm: common mode of every filter node pair, each biquad's common-mode loop gain, and a start from the rails."""
 import sys
 
-import numpy
-
-from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
+from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, settle_time
 import measure
 
 PAIRS = {
@@ -68,16 +66,8 @@ def recovery(corner, code, level, name):
     lines = fixture(corner, Stimulus(code, corner.band, diff_ac=0.0)) + [f".ic {held}"]
     run_deck(corner, name, lines, control)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt")
-    time = data["time"]
-    worst = 0.0
-    for index in range(len(nodes)):
-        wave = data[f"s{index}"]
-        outside = numpy.flatnonzero(numpy.abs(wave - wave[-1]) > TOLERANCE)
-        if outside.size and outside[-1] == len(time) - 1:
-            raise measure.MeasureError(f"{name}: {nodes[index]} has not recovered at the end of the run")
-        if outside.size:
-            worst = max(worst, float(time[outside[-1] + 1]))
-    return worst
+    return measure.worst([settle_time(data["time"], data[f"s{index}"], TOLERANCE, node)
+                          for index, node in enumerate(nodes)], "max")
 
 
 def cm(offsets_only=False):
@@ -87,7 +77,7 @@ def cm(offsets_only=False):
     levels = offsets(corner, code)
     for name, value in levels.items():
         measure.print_figure(f"{name}_offset_mv", 1e3 * value)
-    measure.print_figure("offset_mv", max(abs(value) for value in levels.values()) * 1e3)
+    measure.print_figure("offset_mv", measure.worst([abs(value) for value in levels.values()], "max") * 1e3)
     if offsets_only:
         return
     for biquad in BIQUADS:

@@ -1,10 +1,11 @@
 """Testbench fixture for the whole filter: deck writing, ngspice runs and the code search."""
-import math
 import os
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -222,8 +223,14 @@ def main_guard(function):
         sys.exit(1)
 
 
-def db(value):
-    return 20 * math.log10(value)
+def settle_time(time, wave, tolerance, label):
+    """Last time the wave is farther than tolerance from its final value."""
+    outside = numpy.flatnonzero(numpy.abs(wave - wave[-1]) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == len(time) - 1:
+        raise measure.MeasureError(f"{label} is still moving at the end of the transient")
+    return float(time[outside[-1] + 1])
 
 
 RAMP = 1e-6

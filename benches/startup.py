@@ -1,25 +1,12 @@
 #!/usr/bin/env python3
 """startup: time from the start of the supply ramp until the regulator and every filter node settle."""
-import numpy
-
-from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, supply_ramp
+from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, settle_time, supply_ramp
 import measure
 
 STOP = 30e-6
 TOLERANCE = 2e-3
 NODES = ["xdut.vreg", "vcm", "xdut.xbq1.n1p", "xdut.xbq1.n1n", "xdut.m1p", "xdut.m1n",
          "xdut.xbq2.n1p", "xdut.xbq2.n1n", "xdut.m2p", "xdut.m2n", "outp", "outn"]
-
-
-def settle_time(time, wave, tolerance):
-    """Last time the wave is farther than tolerance from its final value."""
-    outside = numpy.flatnonzero(numpy.abs(wave - wave[-1]) > tolerance)
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last == len(time) - 1:
-        raise measure.MeasureError("a node is still moving at the end of the transient")
-    return float(time[last + 1])
 
 
 def startup():
@@ -34,7 +21,8 @@ def startup():
     data = measure.read_wrdata(corner.workdir / "startup_tran.txt", ["time"] + names)
 
     # the final window must be flat, or the run was too short to call
-    worst = max(settle_time(data["time"], data[name], TOLERANCE) for name in names)
+    worst = measure.worst([settle_time(data["time"], data[name], TOLERANCE, node)
+                           for name, node in zip(names, NODES)], "max")
     if worst > 0.8 * STOP:
         raise measure.MeasureError(f"nodes settle only at {worst * 1e6:.1f} us, too near the end of the run")
     measure.print_figure("code", code)

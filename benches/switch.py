@@ -48,7 +48,7 @@ def switch():
     measure.print_figure("code_5mhz", code_narrow)
     measure.print_figure("to_5mhz_error_pct", to_narrow)
     measure.print_figure("to_10mhz_error_pct", to_wide)
-    measure.print_figure("settle_error_pct", max(to_narrow, to_wide))
+    measure.print_figure("settle_error_pct", measure.worst([to_narrow, to_wide], "max"))
 
 
 if __name__ == "__main__":

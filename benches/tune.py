@@ -49,13 +49,13 @@ def tune():
     # code step at the chosen code and the span of the whole code range
     neighbours = [c for c in (code - 1, code + 1) if 0 <= c < CODES]
     steps = [abs(search.cutoff(c) / fc - 1) * 100 for c in neighbours]
-    measure.print_figure("step_pct", max(steps))
+    measure.print_figure("step_pct", measure.worst(steps, "max"))
     measure.print_figure("span", search.cutoff(CODES - 1) / search.cutoff(0))
 
     if corner.band:
         resistance = switch_resistance(corner, code)
-        measure.print_figure("bank_ron_ohm", max(resistance.values()))
-        measure.print_figure("bank_ronc_ns", max(resistance[name] * SWITCHES[name][1] for name in SWITCHES) * 1e9)
+        measure.print_figure("bank_ron_ohm", measure.worst(list(resistance.values()), "max"))
+        measure.print_figure("bank_ronc_ns", measure.worst([resistance[name] * SWITCHES[name][1] for name in SWITCHES], "max") * 1e9)
 
 
 if __name__ == "__main__":

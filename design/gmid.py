@@ -37,7 +37,7 @@ def deck(device, corner, vds):
         f"* gm/ID sweep {device} {corner}",
         f".lib {MODELS}/cornerMOSlv.lib {lib}",
         f".temp {temp}",
-        f"vg g 0 0",
+        "vg g 0 0",
         f"vd d 0 {sign * vds}",
     ]
     saves = []
