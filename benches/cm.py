@@ -2,7 +2,8 @@
 """cm: common mode of every filter node pair, each biquad's common-mode loop gain, and a start from the rails."""
 import sys
 
-from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, settle_time
+from nicaf_bench import (Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck,
+                         settle_time)
 import measure
 
 PAIRS = {
@@ -19,19 +20,8 @@ TOLERANCE = 2e-3
 
 
 def offsets(corner, code):
-    control = ["op"]
-    for name, (plus, minus) in PAIRS.items():
-        control += [f"let {name} = (v({plus}) + v({minus}))/2 - v(vcm)", f"print {name}"]
-    log = run_deck(corner, "cm_op", fixture(corner, Stimulus(code, corner.band)), control)
-    found = {}
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in PAIRS:
-            found[parts[0].strip()] = float(parts[1])
-    missing = set(PAIRS) - set(found)
-    if missing:
-        raise measure.MeasureError(f"cm_op: no level printed for {sorted(missing)}")
-    return found
+    quantities = {name: f"(v({plus}) + v({minus}))/2 - v(vcm)" for name, (plus, minus) in PAIRS.items()}
+    return operating_point(corner, "cm_op", fixture(corner, Stimulus(code, corner.band)), quantities)
 
 
 def loop_gain(corner, code, biquad):

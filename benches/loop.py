@@ -2,7 +2,7 @@
 """loop: tuning regulator phase margin at codes 0 and 15 with the whole filter as its load."""
 import numpy
 
-from nicaf_bench import BenchError, Stimulus, corner_from_env, fixture, main_guard, run_deck
+from nicaf_bench import BenchError, Stimulus, corner_from_env, fixture, main_guard, printed_values, run_deck
 import measure
 
 CODES = (0, 15)
@@ -33,16 +33,9 @@ def broken_netlist(corner):
 
 def regulation(log, code, vdd):
     """Operating point of the regulator; raises when it is not regulating."""
-    values = {}
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().startswith("op_"):
-            values[parts[0].strip()] = float(parts[1])
     needed = ["op_vreg", "op_f", "op_vtap", "op_pass_vds", "op_pass_vdss", "op_eap_vds", "op_eap_vdss",
               "op_ean_vds", "op_ean_vdss"]
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise measure.MeasureError(f"code {code}: no operating point for {missing}")
+    values = printed_values(log, needed, f"code {code}")
     faults = []
     if abs(values["op_pass_vds"]) <= abs(values["op_pass_vdss"]):
         faults.append("the pass device is out of saturation")

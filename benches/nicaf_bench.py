@@ -167,6 +167,27 @@ def run_deck(corner, name, lines, control):
     return log
 
 
+def printed_values(log, names, label):
+    """Values that a deck printed as 'name = value'; every name must be there."""
+    found = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            found[parts[0].strip()] = float(parts[1])
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise measure.MeasureError(f"{label}: no value printed for {missing}")
+    return found
+
+
+def operating_point(corner, name, lines, quantities):
+    """Run an operating point and return each named expression's value."""
+    control = ["op"]
+    for quantity, expression in quantities.items():
+        control += [f"let {quantity} = {expression}", f"print {quantity}"]
+    return printed_values(run_deck(corner, name, lines, control), list(quantities), name)
+
+
 def ac_response(corner, code, band, name):
     """Differential response from the source EMF to the outputs, in dB."""
     control = [

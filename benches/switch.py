@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """switch: range change both ways with a DC input, error 1 us after each switch against the final level."""
-from nicaf_bench import (RAMP, Search, Stimulus, code_bits, corner_from_env, fixture, main_guard, pin_wave,
-                         run_deck, supply_ramp)
+from nicaf_bench import (RAMP, Search, Stimulus, code_bits, corner_from_env, fixture, main_guard, operating_point,
+                         pin_wave, run_deck, supply_ramp)
 import measure
 
 INPUT_DC = 0.1            # differential DC input
@@ -11,13 +11,8 @@ CHECK = 1e-6
 
 
 def final_level(corner, code, band, name):
-    control = ["op", "let out = v(outp) - v(outn)", "print out"]
     stimulus = Stimulus(code, band, diff_ac=0.0, diff_dc=INPUT_DC)
-    log = run_deck(corner, name, fixture(corner, stimulus), control)
-    for line in log.splitlines():
-        if line.strip().startswith("out ="):
-            return float(line.split("=")[1])
-    raise measure.MeasureError(f"{name}: no output level in the log")
+    return operating_point(corner, name, fixture(corner, stimulus), {"out": "v(outp) - v(outn)"})["out"]
 
 
 def switch():

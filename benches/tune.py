@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """tune: best code for the range, then cutoff, attenuation, DC gain and passband."""
-from nicaf_bench import CODES, MID_CODE, Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
+from nicaf_bench import CODES, MID_CODE, Search, Stimulus, corner_from_env, fixture, main_guard, operating_point
 import measure
 
 # bank switches and the plate capacitance each one grounds (four cap_cmim halves)
@@ -14,18 +14,8 @@ SWITCHES = {
 
 def switch_resistance(corner, code):
     """On resistance of every bank switch in the 5 MHz range, from the operating point."""
-    control = ["op"]
-    for name, (switch, _) in SWITCHES.items():
-        control += [f"let ron_{name} = 1/@n.{switch}.nsg13_lv_nmos[gds]", f"print ron_{name}"]
-    log = run_deck(corner, "tune_switches", fixture(corner, Stimulus(code, corner.band)), control)
-    found = {}
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().startswith("ron_"):
-            found[parts[0].strip()[4:]] = float(parts[1])
-    if set(found) != set(SWITCHES):
-        raise measure.MeasureError(f"tune_switches: on resistance missing for {sorted(set(SWITCHES) - set(found))}")
-    return found
+    quantities = {name: f"1/@n.{switch}.nsg13_lv_nmos[gds]" for name, (switch, _) in SWITCHES.items()}
+    return operating_point(corner, "tune_switches", fixture(corner, Stimulus(code, corner.band)), quantities)
 
 
 def tune():

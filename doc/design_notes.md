@@ -8,15 +8,15 @@ A first hand sweep with single-finger devices gave an inverter whose gm fell whe
 
 ## Intrinsic gain of the NMOS
 
-The plan asked for A0 = 2 Gm/g_out of at least 40 dB. sg13_lv_nmos gives gm/gds of only 23 to 35 at gm/ID near 15, whatever the length from 0.5 to 2 um (`make gmid`, build/gmid/gmid.csv), so the inverter cell reaches A0 = 30 dB (hand runs of the `gm` bench with an ideal servo in place of the regulator: 30.1, 31.3 and 28.7 dB at tt, ss_cold and ff_hot). Left alone, the three cell outputs on each biquad's first node add 0.19 Gm of damping and the DC gain of each biquad falls by 0.6 dB. We null the output conductance in the common-mode loads instead. In each load the cross-driven inverters are stronger than the self-connected ones by the output conductance of the cells on that node, so the pair is a small negative conductance for the differential signal and still a positive one for the common mode. Because g_out tracks G over code and corner, the cancellation holds within about 15 % of g_out.
+The plan asked for A0 = 2 Gm/g_out of at least 40 dB. sg13_lv_nmos gives gm/gds of only 23 to 35 at gm/ID near 15, whatever the length from 0.5 to 2 um (`make gmid`, build/gmid/gmid.csv), so the inverter cell reaches A0 = 30 dB (30.1, 31.3 and 28.7 dB at tt, ss_cold and ff_hot, `signoff sim` of the `gm` bench at commit 7cb4abf, real regulator at code 8). Left alone, the three cell outputs on each biquad's first node add 0.19 Gm of damping and the DC gain of each biquad falls by 0.6 dB. We null the output conductance in the common-mode loads instead. In each load the cross-driven inverters are stronger than the self-connected ones by the output conductance of the cells on that node, so the pair is a small negative conductance for the differential signal and still a positive one for the common mode. Because g_out tracks G over code and corner, the cancellation holds within about 15 % of g_out.
 
 ## Copy gain of the full-size copy stage
 
-With a diode load equal to the copy inverter, the copy gain alpha came out 6 % low, since the diode and the copy inverter's own output conductance add to the diode's G. The diode inverters of the unit cell are 5 % narrower, which gives a copy error of -0.2 to 1.7 % over ss_cold, tt and ff_hot (the same hand runs of the `gm` bench). The plan's budget of 0 to 2 % is missed by 0.2 % at ss_cold, where alpha is slightly above 1. That sign gives each cell a little common-mode gain of the wrong sign, which the common-mode loads (0.26 to 0.4 G) swamp. The stacked input cell has less output conductance, and there the diode is 2 % narrower (copy error 0.7 % at tt).
+With a diode load equal to the copy inverter, the copy gain alpha came out 6 % low, since the diode and the copy inverter's own output conductance add to the diode's G. The diode inverters of the unit cell are 5 % narrower, which gives a copy error of -0.2 to 1.7 % over ss_cold, tt and ff_hot (the same `gm` runs). The plan's budget of 0 to 2 % is missed by 0.2 % at ss_cold, where alpha is slightly above 1. That sign gives each cell a little common-mode gain of the wrong sign, which the common-mode loads (0.26 to 0.4 G) swamp. The stacked input cell has less output conductance, and there the diode is 2 % narrower (copy error 0.7 % at tt).
 
 ## Input cell for matching
 
-Fifteen times the unit's gate area by a longer channel does not track: a 1.5 um device sits about 60 mV below the 0.5 um cells in threshold sum (`make gmid`, build/gmid/vth.csv), so in a hand sweep the input cell's Gm drifted by 7 % against the other cells across corners. The input cell (`nicaf_gm_in`) builds each device from three 0.5 um segments in series at three times the width. The gate area is nine times the unit's, the threshold tracks, and the copy pole stays at 51 to 67 MHz over the five corners. Over 30 seeds the cell's common-mode-to-differential conversion at 1 MHz is 0.28 % (sigma) at tt and 0.31 % at ss_cold (`signoff sim` of `gm_in` at commit 54ebf8b, real regulator at code 8). A hand run of the unit cell's `gm` bench over the same seeds gave 0.81 %.
+Fifteen times the unit's gate area by a longer channel does not track: a 1.5 um device sits about 60 mV below the 0.5 um cells in threshold sum (`make gmid`, build/gmid/vth.csv), so in a hand sweep the input cell's Gm drifted by 7 % against the other cells across corners. The input cell (`nicaf_gm_in`) builds each device from three 0.5 um segments in series at three times the width. The gate area is nine times the unit's, the threshold tracks, and the copy pole stays at 51 to 67 MHz over the five corners. Over 30 seeds the cell's common-mode-to-differential conversion at 1 MHz is 0.28 % (sigma) at tt and 0.31 % at ss_cold (`signoff sim` of `gm_in` at commit 54ebf8b, real regulator at code 8). The unit cell's `gm` bench over 30 seeds at tt gives 0.81 % (commit 7cb4abf).
 
 ## Replica stack current density
 
@@ -25,6 +25,14 @@ The plan's replica stack at 2 uA tracked the cells poorly. In a hand sweep the t
 ## Slow common mode after power-up
 
 With 100 kOhm bleed resistors on every bank plate, the `startup` bench (stand-in regulator, tt) settled only after 10.2 us. At power-up the open plates follow their nodes up and then drain through the bleed resistor, and bq1's second node pair (53.5 pF per plate) feeds that 5.4 us decay back into its common mode. Each bank now has a bleed sized for 1.6 us (30 to 100 kOhm), and the same bench settles in 5.7 us. The bleed costs a conductance of C/tau at signal frequencies in the 10 MHz range, 33 uS on bq1's second node, which moved the tt cutoff by 0.8 % and the passband error by less than 0.01 dB.
+
+## Replica stack current sink in triode
+
+F sits only 13 to 130 mV above vss, so no current sink below the replica stack can be saturated there. A plain mirror let the stack current follow the code (7.95 to 8.71 uA), which put vreg about 9 mV off at code 15 (benches/reg/run_reg.py codes, tt). A small servo now compares a one-finger copy of the stack PMOS with a third of 8 uA from iref and drives the sink's gate, and the stack current stays within 7.96 to 8.10 uA over codes 0 to 15 at tt, ss_cold and ff_hot. This loop has its own phase margin row (67.4 degrees at worst in the whole run at commit b9f5a0d).
+
+## Error amplifier gain
+
+A plain five-transistor amplifier after the PMOS level shifters left F about 2 mV off the tap, because the NMOS mirror has a gain near 30 at any length. The output branch of the NMOS mirror is cascoded, and F now sits within 1 mV of the tap at tt, ss_cold and ff_hot (benches/reg/run_reg.py codes).
 
 ## Regulator bias that did not start
 
