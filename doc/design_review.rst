@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan worked failing cases through it by hand before any circuit existed. The first (R1 to R9) changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each of its cases was simulated at the block and corner where it shows. Figures below come from the whole sign-off run at commit b9f5a0d on the schematic, unless a row says otherwise.
+Two reviews of the plan (the document NICAF architecture) worked failing cases through it by hand before any circuit existed. The first (R1 to R9) changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each of its cases was simulated at the block and corner where it shows. Figures below come from the whole sign-off run at commit b9f5a0d on the schematic, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1

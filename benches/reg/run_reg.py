@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Runs the nicaf_reg benches in build/helper_reg and checks the results."""
+"""Runs the nicaf_reg block benches in build/reg and checks the results."""
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -13,8 +14,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CELLS = ROOT / "cells"
-RUNS = ROOT / "build" / "helper_reg"
-OSDI = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi")
+RUNS = ROOT / "build" / "reg"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 CORNERS = {
     "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27, "vdd": 1.20},

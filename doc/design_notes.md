@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure we met while building NICAF, with its cause and the fix, followed by the runs that the plan's review asked for. Figures name the run that showed them. `signoff sim` runs are `signoff sim signoff/nicaf.toml BENCH --corner CORNER` on the schematic, and "hand sweep" means a throwaway ngspice deck outside the project's benches, whose figures we give only as the reason for a choice.
+Each entry is a failure we met while building NICAF, with its cause and the fix, followed by the runs that the design review asked for. "The plan" below is the document NICAF architecture, and its budgets are the ones in its section of the same block. Figures name the run that showed them. `signoff sim` runs are `signoff sim signoff/nicaf.toml BENCH --corner CORNER` on the schematic, and "hand sweep" means a throwaway ngspice deck outside the project's benches, whose figures we give only as the reason for a choice.
 
 ## Wide PMOS fingers fall out of the model
 
@@ -38,7 +38,7 @@ A plain five-transistor amplifier after the PMOS level shifters left F about 2 m
 
 In the first full sign-off run the `startup` and `switch` benches failed at ss_cold only (98.8 % switch error, settling at 24.4 us). The regulator's bias chain was a loop: the 2 uA branch that feeds the PMOS bias had a cascode gated by ncas, and ncas is made from that same PMOS bias. With the supply ramped from 0 V nothing conducted, the iref pin rose to 4.5 V, and the bias came up from leakage only after 18 us at -20 C (a debug copy of the startup deck with the regulator's inner nodes saved). The cascode on that branch was removed, so the PMOS bias now follows iref directly. The `startup` bench then settled in 8.4 us at ss_cold and 4.9 to 6.6 us at the other corners, and the switch error fell to 0.001 % (`signoff sim` of both benches at commit bbff6f6).
 
-## Runs for the plan's review
+## Runs for the design review
 
 These ran once on the schematic, outside CI, at commit 54ebf8b.
 
