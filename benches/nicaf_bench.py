@@ -19,7 +19,6 @@ LOAD_FARADS = 1e-12         # ADC sampling load on each output
 PIN_OHMS = 1e3              # CMOS driver behind each code and band pin
 EDGE = 1e-9                 # pin edges in transients
 SWEEP = "dec 40 10k 100meg"
-NGSPICE_STEPS = 200000
 
 
 class BenchError(RuntimeError):
