@@ -31,7 +31,7 @@ def broken_netlist(corner):
     return path
 
 
-def regulation(log, code, vdd):
+def regulation(log, code):
     """Operating point of the regulator; raises when it is not regulating."""
     needed = ["op_vreg", "op_f", "op_vtap", "op_pass_vds", "op_pass_vdss", "op_eap_vds", "op_eap_vdss",
               "op_ean_vds", "op_ean_vdss"]
@@ -89,7 +89,7 @@ def loop():
             f"wrdata {name}_sinki.txt sink_ti",
         ]
         log = run_deck(corner, name, lines, control)
-        values = regulation(log, code, corner.vdd)
+        values = regulation(log, code)
 
         main = measure.read_wrdata(corner.workdir / f"{name}_main.txt", ["frequency", "main_t"])
         voltage = measure.read_wrdata(corner.workdir / f"{name}_sinkv.txt", ["frequency", "sink_tv"])

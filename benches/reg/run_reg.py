@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 """Runs the nicaf_reg block benches in build/reg and checks the results."""
 import argparse
-import math
 import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -30,7 +27,6 @@ TAP_TOLERANCE = 1e-3
 REGULATION_TOLERANCE = 2e-3
 OWN_CURRENT_LIMIT = 60e-6
 SS_COLD_VREG_LIMIT = 1.02
-PHASE_MARGIN_LIMIT = 45.0
 
 RUN_ERRORS = re.compile(r"(?i)(transient op|no convergence|timestep too small|"
                         r"gmin stepping failed|source stepping failed|\berror\b|"
@@ -58,25 +54,6 @@ def set_corner(text, corner, vdd):
     return text
 
 
-def loop_copy(netlist):
-    """Copy of nicaf_reg with the loop broken at F and at the sink gate."""
-    edits = [
-        ("XEA f vtap ", "XEA fa vtap "),
-        ("XMk f gs vss ", "XMk f gsa vss "),
-        (".subckt nicaf_reg ", ".subckt nicaf_reg_loop "),
-        (".ends nicaf_reg",
-         "Vmain fa f dc 0 ac 0\n"
-         "Vsink gsa gs dc 0 ac 0\n"
-         "Isink 0 gs dc 0 ac 0\n"
-         ".ends nicaf_reg_loop"),
-    ]
-    for old, new in edits:
-        if netlist.count(old) != 1:
-            raise BenchFailure(f"cannot break the loop, '{old.strip()}' not found exactly once")
-        netlist = netlist.replace(old, new)
-    return netlist
-
-
 def prepare(bench, corner, vdd):
     tag = corner if vdd == CORNERS[corner]["vdd"] else f"{corner}_{vdd:.3f}"
     run = RUNS / f"{bench}_{tag}"
@@ -86,11 +63,7 @@ def prepare(bench, corner, vdd):
     (run / ".spiceinit").write_text(
         f"osdi {OSDI / 'psp103.osdi'}\nosdi {OSDI / 'r3_cmc.osdi'}\n")
     shutil.copy(CELLS / "nicaf_ea.sp", run)
-    netlist = (CELLS / "nicaf_reg.sp").read_text()
-    if bench == "reg_loop":
-        (run / "nicaf_reg_loop.sp").write_text(loop_copy(netlist))
-    else:
-        (run / "nicaf_reg.sp").write_text(netlist)
+    shutil.copy(CELLS / "nicaf_reg.sp", run)
     deck = (HERE / f"{bench}.sp").read_text()
     (run / f"{bench}.sp").write_text(set_corner(deck, corner, vdd))
     return run
@@ -198,91 +171,15 @@ def bench_codes(corner, vdd):
     return failures
 
 
-def read_complex(path, columns):
-    if not path.exists():
-        raise BenchFailure(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 1 + 2 * columns or len(data) < 10:
-        raise BenchFailure(f"{path.name} has an unexpected shape {data.shape}")
-    values = [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(columns)]
-    return data[:, 0], values
-
-
-def margin(frequency, gain, label):
-    """Crossover frequency and phase margin of a loop gain."""
-    magnitude = np.abs(gain)
-    if not np.all(np.isfinite(gain)):
-        raise BenchFailure(f"{label}: loop gain not finite")
-    if magnitude[0] <= 1.0:
-        raise BenchFailure(f"{label}: loop gain {magnitude[0]:.3g} at {frequency[0]:.0f} Hz, "
-                           "no crossover, the regulator is not regulating")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 30.0:
-        raise BenchFailure(f"{label}: phase {phase[0]:.0f} deg at {frequency[0]:.0f} Hz, "
-                           "the loop is not negative feedback")
-    below = np.nonzero(magnitude <= 1.0)[0]
-    if len(below) == 0:
-        raise BenchFailure(f"{label}: no crossover below {frequency[-1]:.3g} Hz")
-    k = below[0]
-    weight = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
-    log_fc = math.log10(frequency[k - 1]) + weight * (math.log10(frequency[k]) - math.log10(frequency[k - 1]))
-    phase_fc = phase[k - 1] + weight * (phase[k] - phase[k - 1])
-    return 10 ** log_fc, 180.0 + phase_fc, magnitude[0]
-
-
-def bench_loop(corner, vdd):
-    run = prepare("reg_loop", corner, vdd)
-    log = simulate(run, "reg_loop")
-    ops = parse_lines(log, "code", [("vreg", 1), ("vtap", 1), ("f", 1), ("pg", 1), ("vdd", 1)])
-    sats = parse_lines(log, "sat", SAT_FIELDS)
-    print(f"nicaf_reg loop gain, {corner}, vdd {vdd:.3f} V")
-    failures = []
-    for code in (0, 15):
-        if code not in ops or code not in sats:
-            raise BenchFailure(f"code {code}: no operating point")
-        op = {name: value[0] for name, value in ops[code].items()}
-        print(f"code {code:2d}: vreg {op['vreg']:.4f} V, F {op['f'] * 1e3:.2f} mV, "
-              f"tap {op['vtap'] * 1e3:.2f} mV, pass gate {op['pg']:.3f} V")
-        faults = regulation_faults(ops[code], sats[code])
-        if faults:
-            failures += [f"code {code}: out of regulation, {fault}" for fault in faults]
-            continue
-
-        frequency, (feedback, injected) = read_complex(run / f"main_{code}", 2)
-        fc, pm, dc = margin(frequency, -feedback / injected, f"code {code} main loop")
-        print(f"         main loop: DC gain {20 * math.log10(dc):.1f} dB, "
-              f"crossover {fc / 1e6:.3f} MHz, phase margin {pm:.1f} deg")
-        if pm < PHASE_MARGIN_LIMIT:
-            failures.append(f"code {code}: main loop phase margin {pm:.1f} deg")
-
-        # the sink gate is high impedance on both sides, so both injections are combined
-        frequency_v, (driver, load) = read_complex(run / f"sinkv_{code}", 2)
-        frequency_i, (probe,) = read_complex(run / f"sinki_{code}", 1)
-        if len(frequency_v) != len(frequency_i):
-            raise BenchFailure(f"code {code}: sink sweeps differ in length")
-        voltage_gain = -driver / load
-        current_gain = (1 + probe) / (-probe)
-        sink = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
-        fc, pm, dc = margin(frequency_v, sink, f"code {code} sink loop")
-        print(f"         sink loop: DC gain {20 * math.log10(dc):.1f} dB, "
-              f"crossover {fc / 1e6:.3f} MHz, phase margin {pm:.1f} deg")
-        if pm < PHASE_MARGIN_LIMIT:
-            failures.append(f"code {code}: sink loop phase margin {pm:.1f} deg")
-    return failures
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["codes", "loop"])
+    parser.add_argument("bench", choices=["codes"])
     parser.add_argument("--corner", choices=list(CORNERS), default="tt")
     parser.add_argument("--vdd", type=float, help="supply, default from the corner")
     args = parser.parse_args()
     vdd = args.vdd if args.vdd is not None else CORNERS[args.corner]["vdd"]
     try:
-        if args.bench == "codes":
-            failures = bench_codes(args.corner, vdd)
-        else:
-            failures = bench_loop(args.corner, vdd)
+        failures = bench_codes(args.corner, vdd)
     except BenchFailure as failure:
         print(f"FAIL: {failure}")
         return 1
