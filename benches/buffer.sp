@@ -2,7 +2,10 @@
 .param allbits=0
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
-Iref 0 iref {iref}
+* iref from a PMOS mirror on vdd, as a bias block feeds it
+Birefset irefd 0 i = {iref}*tanh(v(irefd)/0.03)
+XMirefd irefd irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
+XMirefo iref irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
 
 * code pins through their drivers, all bits equal: code 0 or code 15
 Vc0 c0d 0 {vdd*allbits}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""cmrr: differential over common-mode-to-differential gain at the best code, 10 MHz range."""
+"""cmrr: differential over common-mode-to-differential gain at the input pins, best code, 10 MHz range."""
 import numpy
 
 from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
@@ -9,27 +9,35 @@ POINTS_HZ = (1e6, 10e6)
 
 
 def gains_db(corner, code, diff, cm, name):
+    """Differential output against the pins' own differential or common mode, and that pin level."""
+    # The common-mode source sits behind the vcm pin's own driver and the pins'
+    # gate capacitance, so the gain is referred to what actually reaches the pins.
+    pins = "(v(inp) - v(inn))" if diff else "(v(inp) + v(inn))/2"
     control = [
         "op",
         "ac dec 20 100k 20meg",
-        "let g = abs(v(outp) - v(outn))",
-        f"wrdata {name}.txt g",
+        f"let g = abs(v(outp) - v(outn))/abs({pins})",
+        f"let pin = abs({pins})",
+        f"wrdata {name}.txt g pin",
     ]
     stimulus = Stimulus(code, corner.band, diff_ac=diff, cm_ac=cm)
     run_deck(corner, name, fixture(corner, stimulus), control)
-    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "g"])
-    mag_db = 20 * numpy.log10(data["g"])
-    return [measure.gain_at_db(data["frequency"], mag_db, f) for f in POINTS_HZ]
+    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "g", "pin"])
+    gain = [measure.gain_at_db(data["frequency"], 20 * numpy.log10(data["g"]), f) for f in POINTS_HZ]
+    pin = [measure.gain_at_db(data["frequency"], 20 * numpy.log10(data["pin"]), f) for f in POINTS_HZ]
+    return gain, pin
 
 
 def cmrr():
     corner = corner_from_env(band_mhz=10)
     code = Search(corner).best()
-    differential = gains_db(corner, code, 1.0, 0.0, "cmrr_dd")
-    common = gains_db(corner, code, 0.0, 1.0, "cmrr_cd")
+    differential, _ = gains_db(corner, code, 1.0, 0.0, "cmrr_dd")
+    common, pin_cm = gains_db(corner, code, 0.0, 1.0, "cmrr_cd")
     measure.print_figure("code", code)
     measure.print_figure("cmrr_db", differential[0] - common[0])
     measure.print_figure("cmrr_10mhz_db", differential[1] - common[1])
+    measure.print_figure("pin_cm_1mhz_db", pin_cm[0])
+    measure.print_figure("pin_cm_10mhz_db", pin_cm[1])
 
 
 if __name__ == "__main__":

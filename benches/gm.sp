@@ -2,7 +2,10 @@
 * the real regulator and decoder at code 8
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
-Iref 0 iref {iref}
+* iref from a PMOS mirror on vdd, as a bias block feeds it
+Birefset irefd 0 i = {iref}*tanh(v(irefd)/0.03)
+XMirefd irefd irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
+XMirefo iref irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
 Vc0 code0 0 0
 Vc1 code1 0 0
 Vc2 code2 0 0

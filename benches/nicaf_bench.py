@@ -104,6 +104,18 @@ def pin_wave(levels, vdd, ramp=None):
     return "pwl(" + " ".join(f"{time:g} {level:g}" for time, level in points) + ")"
 
 
+def iref_mirror(current):
+    """The iref pin fed from a PMOS mirror on vdd, as a bias block would feed it."""
+    # The reference sink fades out below 30 mV so that it cannot pull its node
+    # under ground while the supply is still low, and the pin can never rise
+    # above vdd during a ramp.
+    return [
+        f"Birefset irefd 0 i = {current:g}*tanh(v(irefd)/0.03)",
+        "XMirefd irefd irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4",
+        "XMirefo iref irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4",
+    ]
+
+
 def fixture(corner, stimulus, extra=()):
     """Deck lines around the top cell: supplies, references, pins, source and load."""
     vdd = corner.vdd
@@ -114,8 +126,8 @@ def fixture(corner, stimulus, extra=()):
         f".include {ROOT / 'cells' / 'nicaf.sp'}",
         stimulus.supply or f"Vdd vdd 0 dc {vdd:g}",
         f"Vref vref 0 dc {corner.vref:g}",
-        f"Iref 0 iref dc {corner.iref:g}",
     ]
+    lines += iref_mirror(corner.iref)
 
     bits = code_bits(stimulus.code)
     for bit in range(4):
@@ -157,9 +169,12 @@ def run_deck(corner, name, lines, control):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
+    # A failed operating point falls back to a transient one, which can leave
+    # latches or loops in a state that no real power-up reaches.
     fatal = [line for line in log.splitlines()
              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line
-             or "simulation interrupted" in line.lower() or "doanalyses" in line.lower()]
+             or "simulation interrupted" in line.lower() or "doanalyses" in line.lower()
+             or "transient op started" in line.lower()]
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit {result.returncode}"
         raise BenchError(f"ngspice failed in {deck}: {detail}")
