@@ -2,8 +2,7 @@
 """cm: common mode of every filter node pair, each biquad's common-mode loop gain, and a start from the rails."""
 import sys
 
-from nicaf_bench import (Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck,
-                         settle_time)
+from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck
 import measure
 
 PAIRS = {
@@ -48,16 +47,29 @@ def loop_gain(corner, code, biquad):
 
 
 def recovery(corner, code, level, name):
+    """Time for every held filter node to return to its operating point at the same code."""
     nodes = [node for pair in PAIRS.values() for node in pair if node.startswith("xdut.")]
+    stimulus = Stimulus(code, corner.band, diff_ac=0.0)
+    target = operating_point(corner, f"{name}_op", fixture(corner, stimulus),
+                             {f"s{index}": f"v({node})" for index, node in enumerate(nodes)})
+
     held = " ".join(f"v({node})={level:g}" for node in nodes)
     control = [f"tran 10n {RECOVERY_STOP:g} 0 20n"]
     control += [f"let s{index} = v({node})" for index, node in enumerate(nodes)]
     control.append(f"wrdata {name}.txt " + " ".join(f"s{index}" for index in range(len(nodes))))
-    lines = fixture(corner, Stimulus(code, corner.band, diff_ac=0.0)) + [f".ic {held}"]
-    run_deck(corner, name, lines, control)
+    run_deck(corner, name, fixture(corner, stimulus) + [f".ic {held}"], control)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt")
-    return measure.worst([settle_time(data["time"], data[f"s{index}"], TOLERANCE, node)
-                          for index, node in enumerate(nodes)], "max")
+
+    # a node held away from its operating point at the end gets the whole run
+    times = []
+    for index, node in enumerate(nodes):
+        settled = measure.settle_time(data["time"], data[f"s{index}"], target[f"s{index}"], TOLERANCE)
+        if settled is None:
+            print(f"{node} ends at {data[f's{index}'][-1]:.4f} V, not at its operating point "
+                  f"{target[f's{index}']:.4f} V", file=sys.stderr)
+            settled = RECOVERY_STOP
+        times.append(settled)
+    return measure.worst(times, "max")
 
 
 def cm(offsets_only=False):

@@ -5,8 +5,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -256,16 +254,6 @@ def main_guard(function):
     except (BenchError, measure.MeasureError, OSError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-
-
-def settle_time(time, wave, tolerance, label):
-    """Last time the wave is farther than tolerance from its final value."""
-    outside = numpy.flatnonzero(numpy.abs(wave - wave[-1]) > tolerance)
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == len(time) - 1:
-        raise measure.MeasureError(f"{label} is still moving at the end of the transient")
-    return float(time[outside[-1] + 1])
 
 
 RAMP = 1e-6

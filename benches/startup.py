@@ -1,33 +1,56 @@
 #!/usr/bin/env python3
 """startup: time from the start of the supply ramp until the regulator and every filter node settle."""
-from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, settle_time, supply_ramp
+import sys
+
+from nicaf_bench import (Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck,
+                         supply_ramp)
 import measure
 
 STOP = 30e-6
 TOLERANCE = 2e-3
-NODES = ["xdut.vreg", "vcm", "xdut.xbq1.n1p", "xdut.xbq1.n1n", "xdut.m1p", "xdut.m1n",
-         "xdut.xbq2.n1p", "xdut.xbq2.n1n", "xdut.m2p", "xdut.m2n", "outp", "outn"]
+NODES = ["xdut.vreg", "xdut.xreg.f", "xdut.xreg.vtap", "vcm", "xdut.xbq1.n1p", "xdut.xbq1.n1n", "xdut.m1p",
+         "xdut.m1n", "xdut.xbq2.n1p", "xdut.xbq2.n1n", "xdut.m2p", "xdut.m2n", "outp", "outn"]
+
+
+def final_state(corner, code, names):
+    """Every node's operating point at the same code and corner, without a ramp."""
+    stimulus = Stimulus(code, corner.band, diff_ac=0.0)
+    quantities = {name: f"v({node})" for name, node in zip(names, NODES)}
+    return operating_point(corner, "startup_op", fixture(corner, stimulus), quantities)
 
 
 def startup():
     corner = corner_from_env(band_mhz=10)
     code = Search(corner).best()
-    stimulus = supply_ramp(corner, Stimulus(code, corner.band, diff_ac=0.0))
     names = [f"n{index}" for index in range(len(NODES))]
+    target = final_state(corner, code, names)
+
+    stimulus = supply_ramp(corner, Stimulus(code, corner.band, diff_ac=0.0))
     control = ["tran 10n {:g} 0 20n".format(STOP)]
     control += [f"let {name} = v({node})" for name, node in zip(names, NODES)]
     control += ["wrdata startup_tran.txt " + " ".join(names)]
     run_deck(corner, "startup_tran", fixture(corner, stimulus), control)
     data = measure.read_wrdata(corner.workdir / "startup_tran.txt", ["time"] + names)
 
-    # the final window must be flat, or the run was too short to call
-    worst = measure.worst([settle_time(data["time"], data[name], TOLERANCE, node)
-                           for name, node in zip(names, NODES)], "max")
-    if worst > 0.8 * STOP:
-        raise measure.MeasureError(f"nodes settle only at {worst * 1e6:.1f} us, too near the end of the run")
+    # A node that a latched loop or a dead bias holds away from its operating
+    # point never settles, however still it is: it gets the whole run.
+    times = []
+    for name, node in zip(names, NODES):
+        settled = measure.settle_time(data["time"], data[name], target[name], TOLERANCE)
+        if settled is None:
+            print(f"{node} ends at {data[name][-1]:.4f} V, not at its operating point {target[name]:.4f} V",
+                  file=sys.stderr)
+            settled = STOP
+        times.append(settled)
+    final_error = measure.worst([abs(data[name][-1] - target[name]) for name in names], "max")
+    f_index, tap_index = NODES.index("xdut.xreg.f"), NODES.index("xdut.xreg.vtap")
+    tap_error = abs(data[names[f_index]][-1] - data[names[tap_index]][-1])
+
     measure.print_figure("code", code)
     measure.print_figure("vreg_v", float(data["n0"][-1]))
-    measure.print_figure("settle_us", worst * 1e6)
+    measure.print_figure("final_error_mv", final_error * 1e3)
+    measure.print_figure("f_tap_error_mv", tap_error * 1e3)
+    measure.print_figure("settle_us", measure.worst(times, "max") * 1e6)
 
 
 if __name__ == "__main__":

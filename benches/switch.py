@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """switch: range change both ways with a DC input, error 1 us after each switch against the final level."""
-from nicaf_bench import (RAMP, Search, Stimulus, code_bits, corner_from_env, fixture, main_guard, operating_point,
-                         pin_wave, run_deck, supply_ramp)
+from nicaf_bench import (CODES, RAMP, Search, Stimulus, code_bits, corner_from_env, fixture, main_guard,
+                         operating_point, pin_wave, run_deck, supply_ramp)
 import measure
 
 INPUT_DC = 0.1            # differential DC input
@@ -15,11 +15,24 @@ def final_level(corner, code, band, name):
     return operating_point(corner, name, fixture(corner, stimulus), {"out": "v(outp) - v(outn)"})["out"]
 
 
+def next_best(search, code):
+    """The neighbour of code whose cutoff lies nearest the range's nominal."""
+    target = search.corner.nominal_hz
+    neighbours = [c for c in (code - 1, code + 1) if 0 <= c < CODES]
+    return min(neighbours, key=lambda c: abs(search.cutoff(c) - target))
+
+
 def switch():
     wide = corner_from_env(band_mhz=10)
     narrow = corner_from_env(band_mhz=5)
     code_wide = Search(wide).best()
-    code_narrow = Search(narrow).best()
+    search_narrow = Search(narrow)
+    code_narrow = search_narrow.best()
+
+    # The two ranges often share their best code. The 5 MHz state then takes the
+    # next nearest, so the code lines switch together with the band.
+    if code_narrow == code_wide:
+        code_narrow = next_best(search_narrow, code_wide)
     level_wide = final_level(wide, code_wide, 0, "switch_op_10")
     level_narrow = final_level(wide, code_narrow, 1, "switch_op_5")
 

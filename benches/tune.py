@@ -29,6 +29,7 @@ def tune():
     rows = "\n".join(f"{f:.6e} {m:.6f}" for f, m in zip(freq, mag))
     (corner.workdir / "best_response.txt").write_text(f"frequency gain_db\n{rows}\n")
     measure.print_figure("code", code)
+    measure.print_figure("code_margin", min(code, CODES - 1 - code))
     measure.print_figure("fc_mhz", fc / 1e6)
     measure.print_figure("fc_error_pct", 100 * (fc - nominal) / nominal)
     measure.print_figure("fc_untrimmed_error_pct", 100 * (search.cutoff(MID_CODE) - nominal) / nominal)

@@ -4,7 +4,7 @@ from .figures import print_figure, worst
 from .noise import integrate_noise_vrms
 from .response import (attenuation_db, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
                        passband_error_db, phase_margin_deg)
-from .waveform import harmonic_dbc, settle_error_pct
+from .waveform import harmonic_dbc, settle_error_pct, settle_time
 from .wrdata import read_wrdata
 
 __all__ = [
@@ -18,6 +18,7 @@ __all__ = [
     "passband_error_db",
     "harmonic_dbc",
     "settle_error_pct",
+    "settle_time",
     "phase_margin_deg",
     "integrate_noise_vrms",
     "worst",

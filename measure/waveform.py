@@ -79,3 +79,22 @@ def settle_error_pct(time, signal, t_check, final, reference=None):
         raise MeasureError("the reference level is 0, so a relative error has no meaning")
     level = float(np.interp(t_check, time, signal))
     return 100 * abs(level - final) / abs(reference)
+
+
+def settle_time(time, signal, target, tolerance):
+    """Time from which the signal stays within tolerance of target, or None if it ends outside."""
+    time, signal = _waveform(time, signal)
+    target = number(target, "target")
+    tolerance = positive(tolerance, "tolerance")
+    outside = np.flatnonzero(np.abs(signal - target) > tolerance)
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        return None
+
+    # crossing into the band, linear between the two samples
+    low, high = signal[last], signal[last + 1]
+    edge = target + math.copysign(tolerance, low - target)
+    fraction = (edge - low) / (high - low)
+    return float(time[last] + fraction * (time[last + 1] - time[last]))

@@ -142,6 +142,35 @@ def test_settle_error_of_an_exponential():
         measure.settle_error_pct(time, signal, 1e-6, 0.0)
 
 
+def test_settle_time_of_an_exponential_against_its_target():
+    time = np.linspace(0, 4e-6, 4001)
+    signal = 0.6 * (1 - np.exp(-time / 0.2e-6))
+    expected = -0.2e-6 * math.log(2e-3 / 0.6)
+    assert measure.settle_time(time, signal, 0.6, 2e-3) == pytest.approx(expected, rel=1e-3)
+    falling = 1.2 - signal
+    assert measure.settle_time(time, falling, 0.6, 2e-3) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(time, signal, 0.6, 4e-3) == pytest.approx(expected - 0.2e-6 * math.log(2), rel=1e-3)
+
+
+def test_settle_time_of_a_node_that_never_reaches_its_target():
+    time = np.linspace(0, 4e-6, 401)
+    held = np.zeros(time.size)
+    assert measure.settle_time(time, held, 0.6, 2e-3) is None
+    wrong_level = 0.5 * (1 - np.exp(-time / 0.2e-6))
+    assert measure.settle_time(time, wrong_level, 0.6, 2e-3) is None
+    assert measure.settle_time(time, np.full(time.size, 0.6), 0.6, 2e-3) == 0.0
+
+
+def test_settle_time_refuses_bad_input():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="tolerance must be positive"):
+        measure.settle_time(time, np.zeros(11), 0.0, 0.0)
+    with pytest.raises(MeasureError, match="has 10 points"):
+        measure.settle_time(time, np.zeros(10), 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="target is nan"):
+        measure.settle_time(time, np.zeros(11), float("nan"), 1e-3)
+
+
 def test_phase_margin_of_a_two_pole_loop():
     gain, pole1, pole2 = 1e3, 1e4, 1e7
     # |T| = 1 is a quadratic in f^2

@@ -1,16 +1,13 @@
-* nicaf_gm_in block bench: Gm, common-mode transconductance, copy gain, output conductance
-* the real regulator and decoder at code 8
-Vdd vdd 0 {vdd}
-Vref vref 0 {vref}
-* iref from a PMOS mirror on vdd, as a bias block feeds it
-Birefset irefd 0 i = {iref}*tanh(v(irefd)/0.03)
-XMirefd irefd irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
-XMirefo iref irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
-Vc0 code0 0 0
-Vc1 code1 0 0
-Vc2 code2 0 0
-Vc3 code3 0 {vdd}
-Vb band 0 0
+#!/usr/bin/env python3
+"""gm_in: bq1's input cell alone at the corner's best code, with the real regulator and decoder."""
+from nicaf_bench import (Search, code_bits, corner_from_env, iref_mirror, main_guard, pin_source, printed_values,
+                         run_deck)
+import measure
+
+FIGURES = ["idd_cell_ua", "vreg_v", "gm_ms", "copy_error_pct", "f_yp_mhz", "cm_ratio_pct", "cm_ratio_10m_pct",
+           "conversion_pct", "a0_db"]
+
+CELL = """\
 Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
 Xreg vdd 0 vref iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
@@ -27,9 +24,9 @@ Vop outp om dc 0 ac 0
 Von outn om 0
 Vrail vreg vcell 0
 Xdut inp inn outp outn vcell 0 nicaf_gm_in
+"""
 
-.control
-set num_threads=1
+CONTROL = """\
 op
 let idd_cell_ua = i(vrail)*1e6
 let vreg_v = v(vreg)
@@ -71,5 +68,30 @@ let gout = abs(i(vop))
 meas ac gout_s find gout at=100k
 let a0_db = 20*log10(2*$gm_value/gout_s)
 print a0_db
-.endc
-.end
+"""
+
+
+def gm_in():
+    corner = corner_from_env(band_mhz=10)
+    code = Search(corner).best()
+    lines = [
+        f"* nicaf_gm_in block bench, {corner.name}, code {code}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"Vdd vdd 0 dc {corner.vdd:g}",
+        f"Vref vref 0 dc {corner.vref:g}",
+    ]
+    lines += iref_mirror(corner.iref)
+    for bit, level in enumerate(code_bits(code)):
+        lines += pin_source(f"code{bit}", f"code{bit}", level * corner.vdd)
+    lines += pin_source("band", "band", 0.0)
+    lines += CELL.splitlines()
+    log = run_deck(corner, "gm_in", lines, CONTROL.splitlines())
+    values = printed_values(log, FIGURES, "gm_in")
+    measure.print_figure("code", code)
+    for name in FIGURES:
+        measure.print_figure(name, values[name])
+
+
+if __name__ == "__main__":
+    main_guard(gm_in)
