@@ -9,7 +9,7 @@ CODES = (0, 15)
 TAP_TOLERANCE = 2e-3
 PASS = "@n.xdut.xreg.xmp.nsg13_lv_pmos"
 EA_PMOS = "@n.xdut.xreg.xea.xmop.nsg13_lv_pmos"
-EA_NMOS = "@n.xdut.xreg.xea.xmoc.nsg13_lv_nmos"
+EA_NMOS = "@n.xdut.xreg.xea.xmin.nsg13_lv_nmos"
 
 # Middlebrook voltage injection between F and the amplifier input, and a double
 # injection at the stack sink's gate, put into a copy of the regulator.

@@ -8,21 +8,14 @@ XMfp vss inp shp shp sg13_lv_pmos w=5u l=2u ng=1      ; lifts inp by about 0.5 V
 XMfn vss inn shn shn sg13_lv_pmos w=5u l=2u ng=1      ; same as XMfp
 
 * input pair
-XMip dp shp tail vss sg13_lv_nmos w=10u l=2u ng=2     ; near weak inversion, low Vgs leaves the tail about 0.25 V
-XMin dn shn tail vss sg13_lv_nmos w=10u l=2u ng=2     ; same as XMip
+* The pair is long because its output conductance, about eight times the
+* mirror's, sets the gain. At 32 um the gain is near 60, which keeps F within
+* about 1.3 mV of the tap while pg moves over codes and corners.
+XMip dp shp tail vss sg13_lv_nmos w=5u l=32u ng=1     ; F side, drives the mirror diode so pg rises with F
+XMin out shn tail vss sg13_lv_nmos w=5u l=32u ng=1    ; same as XMip, tap side
 XMt tail nbias vss vss sg13_lv_nmos w=6u l=4u ng=3    ; 2 uA tail, three units of the bias mirror
 
-* PMOS mirrors
-XMdp dp dp vdd vdd sg13_lv_pmos w=20u l=4u ng=4       ; weak inversion, so out can rise to within 0.25 V of vdd
-XMop out dp vdd vdd sg13_lv_pmos w=20u l=4u ng=4      ; same as XMdp
-XMdn dn dn vdd vdd sg13_lv_pmos w=20u l=4u ng=4       ; same as XMdp
-XMon ni dn vdd vdd sg13_lv_pmos w=20u l=4u ng=4       ; same as XMdp
-
-* cascoded NMOS mirror
-* An NMOS alone gives a gain near 30 at any length in this kit, so the
-* output branch is cascoded. The gain then comes from the PMOS side.
-XMnc ni ni nm vss sg13_lv_nmos w=2u l=4u ng=1         ; cascode diode, 1 uA
-XMnb nm nm vss vss sg13_lv_nmos w=2u l=4u ng=1        ; mirror diode, 1 uA
-XMoc out ni no vss sg13_lv_nmos w=2u l=4u ng=1        ; same as XMnc
-XMob no nm vss vss sg13_lv_nmos w=2u l=4u ng=1        ; same as XMnb
+* PMOS mirror
+XMdp dp dp vdd vdd sg13_lv_pmos w=25u l=8u ng=5       ; weak inversion, diode near the pass gate voltage so the offset stays small
+XMop out dp vdd vdd sg13_lv_pmos w=25u l=8u ng=5      ; same as XMdp
 .ends nicaf_ea
