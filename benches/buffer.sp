@@ -1,7 +1,6 @@
 * buffer: closed-loop response of the output follower into 1 pF, codes 0 and 15
 .param allbits=0
 Vdd vdd 0 {vdd}
-Vref vref 0 {vref}
 * iref from a PMOS mirror on vdd, as a bias block feeds it
 Birefset irefd 0 i = {iref}*tanh(v(irefd)/0.03)
 XMirefd irefd irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
@@ -20,7 +19,7 @@ Vb bd 0 0
 Rb bd band 1k
 
 Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
-Xreg vdd 0 vref iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
+Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * 100 ohm differential source around vcm
 Vsp sp vcm dc 0 ac 0.5

@@ -1,7 +1,6 @@
 * nicaf_gm block bench: Gm, common-mode transconductance, copy gain, output conductance
 * the real regulator and decoder at code 8
 Vdd vdd 0 {vdd}
-Vref vref 0 {vref}
 * iref from a PMOS mirror on vdd, as a bias block feeds it
 Birefset irefd 0 i = {iref}*tanh(v(irefd)/0.03)
 XMirefd irefd irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
@@ -12,7 +11,7 @@ Vc2 code2 0 0
 Vc3 code3 0 {vdd}
 Vb band 0 0
 Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
-Xreg vdd 0 vref iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
+Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * trip point reference, a unit inverter tied in to out
 XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2

@@ -9,7 +9,7 @@ FIGURES = ["idd_cell_ua", "vreg_v", "gm_ms", "copy_error_pct", "f_yp_mhz", "cm_r
 
 CELL = """\
 Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
-Xreg vdd 0 vref iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
+Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * trip point reference, a unit inverter tied in to out
 XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
@@ -79,7 +79,6 @@ def gm_in():
         f".include {corner.header}",
         f".include {corner.netlist}",
         f"Vdd vdd 0 dc {corner.vdd:g}",
-        f"Vref vref 0 dc {corner.vref:g}",
     ]
     lines += iref_mirror(corner.iref)
     for bit, level in enumerate(code_bits(code)):

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""loop: tuning regulator phase margin at codes 0 and 15 with the whole filter as its load."""
+"""loop: tuning regulator phase margin at codes 0 and 15, and regulation at every code, with the whole filter as load."""
 import numpy
 
 from nicaf_bench import BenchError, Stimulus, corner_from_env, fixture, main_guard, printed_values, run_deck
 import measure
 
-CODES = (0, 15)
+CODES = 16
+SWEPT = (0, 15)
 TAP_TOLERANCE = 2e-3
 PASS = "@n.xdut.xreg.xmp.nsg13_lv_pmos"
 EA_PMOS = "@n.xdut.xreg.xea.xmop.nsg13_lv_pmos"
@@ -54,56 +55,76 @@ def sink_return_ratio(voltage, current):
     return (voltage * current - 1) / (voltage + current + 2)
 
 
+OPERATING_POINT = [
+    "op",
+    "let op_vreg = v(xdut.vreg)",
+    "let op_f = v(xdut.xreg.f)",
+    "let op_vtap = v(xdut.xreg.vtap)",
+    f"let op_pass_vds = {PASS}[vds]",
+    f"let op_pass_vdss = {PASS}[vdss]",
+    f"let op_eap_vds = {EA_PMOS}[vds]",
+    f"let op_eap_vdss = {EA_PMOS}[vdss]",
+    f"let op_ean_vds = {EA_NMOS}[vds]",
+    f"let op_ean_vdss = {EA_NMOS}[vdss]",
+    "print op_vreg op_f op_vtap op_pass_vds op_pass_vdss op_eap_vds op_eap_vdss op_ean_vds op_ean_vdss",
+]
+
+RETURN_RATIOS = [
+    "alter @v.xdut.xreg.vmain[acmag] = 1",
+    "ac dec 20 10 1g",
+    "let main_t = -v(xdut.xreg.f)/v(xdut.xreg.fa)",
+    "wrdata {name}_main.txt main_t",
+    "alter @v.xdut.xreg.vmain[acmag] = 0",
+    "alter @v.xdut.xreg.vsink[acmag] = 1",
+    "ac dec 20 10 1g",
+    "let sink_tv = -v(xdut.xreg.gs)/v(xdut.xreg.gsa)",
+    "wrdata {name}_sinkv.txt sink_tv",
+    "alter @v.xdut.xreg.vsink[acmag] = 0",
+    "alter @i.xdut.xreg.isink[acmag] = 1",
+    "ac dec 20 10 1g",
+    "let sink_ti = (1 + i(v.xdut.xreg.vsink))/(-i(v.xdut.xreg.vsink))",
+    "wrdata {name}_sinki.txt sink_ti",
+]
+
+
+def margins(corner, name, code):
+    main = measure.read_wrdata(corner.workdir / f"{name}_main.txt", ["frequency", "main_t"])
+    voltage = measure.read_wrdata(corner.workdir / f"{name}_sinkv.txt", ["frequency", "sink_tv"])
+    current = measure.read_wrdata(corner.workdir / f"{name}_sinki.txt", ["frequency", "sink_ti"])
+    if not numpy.array_equal(voltage["frequency"], current["frequency"]):
+        raise measure.MeasureError(f"code {code}: the two sink sweeps differ")
+    sink = sink_return_ratio(voltage["sink_tv"], current["sink_ti"])
+    return (measure.phase_margin_deg(main["frequency"], main["main_t"]),
+            measure.phase_margin_deg(voltage["frequency"], sink))
+
+
 def loop():
     corner = corner_from_env(band_mhz=10)
     netlist = broken_netlist(corner)
-    for code in CODES:
+    states = {}
+    for code in range(CODES):
         name = f"loop_c{code:02d}"
         lines = fixture(corner, Stimulus(code, corner.band, diff_ac=0.0))
         lines = [line.replace(f".include {corner.netlist}", f".include {netlist}") for line in lines]
-        control = [
-            "op",
-            "let op_vreg = v(xdut.vreg)",
-            "let op_f = v(xdut.xreg.f)",
-            "let op_vtap = v(xdut.xreg.vtap)",
-            f"let op_pass_vds = {PASS}[vds]",
-            f"let op_pass_vdss = {PASS}[vdss]",
-            f"let op_eap_vds = {EA_PMOS}[vds]",
-            f"let op_eap_vdss = {EA_PMOS}[vdss]",
-            f"let op_ean_vds = {EA_NMOS}[vds]",
-            f"let op_ean_vdss = {EA_NMOS}[vdss]",
-            "print op_vreg op_f op_vtap op_pass_vds op_pass_vdss op_eap_vds op_eap_vdss op_ean_vds op_ean_vdss",
-            "alter @v.xdut.xreg.vmain[acmag] = 1",
-            "ac dec 20 10 1g",
-            "let main_t = -v(xdut.xreg.f)/v(xdut.xreg.fa)",
-            f"wrdata {name}_main.txt main_t",
-            "alter @v.xdut.xreg.vmain[acmag] = 0",
-            "alter @v.xdut.xreg.vsink[acmag] = 1",
-            "ac dec 20 10 1g",
-            "let sink_tv = -v(xdut.xreg.gs)/v(xdut.xreg.gsa)",
-            f"wrdata {name}_sinkv.txt sink_tv",
-            "alter @v.xdut.xreg.vsink[acmag] = 0",
-            "alter @i.xdut.xreg.isink[acmag] = 1",
-            "ac dec 20 10 1g",
-            "let sink_ti = (1 + i(v.xdut.xreg.vsink))/(-i(v.xdut.xreg.vsink))",
-            f"wrdata {name}_sinki.txt sink_ti",
-        ]
-        log = run_deck(corner, name, lines, control)
-        values = regulation(log, code)
+        control = OPERATING_POINT + ([line.format(name=name) for line in RETURN_RATIOS] if code in SWEPT else [])
+        states[code] = regulation(run_deck(corner, name, lines, control), code)
+        if code not in SWEPT:
+            continue
 
-        main = measure.read_wrdata(corner.workdir / f"{name}_main.txt", ["frequency", "main_t"])
-        voltage = measure.read_wrdata(corner.workdir / f"{name}_sinkv.txt", ["frequency", "sink_tv"])
-        current = measure.read_wrdata(corner.workdir / f"{name}_sinki.txt", ["frequency", "sink_ti"])
-        if not numpy.array_equal(voltage["frequency"], current["frequency"]):
-            raise measure.MeasureError(f"code {code}: the two sink sweeps differ")
-        sink = sink_return_ratio(voltage["sink_tv"], current["sink_ti"])
+        main_pm, sink_pm = margins(corner, name, code)
+        measure.print_figure("pm_deg", main_pm)
+        measure.print_figure("sink_pm_deg", sink_pm)
+        measure.print_figure(f"vreg_code{code}_v", states[code]["op_vreg"])
 
-        measure.print_figure("pm_deg", measure.phase_margin_deg(main["frequency"], main["main_t"]))
-        measure.print_figure("sink_pm_deg", measure.phase_margin_deg(voltage["frequency"], sink))
-        measure.print_figure(f"vreg_code{code}_v", values["op_vreg"])
-        if code == CODES[-1]:
-            measure.print_figure("headroom_mv", 1e3 * (corner.vdd - values["op_vreg"]))
-            measure.print_figure("pass_margin_mv", 1e3 * (abs(values["op_pass_vds"]) - abs(values["op_pass_vdss"])))
+    # every code regulates, and each one lifts vreg above the last
+    top = states[CODES - 1]
+    measure.print_figure("headroom_mv", 1e3 * (corner.vdd - top["op_vreg"]))
+    measure.print_figure("pass_margin_mv", 1e3 * measure.worst(
+        [abs(state["op_pass_vds"]) - abs(state["op_pass_vdss"]) for state in states.values()], "min"))
+    measure.print_figure("tap_error_mv", 1e3 * measure.worst(
+        [abs(state["op_f"] - state["op_vtap"]) for state in states.values()], "max"))
+    measure.print_figure("vreg_step_min_mv", 1e3 * measure.worst(
+        [states[code]["op_vreg"] - states[code - 1]["op_vreg"] for code in range(1, CODES)], "min"))
 
 
 if __name__ == "__main__":

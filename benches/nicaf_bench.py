@@ -29,7 +29,6 @@ class Corner:
     netlist: Path
     workdir: Path
     vdd: float
-    vref: float
     iref: float
     band_mhz: int
     name: str = "tt"
@@ -50,7 +49,6 @@ def corner_from_env(band_mhz=None):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         workdir = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
         iref = float(os.environ["SIGNOFF_IREF"])
     except KeyError as missing:
         raise BenchError(f"the sign-off environment has no {missing}") from None
@@ -61,7 +59,7 @@ def corner_from_env(band_mhz=None):
         band_mhz = int(float(os.environ.get("SIGNOFF_BAND_MHZ", "10")))
     if band_mhz not in (5, 10):
         raise BenchError(f"band_mhz must be 5 or 10, got {band_mhz}")
-    return Corner(header, netlist, workdir, vdd, vref, iref, band_mhz,
+    return Corner(header, netlist, workdir, vdd, iref, band_mhz,
                   os.environ.get("SIGNOFF_CORNER", "tt"))
 
 
@@ -123,7 +121,6 @@ def fixture(corner, stimulus, extra=()):
         f".include {corner.netlist}",
         f".include {ROOT / 'cells' / 'nicaf.sp'}",
         stimulus.supply or f"Vdd vdd 0 dc {vdd:g}",
-        f"Vref vref 0 dc {corner.vref:g}",
     ]
     lines += iref_mirror(corner.iref)
 
@@ -141,7 +138,7 @@ def fixture(corner, stimulus, extra=()):
         f"Vcm vcmx vcm dc 0 ac {stimulus.cm_ac:g}",
         f"Rsp sp inp {SOURCE_OHMS:g}",
         f"Rsn sn inn {SOURCE_OHMS:g}",
-        "Xdut inp inn outp outn vcm vref iref code0 code1 code2 code3 band vdd 0 nicaf",
+        "Xdut inp inn outp outn vcm iref code0 code1 code2 code3 band vdd 0 nicaf",
         f"Clp outp 0 {LOAD_FARADS:g}",
         f"Cln outn 0 {LOAD_FARADS:g}",
     ]

@@ -1,11 +1,11 @@
 * nicaf: fourth-order Gm-C low-pass channel filter, 5 or 10 MHz
-.subckt nicaf inp inn outp outn vcm vref iref code0 code1 code2 code3 band vdd vss
+.subckt nicaf inp inn outp outn vcm iref code0 code1 code2 code3 band vdd vss
 
 * code and range decoder, kit standard cells on vdd
 Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd vss nicaf_ctrl
 
 * tuning regulator, sets the cells' rail
-Xreg vdd vss vref iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
+Xreg vdd vss iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * signal path
 Xbq1 inp inn m1p m1n vreg vss band_en nicaf_bq1

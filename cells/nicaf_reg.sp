@@ -1,5 +1,5 @@
 * nicaf_reg tuning regulator for the Gm-C cells
-.subckt nicaf_reg vdd vss vref iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm
+.subckt nicaf_reg vdd vss iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm
 
 * bias from iref
 XMb0c iref ncas bm vss sg13_lv_nmos w=30u l=2u ng=15  ; cascode, holds the master near the Vds of its copies
@@ -11,27 +11,31 @@ XMb2 pbias pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2  ; PMOS bias diode, 1 uA p
 XMb3 ncas pbias vdd vdd sg13_lv_pmos w=5u l=4u ng=1    ; 1 uA for the cascode bias
 XMb4 ncas ncas vss vss sg13_lv_nmos w=1u l=8u ng=1     ; high density puts the mirror Vds near 0.15 V
 
-* ladder, 15 uA from vref
-XR0 tap0 vss vss rppd w=2u l=4.89u        ; 10.0 mV
-XR1 tap1 tap0 vss rppd w=2u l=2.56u       ; 5.5 mV step
-XR2 tap2 tap1 vss rppd w=2u l=2.77u       ; 5.9 mV step
-XR3 tap3 tap2 vss rppd w=2u l=2.87u       ; 6.1 mV step
-XR4 tap4 tap3 vss rppd w=2u l=3.08u       ; 6.5 mV step
-XR5 tap5 tap4 vss rppd w=2u l=3.23u       ; 6.8 mV step
-XR6 tap6 tap5 vss rppd w=2u l=3.39u       ; 7.1 mV step
-XR7 tap7 tap6 vss rppd w=2u l=3.65u       ; 7.6 mV step
-XR8 tap8 tap7 vss rppd w=2u l=3.80u       ; 7.9 mV step
-XR9 tap9 tap8 vss rppd w=2u l=4.06u       ; 8.4 mV step
-XR10 tap10 tap9 vss rppd w=2u l=4.27u     ; 8.8 mV step
-XR11 tap11 tap10 vss rppd w=2u l=4.48u    ; 9.2 mV step
-XR12 tap12 tap11 vss rppd w=2u l=4.79u    ; 9.8 mV step
-XR13 tap13 tap12 vss rppd w=2u l=5.00u    ; 10.2 mV step
-XR14 tap14 tap13 vss rppd w=2u l=5.31u    ; 10.8 mV step
-XR15 tap15 tap14 vss rppd w=2u l=5.62u    ; 11.4 mV step
-XR16a top1 tap15 vss rppd w=2u l=60.36u   ; quarter of the 468.0 mV top section
-XR16b top2 top1 vss rppd w=2u l=60.36u    ; same as XR16a
-XR16c top3 top2 vss rppd w=2u l=60.36u    ; same as XR16a
-XR16d vref top3 vss rppd w=2u l=60.36u    ; same as XR16a
+* tap ladder
+* The ladder carries a PTAT current, so every tap rises with temperature. The cells
+* need more overdrive when hot for the same gm (mobility), and the cold corners, where
+* the stack voltage is highest, get lower taps and keep their headroom at code 15.
+* Taps scale with the ratio of the ladder to XRw3, so the rppd corner drops out.
+XR0 tap0 vss vss rppd w=2u l=13.89u        ; 12.1 mV at tt
+XR1 tap1 tap0 vss rppd w=2u l=7.64u        ; 18.7 mV
+XR2 tap2 tap1 vss rppd w=2u l=8.19u        ; 25.8 mV
+XR3 tap3 tap2 vss rppd w=2u l=8.47u        ; 33.2 mV
+XR4 tap4 tap3 vss rppd w=2u l=9.03u        ; 41.0 mV
+XR5 tap5 tap4 vss rppd w=2u l=9.44u        ; 49.2 mV
+XR6 tap6 tap5 vss rppd w=2u l=9.86u        ; 57.8 mV
+XR7 tap7 tap6 vss rppd w=2u l=10.56u       ; 67.0 mV
+XR8 tap8 tap7 vss rppd w=2u l=10.97u       ; 76.5 mV
+XR9 tap9 tap8 vss rppd w=2u l=11.67u       ; 86.7 mV
+XR10 tap10 tap9 vss rppd w=2u l=12.22u     ; 97.3 mV
+XR11 tap11 tap10 vss rppd w=2u l=12.78u    ; 108.4 mV
+XR12 tap12 tap11 vss rppd w=2u l=13.61u    ; 120.2 mV
+XR13 tap13 tap12 vss rppd w=2u l=14.17u    ; 132.6 mV
+XR14 tap14 tap13 vss rppd w=2u l=15.00u    ; 145.6 mV
+XR15 tap15 tap14 vss rppd w=2u l=15.83u    ; 159.3 mV
+XMw3 pd wd wr vss sg13_lv_nmos w=240u l=1u ng=48         ; Widlar leg on XMw1, 48 units, 2 uA
+XRw3 wr vss vss rppd w=2u l=400u                         ; sets the PTAT current, same width as the taps
+XMpd pd pd vdd vdd sg13_lv_pmos w=10u l=4u ng=2          ; mirror diode, 1 uA per finger
+XMpo tap15 pd vdd vdd sg13_lv_pmos w=30u l=4u ng=6       ; 6.3 uA into the ladder at tt
 
 * tap select
 * The switches carry no DC current, so their on resistance does not shift the tap.

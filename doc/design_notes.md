@@ -8,7 +8,7 @@ A first hand sweep with single-finger devices gave an inverter whose gm fell whe
 
 ## Intrinsic gain of the NMOS
 
-The plan asked for A0 = 2 Gm/g_out of at least 40 dB. sg13_lv_nmos gives gm/gds of only 23 to 35 at gm/ID near 15, whatever the length from 0.5 to 2 um (`make gmid`, build/gmid/gmid.csv), so the inverter cell reaches A0 = 30 dB (30.1, 31.3 and 28.7 dB at tt, ss_cold and ff_hot, `signoff sim` of the `gm` bench at commit 7cb4abf, real regulator at code 8). Left alone, the three cell outputs on each biquad's first node add 0.19 Gm of damping and the DC gain of each biquad falls by 0.6 dB. We null the output conductance in the common-mode loads instead. In each load the cross-driven inverters are stronger than the self-connected ones by the output conductance of the cells on that node, so the pair is a small negative conductance for the differential signal and still a positive one for the common mode. Because g_out tracks G over code and corner, the cancellation holds within about 15 % of g_out.
+The plan asked for A0 = 2 Gm/g_out of at least 40 dB. sg13_lv_nmos gives gm/gds of only 23 to 35 at gm/ID near 15, whatever the length from 0.5 to 2 um (`make gmid`, build/gmid/gmid.csv), so the inverter cell reaches A0 = 30 dB (30.1, 31.3 and 28.7 dB at tt, ss_cold and ff_hot, `signoff sim` of the `gm` bench at commit 7cb4abf, real regulator at code 8). Here g_out is the conductance of one output side, and a differential load sees half of it. At A0 = 30 dB each side has g_out = 0.063 Gm, so left alone the three cell outputs on each biquad's first node add 0.095 Gm to the damping cell's Gm, the single output on node 2 adds 0.032 Gm, and the DC gain of each biquad falls by 0.3 dB. We null the output conductance in the common-mode loads instead. In each load the cross-driven inverters are stronger than the self-connected ones by the output conductance of the cells on that node, so the pair is a small negative conductance for the differential signal and still a positive one for the common mode. Because g_out tracks G over code and corner, the cancellation holds within about 15 % of g_out.
 
 ## Copy gain of the full-size copy stage
 
