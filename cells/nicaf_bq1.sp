@@ -8,12 +8,24 @@ Xfb outp outn n1n n1p vreg vss nicaf_gm         ; feedback, inverting
 X2 n1p n1n outp outn vreg vss nicaf_gm          ; second integrator
 
 * common-mode loads
-Xl1 n1p n1n vreg vss nicaf_cml3
+Xl1 n1p n1n vreg vss nicaf_cml_in    ; sized for the input cell's lower output conductance
 Xl2 outp outn vreg vss nicaf_cml1
 
-* integrating capacitors, split in two antiparallel halves for symmetry
-XC1a n1p n1n cap_cmim w=51.1u l=51.1u        ; C1 = 7.84 pF at Gm 0.91 mS, Q 0.541, 10 MHz
-XC1b n1n n1p cap_cmim w=51.1u l=51.1u        ; second half
+* first integrating capacitor, 2 C1 from each node to vss
+* C1 is grounded rather than floating, at four times the MIM area, so that node 1 also has
+* 15.7 pF per side for the common mode. The input cell's common-mode current rises with
+* frequency past its copy pole, and without this capacitance the common-mode swing on node 1
+* reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
+XC1p1 n1p vss cap_cmim w=51.1u l=51.1u       ; C1 = 7.84 pF at Gm 0.91 mS, Q 0.541, 10 MHz
+XC1p2 n1p vss cap_cmim w=51.1u l=51.1u
+XC1p3 n1p vss cap_cmim w=51.1u l=51.1u
+XC1p4 n1p vss cap_cmim w=51.1u l=51.1u
+XC1n1 n1n vss cap_cmim w=51.1u l=51.1u
+XC1n2 n1n vss cap_cmim w=51.1u l=51.1u
+XC1n3 n1n vss cap_cmim w=51.1u l=51.1u
+XC1n4 n1n vss cap_cmim w=51.1u l=51.1u
+
+* second integrating capacitor, split in two antiparallel halves for symmetry
 XC2a outp outn cap_cmim w=94.4u l=94.4u      ; C2 = 26.8 pF
 XC2b outn outp cap_cmim w=94.4u l=94.4u      ; second half
 
