@@ -11,6 +11,7 @@ TAP_TOLERANCE = 2e-3
 PASS = "@n.xdut.xreg.xmp.nsg13_lv_pmos"
 EA_PMOS = "@n.xdut.xreg.xea.xmop.nsg13_lv_pmos"
 EA_NMOS = "@n.xdut.xreg.xea.xmin.nsg13_lv_nmos"
+EA_TAIL = "@n.xdut.xreg.xea.xmt.nsg13_lv_nmos"
 
 # Middlebrook voltage injection between F and the amplifier input, and a double
 # injection at the stack sink's gate, put into a copy of the regulator.
@@ -35,7 +36,7 @@ def broken_netlist(corner):
 def regulation(log, code):
     """Operating point of the regulator; raises when it is not regulating."""
     needed = ["op_vreg", "op_f", "op_vtap", "op_pass_vds", "op_pass_vdss", "op_eap_vds", "op_eap_vdss",
-              "op_ean_vds", "op_ean_vdss"]
+              "op_ean_vds", "op_ean_vdss", "op_tail_vds", "op_tail_vdss"]
     values = printed_values(log, needed, f"code {code}")
     faults = []
     if abs(values["op_pass_vds"]) <= abs(values["op_pass_vdss"]):
@@ -43,6 +44,8 @@ def regulation(log, code):
     for name in ("eap", "ean"):
         if abs(values[f"op_{name}_vds"]) <= abs(values[f"op_{name}_vdss"]):
             faults.append("the amplifier output is at a rail")
+    if abs(values["op_tail_vds"]) <= abs(values["op_tail_vdss"]):
+        faults.append("the amplifier's tail is out of saturation, so its inputs are below their range")
     if abs(values["op_f"] - values["op_vtap"]) > TAP_TOLERANCE:
         faults.append(f"F misses the tap by {1e3 * (values['op_f'] - values['op_vtap']):.1f} mV")
     if faults:
@@ -66,7 +69,10 @@ OPERATING_POINT = [
     f"let op_eap_vdss = {EA_PMOS}[vdss]",
     f"let op_ean_vds = {EA_NMOS}[vds]",
     f"let op_ean_vdss = {EA_NMOS}[vdss]",
+    f"let op_tail_vds = {EA_TAIL}[vds]",
+    f"let op_tail_vdss = {EA_TAIL}[vdss]",
     "print op_vreg op_f op_vtap op_pass_vds op_pass_vdss op_eap_vds op_eap_vdss op_ean_vds op_ean_vdss",
+    "print op_tail_vds op_tail_vdss",
 ]
 
 RETURN_RATIOS = [

@@ -2,10 +2,13 @@
 .subckt nicaf_ea inp inn out vdd vss pbias nbias
 
 * level shift
+* The shift sets where the pair sits between its two limits: the tail leaves
+* saturation at code 0 when hot and fast, and XMin at code 15 when hot and slow.
+* At 3.5 um by 4 um each keeps about 40 mV above its saturation voltage.
 XMsp shp pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2   ; 2 uA follower bias, long so both shifts match
 XMsn shn pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=2   ; same as XMsp
-XMfp vss inp shp shp sg13_lv_pmos w=5u l=2u ng=1      ; lifts inp by about 0.5 V, well on source to avoid body effect
-XMfn vss inn shn shn sg13_lv_pmos w=5u l=2u ng=1      ; same as XMfp
+XMfp vss inp shp shp sg13_lv_pmos w=3.5u l=4u ng=1    ; lifts inp by about 0.6 V, well on source to avoid body effect
+XMfn vss inn shn shn sg13_lv_pmos w=3.5u l=4u ng=1    ; same as XMfp
 
 * input pair
 * The pair is long because its output conductance, about eight times the

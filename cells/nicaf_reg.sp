@@ -15,7 +15,8 @@ XMb4 ncas ncas vss vss sg13_lv_nmos w=1u l=8u ng=1     ; high density puts the m
 * The ladder carries a PTAT current, so every tap rises with temperature. The cells
 * need more overdrive when hot for the same gm (mobility), and the cold corners, where
 * the stack voltage is highest, get lower taps and keep their headroom at code 15.
-* Taps scale with the ratio of the ladder to XRw3, so the rppd corner drops out.
+* Taps follow the ratio of the ladder to XRw3, so the rppd corner moves them by
+* only about 2 %, through the Widlar's log term.
 XR0 tap0 vss vss rppd w=2u l=13.89u        ; 12.1 mV at tt
 XR1 tap1 tap0 vss rppd w=2u l=7.64u        ; 18.7 mV
 XR2 tap2 tap1 vss rppd w=2u l=8.19u        ; 25.8 mV
@@ -61,7 +62,7 @@ XMkp x x vreg vreg sg13_lv_pmos w=15u l=0.5u ng=3   ; cell PMOS type, length and
 XMkn x x f vss sg13_lv_nmos w=5u l=0.5u ng=1        ; cell NMOS type, length and finger width
 
 * stack current servo
-* F sits only 10 to 132 mV above vss, so no sink can saturate there and a plain
+* F sits only 10 to 190 mV above vss, so no sink is saturated at every code, and a plain
 * mirror would change the stack current with the code. XMm copies one finger of
 * XMkp and is compared with a third of the stack current at y. XMi, a copy of
 * XMkn, turns the error into the sink gate and holds y near x, so XMm and XMkp
@@ -80,7 +81,7 @@ XMw2 y wd ws vss sg13_lv_nmos w=120u l=1u ng=24       ; 24 units of XMw1, small 
 XRw ws vss vss rppd w=2u l=224u                       ; 2.67 uA at 27 C, rising with temperature
 XMi gs y f vss sg13_lv_nmos w=5u l=0.5u ng=1        ; copy of XMkn so y sits near x
 XMis gs pbias vdd vdd sg13_lv_pmos w=20u l=4u ng=4  ; 4 uA, below the stack density to save current
-XMk f gs vss vss sg13_lv_nmos w=10u l=1u ng=2       ; in triode, sinks 12 uA at 10 mV
+XMk f gs vss vss sg13_lv_nmos w=10u l=1u ng=2       ; sinks 12 uA, in triode at the low codes
 XCg gs vss cap_cmim w=25.8u l=25.8u                 ; 1 pF, slows the sink loop to about 30 MHz at code 15
 
 * error amplifier and pass device
