@@ -13,17 +13,24 @@ Xl2 outp outn vreg vss nicaf_cml1
 
 * first integrating capacitor, 2 C1 from each node to vss
 * C1 is grounded rather than floating, at four times the MIM area, so that node 1 also has
-* 15.7 pF per side for the common mode. The input cell's common-mode current rises with
+* 12.7 pF per side for the common mode. The input cell's common-mode current rises with
 * frequency past its copy pole, and without this capacitance the common-mode swing on node 1
 * reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
-XC1p1 n1p vss cap_cmim w=51.1u l=51.1u       ; C1 = 7.84 pF at Gm 0.91 mS, Q 0.541, 10 MHz
-XC1p2 n1p vss cap_cmim w=51.1u l=51.1u
-XC1p3 n1p vss cap_cmim w=51.1u l=51.1u
-XC1p4 n1p vss cap_cmim w=51.1u l=51.1u
-XC1n1 n1n vss cap_cmim w=51.1u l=51.1u
-XC1n2 n1n vss cap_cmim w=51.1u l=51.1u
-XC1n3 n1n vss cap_cmim w=51.1u l=51.1u
-XC1n4 n1n vss cap_cmim w=51.1u l=51.1u
+XC1p1 n1p vss cap_cmim w=45.95u l=45.95u     ; 3.2 pF, with XCffp 15.7 pF per side: C1 = 7.84 pF at Gm 0.91 mS, Q 0.541
+XC1p2 n1p vss cap_cmim w=45.95u l=45.95u
+XC1p3 n1p vss cap_cmim w=45.95u l=45.95u
+XC1p4 n1p vss cap_cmim w=45.95u l=45.95u
+XC1n1 n1n vss cap_cmim w=45.95u l=45.95u
+XC1n2 n1n vss cap_cmim w=45.95u l=45.95u
+XC1n3 n1n vss cap_cmim w=45.95u l=45.95u
+XC1n4 n1n vss cap_cmim w=45.95u l=45.95u
+
+* copy pole feedforward
+* The input cell's copy stage lags, so a common-mode input leaves a current of about
+* s G/wp v in each output. A capacitor of about G/wp, the copy node's own capacitance, from
+* each input to its node 1 returns that current, and its node end is part of C1.
+XCffp inp n1p cap_cmim w=44.67u l=44.67u     ; 3.0 pF, about G/wp of the input cell
+XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
 * second integrating capacitor, split in two antiparallel halves for symmetry
 XC2a outp outn cap_cmim w=94.4u l=94.4u      ; C2 = 26.8 pF

@@ -16,11 +16,11 @@ With a diode load equal to the copy inverter, the copy gain alpha came out 6 % l
 
 ## Input cell for matching
 
-Fifteen times the unit's gate area by a longer channel does not track: a 1.5 um device sits about 60 mV below the 0.5 um cells in threshold sum (`make gmid`, build/gmid/vth.csv), so in a hand sweep the input cell's Gm drifted by 7 % against the other cells across corners. The input cell (`nicaf_gm_in`) builds each device from three 0.5 um segments in series at three times the width. The gate area is nine times the unit's, the threshold tracks, and the copy pole stays at 51 to 67 MHz over the five corners. Over 30 seeds the cell's common-mode-to-differential conversion at 1 MHz is 0.28 % (sigma) at tt and 0.31 % at ss_cold (`signoff sim` of `gm_in` at commit 54ebf8b, real regulator at code 8). The unit cell's `gm` bench over 30 seeds at tt gives 0.81 % (commit 7cb4abf).
+Fifteen times the unit's gate area by a longer channel does not track: a 1.5 um device sits about 60 mV below the 0.5 um cells in threshold sum (`make gmid`, build/gmid/vth.csv), so in a hand sweep the input cell's Gm drifted by 7 % against the other cells across corners. The input cell (`nicaf_gm_in`) builds each device from three 0.5 um segments in series at three times the width. The gate area is nine times the unit's, the threshold tracks, and the copy pole stays at 51 to 67 MHz over the five corners. Over 30 seeds the cell's common-mode-to-differential conversion at 1 MHz was 0.28 % (sigma) at tt and 0.31 % at ss_cold (`signoff sim` of `gm_in` at commit 54ebf8b, real regulator at code 8). The unit cell's `gm` bench over 30 seeds at tt gives 0.81 % (commit 7cb4abf). The cell was later rebuilt for rejection at the low codes (see "Rejection at speed behind the input cell").
 
 ## Replica stack current density
 
-The plan's replica stack at 2 uA tracked the cells poorly. In a hand sweep the tap needed for the target Gm moved from 0.221 V at ss_cold to 0.267 V at ff_hot, and ss_cold's top tap then had no room under the 1.02 V limit on vreg. Running a half-size replica (5 um / 15 um, one and three fingers) at 8 uA brings its current density near the cells', and in the same sweep the tap needed for the target Gm moved by only 1 mV over tt, ss_cold and ff_hot. The sixteen taps run from 12.9 to 130.3 mV. The sweep left out the stack NMOS's body effect (its source sits on F), which adds about 12 % to the overdrive of each tap. The best codes that the `tune` bench finds (6 at ss_cold, 8 at tt, 10 at ff_hot) show that the tracking still holds.
+The plan's replica stack at 2 uA tracked the cells poorly. In a hand sweep the tap needed for the target Gm moved from 0.221 V at ss_cold to 0.267 V at ff_hot, and ss_cold's top tap then had no room under the 1.02 V limit on vreg. Running a half-size replica (5 um / 15 um, one and three fingers) at 8 uA brings its current density near the cells', and in the same sweep the tap needed for the target Gm moved by only 1 mV over tt, ss_cold and ff_hot. The sixteen taps then ran from 12.9 to 130.3 mV. The sweep left out the stack NMOS's body effect (its source sits on F), which adds about 12 % to the overdrive of each tap. The best codes that the `tune` bench found (6 at ss_cold, 8 at tt, 10 at ff_hot) showed that the tracking held. The taps now carry a PTAT current (see "Trim range that ended at the slowest corner").
 
 ## Slow common mode after power-up
 
@@ -28,19 +28,124 @@ With 100 kOhm bleed resistors on every bank plate, the `startup` bench (stand-in
 
 ## Replica stack current sink in triode
 
-F sits only 13 to 130 mV above vss, so no current sink below the replica stack can be saturated there. A plain mirror let the stack current follow the code (7.95 to 8.71 uA), which put vreg about 9 mV off at code 15 (benches/reg/run_reg.py codes, tt). A small servo now compares a one-finger copy of the stack PMOS with a third of 8 uA from iref and drives the sink's gate, and the stack current stays within 7.96 to 8.10 uA over codes 0 to 15 at tt, ss_cold and ff_hot. This loop has its own phase margin row (67.4 degrees at worst in the whole run at commit b9f5a0d).
+F sits only 10 to 190 mV above vss, so no current sink below the replica stack is saturated at every code. A plain mirror let the stack current follow the code (7.95 to 8.71 uA), which put vreg about 9 mV off at code 15 (the regulator's code-by-code block bench of that time, tt). A small servo compares a one-finger copy of the stack PMOS with a third of the stack current and drives the sink's gate. With the reference from iref the stack current stayed within 7.96 to 8.10 uA over codes 0 to 15 at tt, ss_cold and ff_hot. The reference is now a Widlar leg, so the current rises with temperature on purpose (6.5 uA at ss_cold, 8 uA at tt, 9.3 to 9.9 uA at ff_hot) and by about 5 % from code 0 to 15. This loop has its own phase margin row.
 
 ## Error amplifier gain
 
-A plain five-transistor amplifier after the PMOS level shifters left F about 2 mV off the tap, because the NMOS mirror has a gain near 30 at any length. The output branch of the NMOS mirror is cascoded, and F now sits within 1 mV of the tap at tt, ss_cold and ff_hot (benches/reg/run_reg.py codes).
+The first build left F about 2 mV off the tap with a plain five-transistor amplifier, because an NMOS in this kit has a gain near 30 at any length. It then grew into a symmetrical amplifier with a cascoded NMOS mirror (15 devices), which is not the five-transistor OTA that the specification names. It is a five-transistor OTA again, behind the two PMOS level shifters. With the old sizes (2 um pair, 4 um mirror) it left F 3.2 mV below the tap at ss_cold, code 15 (hand sweep), because the pair's output conductance held the gain near 26 while pg moves about 300 mV over codes and corners. The pair is now 32 um long and the mirror 8 um, which gives a gain near 60, and the mirror diode is 25 um wide so that its voltage sits between the pass gate's extremes. F stays within 1.46 mV of the tap at every code, corner and crossing (`loop`, twelve corners, at commit 31e59f4), against the bench's 2 mV. The random offset is about 0.8 mV sigma, mostly from the followers (`loop` at tt with 6 samples, seed 11, at commit 856d0d4), and the code search absorbs it.
+
+## Error amplifier tail at code 0
+
+The long input pair needs about 0.1 V more gate voltage than the old one, and with 5 um by 2 um followers the amplifier's tail left saturation at code 0 in every hot corner (51 mV below its saturation voltage at ff_hot, 54 mV at ff, 1.14 V, 85 C). The loop still regulated, so no bench saw it until an operating point of the tail was printed. The followers are now 3.5 um by 4 um, which lifts both inputs by about 80 mV. That is the middle of a window of about 90 mV: the tail keeps at least 41 mV at code 0 (ff, 1.14 V, 85 C), and XMin at least 45 mV at code 15 (ss_hot), over the five corners and seven crossings (a throwaway operating-point deck, at commit 31e59f4). The `loop` bench now fails when the tail leaves saturation at any code.
 
 ## Regulator bias that did not start
 
 In the first full sign-off run the `startup` and `switch` benches failed at ss_cold only (98.8 % switch error, settling at 24.4 us). The regulator's bias chain was a loop: the 2 uA branch that feeds the PMOS bias had a cascode gated by ncas, and ncas is made from that same PMOS bias. With the supply ramped from 0 V nothing conducted, the iref pin rose to 4.5 V, and the bias came up from leakage only after 18 us at -20 C (a debug copy of the startup deck with the regulator's inner nodes saved). The cascode on that branch was removed, so the PMOS bias now follows iref directly. The `startup` bench then settled in 8.4 us at ss_cold and 4.9 to 6.6 us at the other corners, and the switch error fell to 0.001 % (`signoff sim` of both benches at commit bbff6f6).
 
+## Trim range that ended at the slowest corner
+
+With vreg tracking the threshold sum, process hardly moves the cutoff at a given code, but temperature (mobility at a fixed overdrive) and the capacitor corner (plus or minus 10 %) do. In the first build the slowest corner (ss, 1.14 V, 85 C, wcs passives) needed code 15 and was still 2.6 % low, ff at 85 C with wcs passives also needed code 15, and ff_cold used code 2. The untrimmed spread at code 8 was -27 to +34 % (`signoff sim` of `tune` at ss_hot, ff_cold and two crossings, at commit 1db9d8f). The top tap could not simply rise. It was held by the pass device's headroom at the cold corners, where the stack voltage is highest, while only the hot corners needed it.
+
+The first attempt took the stack servo's reference from a Widlar leg, so that the stack current, and with it vreg, rises with temperature. It moved ss_hot up by only about 3 %, and ss_hot and ff at 85 C with wcs passives still needed code 15 (commit 2477d2f). The Widlar current follows 1/R of rppd, and the slow corner pairs hot with wcs resistors, so the resistor corner took back most of the gain.
+
+The taps themselves now carry a PTAT current. A second Widlar leg (XMw3, XRw3) feeds the ladder through a PMOS mirror, so every tap scales with temperature (about as T^0.8, because of the Widlar's log term) and with the ratio of the ladder to XRw3, which leaves the rppd corner only about 2 %. At ss, -20 C with bcs passives the top tap is 132 mV, against 159 mV at tt and 178 mV at ss_hot, so the cold corners keep their headroom at code 15 while the hot ones get the overdrive they need. vref no longer feeds anything, and the pin was removed, so iref is the only reference. The taps were first scaled by hand in a throwaway operating-point deck, and the `tune` bench then found best codes from 3 to 12 over the five corners and seven crossings (commit b436905). Every code step is 4.8 to 6.3 %.
+
+## Rejection at speed behind the input cell
+
+At the fast cold corners the best code is low and the overdrive smallest, so mismatch converts the most common mode into a differential signal. With the first build the worst of 30 seeds was 37.1 dB at 1 MHz and 34.3 to 34.7 dB at 10 MHz at ff_cold, before the bench repair below took about 2 dB more off the 10 MHz figure. Hand decks with mismatch on one block at a time (ff_cold, code 2, 13 seeds) showed two causes. At 1 MHz the input cell's own matching set the figure (0.51 % rms conversion, against 0.10 % from the rest of bq1). At 10 MHz the input cell's common-mode current rises past its copy pole (51 to 67 MHz), node 1 carried 0.37 of the pins' common mode, and the mismatch of Xq and X2 turned that into signal (0.73 % rms from bq1's other cells).
+
+Three changes mend it. C1 of bq1 is built as 2 C1 from each node to vss, at four times the MIM area of a floating C1 (about 0.016 mm2 more), which gives node 1 15.7 pF per side for the common mode and cuts its swing at 10 MHz from 0.37 to 0.16. The input cell moves its gate area to the NMOS, whose mismatch per area is about three times the PMOS's: each NMOS is five 0.5 um segments at five times the unit width and each PMOS two segments at twice the width, with the diode 1.5 % narrow. At the same copy pole this cut the conversion sigma from 0.28 % to 0.17 % at tt (`gm_in`, 30 seeds, at commit 622eac9). bq1's node-1 load is its own cell, nicaf_cml_in, whose cross pair is 0.15 G stronger than its self pair to null the output conductance of two unit cells and the stacked input cell (about 0.4 of a unit's), where the old load assumed three unit cells and raised Q by 2 to 3 %.
+
+## Widlar output on the servo node
+
+With a 240 um Widlar output device directly on the servo node y, the stack servo's phase margin fell to 45.1 degrees at ss_cold and the regulator's to 51.8 degrees, because the device's drain capacitance put a pole at y. The Widlar cell was halved (120 um output), which restored 57 to 59 degrees on the servo, and XRw was lengthened to 224 um because the smaller cell's higher current had cut the headroom at ss, -20 C with bcs passives to 119.2 mV (`loop`, commit 2477d2f).
+
+## Benches that could not fail
+
+Three benches of the first build could pass on a wrong circuit. The `startup` and rail-recovery benches compared each node with its own last sample, so a node held at a rail by a latched loop, or a regulator whose bias never started, read as settled. They now settle each node against an operating point of the same code and corner, F against its tap as well, and a node that ends away from its operating point is given the whole run as its settling time. The planted fault that puts back the bias loop of "Regulator bias that did not start" shows the repaired bench at work: at ss_cold the bias never starts within 30 us, vreg ends at 0.246 V and the node error is 687 mV, so `startup` reads 30 us (limit 10), and at tt, ss_hot and ff_cold it settles only after 11.0 to 11.8 us (`signoff sim` of `startup` on a patched copy, at commit 4eb4812).
+
+The `cmrr` bench drove the common mode through the vcm pin, whose only driver is a small diode inverter, into the input pins' gate capacitance, so the pins saw 2.3 dB less common mode than the source at 10 MHz (ff_cold, at commit 1db9d8f). Both gains are now referred to the pins, and the pins' common mode is printed. The ideal iref source rose to 4.5 V during the supply ramp, which no bias block can do, so every bench now feeds iref from a PMOS mirror on vdd, and a run in which ngspice fell back to a transient operating point fails.
+
+## Runs at the crossings
+
+Before the corners were called closed, each block's bench ran once on the schematic at the crossings of the specification's ranges that CI does not run (`signoff sim` with a local configuration that adds these corners, at commit 31e59f4, without mismatch unless a row says seeds). Passives are typical unless named. Every figure meets its row, and every best code is at least three codes inside the range.
+
+| Corner | Bench | Figure | Best code (10 / 5 MHz) |
+|---|---|---|---|
+| ss, 1.26 V, 85 C | tune | cutoff 2.50 % and -2.37 %, step 5.7 %, code 8 -8.2 % | 10 / 9 |
+|  | loop | margin 62.2 deg, headroom 289.4 mV, F within 0.92 mV of the tap |  |
+|  | startup | settled after 6.24 us |  |
+|  | cmrr | not run |  |
+|  | hd3 | -65.7 dBc |  |
+|  | noise | 109.2 uVrms |  |
+|  | switch | 0.015 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 65.2 MHz |  |
+|  | cm | node common mode 7.0 mV from vcm, recovery 5.23 and 4.59 us |  |
+| ff, 1.14 V, 85 C | tune | cutoff -0.70 % and -0.18 %, step 5.9 %, code 8 -6.2 % | 9 / 9 |
+|  | loop | margin 63.4 deg, headroom 352.9 mV, F within 1.28 mV of the tap |  |
+|  | startup | settled after 5.24 us |  |
+|  | cmrr | not run |  |
+|  | hd3 | -58.6 dBc |  |
+|  | noise | 107.2 uVrms |  |
+|  | switch | 0.008 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 62.3 MHz |  |
+|  | cm | node common mode 4.0 mV from vcm, recovery 4.59 and 3.68 us |  |
+| ss, 1.14 V, -20 C, bcs | tune | cutoff 0.28 % and 1.56 %, step 5.0 %, code 8 22.3 % | 4 / 4 |
+|  | loop | margin 61.1 deg, headroom 124.1 mV, F within 1.46 mV of the tap |  |
+|  | startup | settled after 6.83 us |  |
+|  | cmrr | 39.6 dB at 1 MHz, 39.7 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -46.0 dBc |  |
+|  | noise | 97.9 uVrms |  |
+|  | switch | 0.031 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 56.6 MHz |  |
+|  | cm | node common mode 7.3 mV from vcm, recovery 4.86 and 6.10 us |  |
+| ff, 1.26 V, 85 C, wcs | tune | cutoff 1.17 % and 1.22 %, step 6.3 %, code 8 -15.5 % | 11 / 11 |
+|  | loop | margin 62.5 deg, headroom 470.5 mV, F within 1.46 mV of the tap |  |
+|  | startup | settled after 5.71 us |  |
+|  | cmrr | not run |  |
+|  | hd3 | -56.1 dBc |  |
+|  | noise | 103.1 uVrms |  |
+|  | switch | 0.012 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 68.0 MHz |  |
+|  | cm | node common mode 4.0 mV from vcm, recovery 5.19 and 4.20 us |  |
+| ff, 1.14 V, -20 C | tune | cutoff -0.78 % and 0.12 %, step 5.8 %, code 8 11.0 % | 6 / 6 |
+|  | loop | margin 61.5 deg, headroom 303.4 mV, F within 0.56 mV of the tap |  |
+|  | startup | settled after 5.88 us |  |
+|  | cmrr | 40.2 dB at 1 MHz, 40.3 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -49.4 dBc |  |
+|  | noise | 90.7 uVrms |  |
+|  | switch | 0.030 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 60.2 MHz |  |
+|  | cm | node common mode 4.2 mV from vcm, recovery 4.95 and 4.69 us |  |
+| tt, 1.20 V, -20 C | tune | cutoff -1.40 % and -0.42 %, step 5.7 %, code 8 10.1 % | 6 / 6 |
+|  | loop | margin 61.1 deg, headroom 271.8 mV, F within 0.71 mV of the tap |  |
+|  | startup | settled after 6.39 us |  |
+|  | cmrr | 40.1 dB at 1 MHz, 40.2 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -48.5 dBc |  |
+|  | noise | 93.2 uVrms |  |
+|  | switch | 0.032 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 60.4 MHz |  |
+|  | cm | node common mode 5.8 mV from vcm, recovery 5.29 and 5.06 us |  |
+| tt, 1.20 V, 85 C | tune | cutoff -1.91 % and -1.31 %, step 5.8 %, code 8 -7.3 % | 9 / 9 |
+|  | loop | margin 62.7 deg, headroom 321.3 mV, F within 0.81 mV of the tap |  |
+|  | startup | settled after 5.81 us |  |
+|  | cmrr | not run |  |
+|  | hd3 | -69.0 dBc |  |
+|  | noise | 110.1 uVrms |  |
+|  | switch | 0.011 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 62.3 MHz |  |
+|  | cm | node common mode 5.5 mV from vcm, recovery 4.97 and 4.10 us |  |
+
 ## Runs for the design review
 
-These ran once on the schematic, outside CI, at commit 54ebf8b.
+These ran once on the schematic, outside CI, at commit 54ebf8b, on the first build's regulator.
 
 **R3, tuning law and span** (`signoff sim` of `tune` at ss_cold, tt and ff_hot):
 
