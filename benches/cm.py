@@ -2,7 +2,8 @@
 """cm: common mode of every filter node pair, each biquad's common-mode loop gain, and a start from the rails."""
 import sys
 
-from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck
+from nicaf_bench import (Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck,
+                         settling_time)
 import measure
 
 PAIRS = {
@@ -60,16 +61,8 @@ def recovery(corner, code, level, name):
     run_deck(corner, name, fixture(corner, stimulus) + [f".ic {held}"], control)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt")
 
-    # a node held away from its operating point at the end gets the whole run
-    times = []
-    for index, node in enumerate(nodes):
-        settled = measure.settle_time(data["time"], data[f"s{index}"], target[f"s{index}"], TOLERANCE)
-        if settled is None:
-            print(f"{node} ends at {data[f's{index}'][-1]:.4f} V, not at its operating point "
-                  f"{target[f's{index}']:.4f} V", file=sys.stderr)
-            settled = RECOVERY_STOP
-        times.append(settled)
-    return measure.worst(times, "max")
+    names = [f"s{index}" for index in range(len(nodes))]
+    return settling_time(data, names, nodes, target, TOLERANCE, RECOVERY_STOP)
 
 
 def cm(offsets_only=False):

@@ -253,6 +253,21 @@ def main_guard(function):
         sys.exit(1)
 
 
+def settling_time(data, names, labels, targets, tolerance, stop):
+    """Latest time at which a node comes to stay within tolerance of its target."""
+    # A node that a latched loop or a dead bias holds away from its target never
+    # settles, however still it is, so it is given the whole run.
+    times = []
+    for name, label in zip(names, labels):
+        settled = measure.settle_time(data["time"], data[name], targets[name], tolerance)
+        if settled is None:
+            print(f"{label} ends at {data[name][-1]:.4f} V, not at its operating point {targets[name]:.4f} V",
+                  file=sys.stderr)
+            settled = stop
+        times.append(settled)
+    return measure.worst(times, "max")
+
+
 RAMP = 1e-6
 
 

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """startup: time from the start of the supply ramp until the regulator and every filter node settle."""
-import sys
-
 from nicaf_bench import (Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck,
-                         supply_ramp)
+                         settling_time, supply_ramp)
 import measure
 
 STOP = 30e-6
@@ -32,16 +30,7 @@ def startup():
     run_deck(corner, "startup_tran", fixture(corner, stimulus), control)
     data = measure.read_wrdata(corner.workdir / "startup_tran.txt", ["time"] + names)
 
-    # A node that a latched loop or a dead bias holds away from its operating
-    # point never settles, however still it is: it gets the whole run.
-    times = []
-    for name, node in zip(names, NODES):
-        settled = measure.settle_time(data["time"], data[name], target[name], TOLERANCE)
-        if settled is None:
-            print(f"{node} ends at {data[name][-1]:.4f} V, not at its operating point {target[name]:.4f} V",
-                  file=sys.stderr)
-            settled = STOP
-        times.append(settled)
+    settled = settling_time(data, names, NODES, target, TOLERANCE, STOP)
     final_error = measure.worst([abs(data[name][-1] - target[name]) for name in names], "max")
     f_index, tap_index = NODES.index("xdut.xreg.f"), NODES.index("xdut.xreg.vtap")
     tap_error = abs(data[names[f_index]][-1] - data[names[tap_index]][-1])
@@ -50,7 +39,7 @@ def startup():
     measure.print_figure("vreg_v", float(data["n0"][-1]))
     measure.print_figure("final_error_mv", final_error * 1e3)
     measure.print_figure("f_tap_error_mv", tap_error * 1e3)
-    measure.print_figure("settle_us", measure.worst(times, "max") * 1e6)
+    measure.print_figure("settle_us", settled * 1e6)
 
 
 if __name__ == "__main__":

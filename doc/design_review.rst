@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan (the document NICAF architecture) worked failing cases through it by hand before any circuit existed. The first (R1 to R9) changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each of its cases was simulated at the block and corner where it shows. Figures below come from the whole sign-off run at commit b9f5a0d on the schematic, unless a row says otherwise.
+Four rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,37 +15,37 @@ Two reviews of the plan (the document NICAF architecture) worked failing cases t
    * - R1
      - A common-mode input reaches bq1's input cell in full, and its side-to-side mismatch gives a worst-of-30 CMRR of 24 to 29 dB at 1 MHz.
      - serious
-     - The input cell is sized for matching with nine times the unit's gate area, built from series segments so its threshold tracks the other cells. Its conversion is 0.31 % (sigma) at worst, and the worst CMRR of 150 samples is 38.3 dB.
+     - The input cell is sized for matching from series segments so its threshold tracks the other cells (since T2 with its area moved to the NMOS). Its conversion is 0.24 % (sigma) at worst, and the worst CMRR of 150 samples is 39.6 dB.
      - ``gm_in`` over 30 seeds (own row), locked ``cmrr``
    * - R2
      - Node 2 of each biquad has only one cell's output conductance to its common mode, so mismatch parks it 150 mV from the trip point and the positive two-integrator common-mode loop can latch.
      - serious
-     - A common-mode load on every node pair (self-connected and cross-driven inverters) and a full-size copy stage. The loads also null the cells' output conductance. The worst node sits 20.8 mV from vcm over 150 samples, and the loop gain is at most 0.0015.
+     - A common-mode load on every node pair (self-connected and cross-driven inverters) and a full-size copy stage. The loads also null the cells' output conductance. The worst node sits 22.6 mV from vcm over 150 samples, and the loop gain is at most 0.0015.
      - ``cm`` (offset over 30 seeds, loop gain, start from both rails)
    * - R3
      - An absolute vreg from a fixed ladder lets the threshold sum move gm 3 to 8 times over the corners, beyond the code range.
      - serious
-     - A replica stack in the regulator's feedback makes vreg track the threshold sum. The code then sets only the overdrive, and the best code moves only from 6 (ss_cold) to 10 (ff_hot).
-     - ``tune`` at every corner prints the code step and span
+     - A replica stack in the regulator's feedback makes vreg track the threshold sum, so the code sets only the overdrive. T1 added the temperature.
+     - ``tune`` at every corner prints the code step, span and code margin
    * - R4
      - At code 0 the light load pulls the regulator's output pole down and the phase margin drops to 31 to 55 degrees.
      - serious
-     - The amplifier is compensated for the lightest load. The margin is 61.4 degrees at worst, with the crossover near 1.2 MHz.
+     - The pass gate is the dominant pole, and the crossover sits far below the output pole (about 0.45 MHz with the five-transistor amplifier of T5, not at half the output pole as the plan asked). The margin is 60.7 degrees at worst.
      - locked ``loop`` at codes 0 and 15
    * - R5
      - A bank switch at the node has no gate drive at ss_cold.
      - serious
      - Grounded NMOS switches with the full supply on their gates. The largest Ron C is 0.62 ns at ss_cold (design notes, R5 run).
-     - ``tune`` in the 5 MHz range at ss_cold
+     - ``tune`` in the 5 MHz range prints the switches' Ron C
    * - R6
      - Finite A0 lowers Q and the DC gain.
      - minor
-     - The loads null the output conductance (the cells reach A0 = 30 dB, not 40). The passband error is 0.30 dB at worst and the DC gain -0.20 dB.
+     - The loads null the output conductance (the cells reach A0 = 30 dB, not 40). The passband error is 0.31 dB at worst and the DC gain -0.25 dB.
      - ``tune`` (passband, DC gain)
    * - R7
      - The noise budget left out bq2's weighting.
      - minor
-     - None needed at the first cut: the .noise estimate is 99 uVrms at tt and 111 uVrms at ff_hot.
+     - None needed: the .noise estimate is 108.3 uVrms at worst (ff_hot).
      - ``noise`` at every corner
    * - R8
      - Two figures of the plan were misstated.
@@ -60,20 +60,85 @@ Two reviews of the plan (the document NICAF architecture) worked failing cases t
    * - S1
      - At ff_hot, 1.26 V and code 0 a PMOS-input error amplifier cannot lift the pass gate high enough, so vreg rises toward vdd.
      - serious
-     - PMOS source followers ahead of an NMOS-input five-transistor amplifier with a PMOS mirror. At ff_hot, code 0, the loop regulates with 61 degrees of margin.
+     - PMOS source followers ahead of an NMOS-input amplifier with a PMOS mirror. The first build put a symmetrical amplifier with a cascoded NMOS mirror there, not a five-transistor OTA (T5). With the five-transistor OTA the loop regulates at ff_hot, code 0, with 63.1 degrees of margin.
      - ``loop`` at every corner fails when vreg is out of regulation
    * - S2
      - Bank plates keep their power-up charge when the bank is off, and switching band after power-up kicks every biquad node.
      - serious
-     - A bleed resistor on each plate, sized for 1.6 us, so the plates sit at vss before the bank is switched in. The ``switch`` bench powers up in the 10 MHz range and then changes band and code together. Its worst error is 0.0012 %.
+     - A bleed resistor on each plate, sized for 1.6 us, so the plates sit at vss before the bank is switched in. The ``switch`` bench powers up in the 10 MHz range and then changes band and code together. Its worst error is 0.040 %.
      - locked ``switch``, ``startup``
    * - S3
      - A large input cell with a 13 MHz copy pole passes common-mode current into bq1's first node at speed.
      - serious
-     - The input cell's copy pole is held above 50 MHz (50.8 MHz at ff_hot, 58.6 MHz at tt) and bq1's first node pair has a 0.4 G common-mode load rather than the suggested 1 G. The worst CMRR at 10 MHz over 150 samples is 36.5 dB.
+     - The input cell's copy pole is held above 50 MHz (55.2 MHz at ff_cold), and since T2 node 1 has grounded capacitance and a feedforward capacitor that returns the copy stage's lag current. The worst CMRR at 10 MHz over 150 samples is 39.6 dB.
      - ``gm_in`` copy pole (own row), ``cmrr`` at 10 MHz (own row)
    * - S4
      - Taps set from the typical corner ask for more vreg than the supply gives at ss_cold, and a regulator in dropout can look stable.
      - serious
-     - The top tap is set from ss_cold (vreg 1.0165 V at code 15, 123.5 mV below vdd), and the loop bench stops when vreg is out of regulation (run at ss_cold with vdd at 1.05 V, where it stopped at code 15).
-     - ``loop`` (vreg headroom at code 15, own row)
+     - The top tap is set from the cold corners, and the loop bench stops when vreg is out of regulation at any code. vdd minus vreg at code 15 is at least 124.1 mV over the five corners and seven crossings.
+     - ``loop`` (regulation at every code, headroom at code 15, own rows)
+   * - T1
+     - The trim range ended where the filter is slowest: at ss, 1.14 V, 85 C with wcs passives the best code was 15 and the cutoff still 2.6 % low, and ff at 85 C with wcs passives also needed code 15, while ff_cold used code 2.
+     - serious
+     - The tap ladder carries a PTAT current from a Widlar leg, so the taps rise with temperature and the cold corners keep their headroom, and the stack current also rises with temperature. The vref pin is gone. Best codes run from 3 (ff_cold) to 12 (ss_hot) over the five corners and from 4 to 11 over the crossings, and the untrimmed spread is -20.4 to +30.0 %.
+     - own row ``code_margin`` (at least 2, met with 3), crossing runs in the design notes
+   * - T2
+     - At ff_cold and at ss, -20 C with bcs passives the worst of 30 seeds was 37.1 dB at 1 MHz and 34.3 to 34.7 dB at 10 MHz, and another draw of 60 seeds gave 36.0 dB at 1 MHz.
+     - serious
+     - bq1's C1 is grounded, the input cell puts its area in the NMOS, and a 3 pF capacitor from each input to node 1 returns the copy stage's lag current. Worst of 150 fixed samples: 39.6 dB at 1 MHz and 39.6 dB at 10 MHz (ff_cold sample 15, 3.6 dB margin). Another draw of 150 (seed 7, at commit 39c6330): 39.2 and 38.5 dB (ff_cold). The three cold crossings give 39.6 dB or more at commit 31e59f4, before the feedforward capacitor.
+     - locked ``cmrr`` and own ``cmrr_at_cutoff`` at five corners
+   * - T3
+     - The CMRR bench drove the common mode through the vcm pin's own driver into the pins' gate capacitance, so the pins saw 1.7 to 2.3 dB less common mode than the source at 10 MHz.
+     - serious
+     - Both gains are referred to the input pins, and the pins' common mode is printed.
+     - ``cmrr`` (pin_cm figures)
+   * - T4
+     - Start-up and recovery compared each node with its own last sample, so a node held at a rail or a bias that never started read as settled.
+     - serious
+     - Each node settles against an operating point at the same code and corner, and F against its tap. A node that ends away from it gets the whole run.
+     - ``startup`` (own rows on the final state), ``cm`` recovery, planted fault ``bias_cascode_loop``
+   * - T5
+     - The error amplifier was a 15-device symmetrical OTA where the specification names a five-transistor OTA.
+     - serious
+     - A five-transistor OTA (NMOS pair 5 um by 32 um, PMOS mirror, 2 uA tail) behind the PMOS followers. F stays within 1.46 mV of the tap at every code, corner and crossing.
+     - locked ``loop`` at codes 0 and 15, regulation at every code
+   * - T6
+     - iref was an ideal source that rose to 4.5 V during the ramp, and a fall-back to a transient operating point passed.
+     - minor
+     - iref comes from a PMOS mirror on vdd in every bench, and a run that falls back to a transient operating point fails.
+     - every bench
+   * - T7
+     - bq1's node-1 load assumed three unit-cell outputs, the input cell's rows were taken at code 8, the A0 note mixed per-side and differential conductance, and the switch bench changed no code.
+     - minor
+     - bq1 has its own node-1 load (nicaf_cml_in), ``gm_in`` searches the corner's best code, the note is restated, and the switch bench takes the next code when both ranges share one.
+     - ``tune`` (passband), ``gm_in``, ``switch`` (prints both codes)
+   * - U1
+     - By hand (EKV with a mobility term fitted to the plan's span), the PTAT ladder spans only 1.62 times in Gm, so ss_hot would still need code 15 and ff_cold code 0.
+     - serious, not borne out
+     - None. The ``tune`` bench finds codes 3 to 12 over the five corners and 4 to 11 over the crossings. The hand model's span does not match the simulated one (2.1 to 2.4 over codes 0 to 15).
+     - ``tune``, own row ``code_margin``
+   * - U2
+     - By hand, the stack servo has 20 to 33 degrees of margin at code 15, because XMk is saturated there and the F and x nodes add poles near 100 and 180 MHz.
+     - serious, not borne out
+     - None. The double injection at the sink gate gives 66.2 degrees or more at codes 0 and 15 over the five corners and seven crossings.
+     - own row ``sink_loop_stability``
+   * - U3
+     - By hand, at ss, 1.14 V, -20 C with bcs resistors the Widlar raises the stack current by 15 %, and vdd minus vreg at code 15 falls to 112 mV.
+     - serious, not borne out
+     - None. The crossing gives 124.1 mV, because the PTAT taps fall by more than the stack rises.
+     - own row ``regulator_headroom``, crossing runs
+   * - U4
+     - Netlist comments gave the taps as exactly PTAT and free of the rppd corner, F as 10 to 132 mV, and XMk as in triode at every code.
+     - minor
+     - Restated: the taps go about as T^0.8 with 2 % of the rppd corner, F reaches 190 mV, and XMk is in triode at the low codes only.
+     - none needed
+   * - U5
+     - The design notes put the main loop's crossover at 1.2 MHz and at half the output pole.
+     - minor
+     - Restated: about 0.45 MHz, with the pass gate dominant.
+     - none needed
+   * - U6
+     - Left open by the hand review and found by an operating point: with the long input pair the amplifier's tail left saturation at code 0 in every hot corner (51 mV below its saturation voltage at ff_hot).
+     - serious
+     - Followers of 3.5 um by 4 um lift both inputs by about 80 mV, which leaves the tail at least 41 mV at code 0 and XMin at least 45 mV at code 15 over five corners and seven crossings.
+     - ``loop`` fails when the tail leaves saturation at any code

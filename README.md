@@ -1,15 +1,15 @@
 # NICAF
 
-NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive baseband of an SG13G2 Wi-Fi transceiver. Its cutoff is 10 MHz or 5 MHz, selected by one pin, and it runs from a 1.2 V rail. Every transconductor is a pseudo-differential inverter cell with common-mode feedforward (no tail source, no CMFB). The cells run from a regulated rail whose level a 4-bit code sets through a replica of the cells' own threshold sum, so the code trims the cutoff at every corner. The design is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd, with a decoder in SystemVerilog mapped onto the kit's standard cells.
+NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive baseband of an SG13G2 Wi-Fi transceiver. Its cutoff is 10 MHz or 5 MHz, selected by one pin, and it runs from a 1.2 V rail. Every transconductor is a pseudo-differential inverter cell with common-mode feedforward (no tail source, no CMFB). The cells run from a regulated rail that sits a code-set overdrive above a replica of the cells' own threshold sum. The overdrive comes from a tap ladder that carries a current proportional to absolute temperature, so a 4-bit code trims the cutoff at every corner and the hot corners get the extra overdrive that mobility asks for. The design is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd, with a decoder in SystemVerilog mapped onto the kit's standard cells.
 
 ```
                       +-------------+     +-------------+     +-------------+
  inp,inn  --100 ohm-->| bq1  Q 0.54 |---->| bq2  Q 1.31 |---->| buf  x1     |--> outp,outn (1 pF each)
                       +------+------+     +------+------+     +------+------+
                              |  vreg             |                   |
- vref, iref ---->+-----------+-------------------+-------------------+--+
+ iref ---------->+-----------+-------------------+-------------------+--+
                  | nicaf_reg: error amplifier, pass device, replica stack, |--> vcm
-                 | rppd ladder, tap switches                               |
+                 | PTAT rppd ladder, tap switches                          |
                  +---------------------------+-----------------------------+
                                              | t0..t15
  code[3:0], band --> nicaf_ctrl (decoder) ---+---- band_en --> 5 MHz capacitor banks
@@ -21,39 +21,45 @@ The response at tt in both ranges, from `make demo`:
 
 ## Results
 
-All figures come from one whole sign-off run, `signoff run signoff/nicaf.toml` at commit b9f5a0d, on the schematic (no layout is extracted yet). Each is the worst over the corners tt, ss_cold (1.14 V, -20 C), ff_hot (1.26 V, 85 C), sf and fs, and over 30 mismatch seeds at each corner where the row asks for samples. Every filter figure is taken at the code that the bench finds for its range.
+All figures come from one whole sign-off run, `signoff run signoff/nicaf.toml` at commit 39c6330, on the schematic (no layout is extracted yet). Each is the worst over the five corners tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives), ff_hot (ff, 1.26 V, 85 C, bcs), ss_hot (ss, 1.14 V, 85 C, wcs) and ff_cold (ff, 1.26 V, -20 C, bcs), and over 30 mismatch seeds at each corner where the row asks for samples. Every filter figure is taken at the code that the bench finds for its range.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Cutoff error, best code | within +-8 % | -1.71 % | ss_cold, 10 MHz |
-| Cutoff error at code 8 (reported only) | none | -9.38 to +7.89 % | ff_hot, ss_cold |
-| Attenuation at twice the cutoff | at least 20 dB | 23.8 dB | ff_hot, 5 MHz |
-| DC gain, 100 ohm source into 1 pF | within +-1 dB | -0.20 dB | ss_cold, 10 MHz |
+| Cutoff error, best code | within +-8 % | +2.64 % | tt, 5 MHz |
+| Cutoff error at code 8 (reported only) | none | -20.4 to +30.0 % | ss_hot, ff_cold |
+| Attenuation at twice the cutoff | at least 20 dB | 22.9 dB | ff_hot, 10 MHz |
+| DC gain, 100 ohm source into 1 pF | within +-1 dB | -0.25 dB | ff_cold, 10 MHz |
 | Passband error against Butterworth, tt | at most 1 dB | 0.21 dB | tt, 10 MHz |
-| Passband error against Butterworth | at most 1 dB | 0.30 dB | ss_cold, 5 MHz |
-| CMRR at 1 MHz, worst of 150 samples | at least 36 dB (stretch 45 dB) | 38.3 dB | ss_cold sample 19 |
-| HD3, 200 mVpp at a third of the cutoff | at most -36 dBc (stretch -42 dBc) | -50.8 dBc | ss_cold |
-| Input-referred noise, 10 kHz to 10 MHz (.noise estimate) | at most 150 uVrms | 110.5 uVrms | ff_hot |
-| Supply current at tt, 10 MHz range (transient) | at most 3.3 mA | 2.34 mA | tt |
-| Range switch error 1 us after the switch | at most 1 % | 0.0012 % | ss_cold |
-| Regulator phase margin, codes 0 and 15 | at least 45 deg | 61.4 deg | ff_hot |
+| Passband error against Butterworth | at most 1 dB | 0.31 dB | ff_hot, 10 MHz |
+| CMRR at 1 MHz, worst of 150 samples | at least 36 dB (stretch 45 dB) | 39.6 dB | ff_cold sample 15 |
+| HD3, 200 mVpp at a third of the cutoff | at most -36 dBc (stretch -42 dBc) | -46.9 dBc | ff_cold |
+| Input-referred noise, 10 kHz to 10 MHz (.noise estimate) | at most 150 uVrms | 108.3 uVrms | ff_hot |
+| Supply current at tt, 10 MHz range (transient) | at most 3.3 mA | 2.50 mA | tt |
+| Range switch error 1 us after the switch | at most 1 % | 0.040 % | ss_cold |
+| Regulator phase margin, codes 0 and 15 | at least 45 deg | 60.7 deg | ff_cold |
 | Output follower peaking into 1 pF | at most 1 dB | 0 dB | every corner |
-| Start-up settling | at most 10 us | 8.4 us | ss_cold |
+| Start-up settling | at most 10 us | 7.75 us | ss_cold |
 
 Our own rows, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| CMRR at 10 MHz, worst of 150 samples | at least 36 dB | 36.5 dB | ss_cold sample 30 |
-| Input cell common-mode-to-differential conversion, sigma of 30 | at most 0.5 % | 0.31 % | ss_cold |
-| Input cell copy pole | at least 50 MHz | 50.8 MHz | ff_hot |
-| Node common mode from vcm, worst of 150 samples | at most 50 mV | 20.8 mV | ss_cold sample 26 |
+| Codes left between the best code and either end | at least 2 | 3 | ss_hot (code 12), ff_cold (code 3) |
+| CMRR at 10 MHz, worst of 150 samples | at least 36 dB | 39.6 dB | ff_cold sample 15 |
+| Input cell common-mode-to-differential conversion, sigma of 30 | at most 0.5 % | 0.24 % | ss_cold |
+| Input cell copy pole | at least 50 MHz | 55.2 MHz | ff_cold |
+| Node common mode from vcm, worst of 150 samples | at most 50 mV | 22.6 mV | ss_cold sample 11 |
 | Common-mode loop gain, bq1 and bq2 | at most 0.5 | 0.0015 | ff_hot |
-| Recovery from a start with the nodes held at vss or vdd | at most 10 us | 6.2 us | ss_cold |
-| Stack current servo phase margin | at least 45 deg | 67.4 deg | ff_hot |
-| vdd minus vreg at code 15 | at least 120 mV | 123.5 mV | ss_cold |
+| Recovery from a start with the nodes held at vss or vdd | at most 10 us | 6.33 us | ss_cold |
+| Final state after the supply ramp against the operating point | at most 2 mV | 0.00005 mV | ss_hot |
+| F against its tap after the supply ramp | at most 2 mV | 0.76 mV | ss_cold |
+| Stack current servo phase margin | at least 45 deg | 66.2 deg | ff_cold |
+| Smallest vreg step between codes, every code regulating | at least 1 mV | 6.7 mV | ss_cold |
+| vdd minus vreg at code 15 | at least 120 mV | 132.0 mV | ss_cold |
 
-Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the decoder's logic bench and OpenROAD flow, the layout of nicaf_bq1, and the four planted faults. The CMRR stretch row is missed. The run therefore ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+The planted fault in tests/faults (the regulator's old bias loop put back) is caught by the `startup` row in the same run. A second draw of 150 mismatch samples (`signoff sim signoff/nicaf.toml cmrr --samples 30 --seed 7` at the same commit) gives 39.2 dB at 1 MHz and 38.5 dB at 10 MHz, both at ff_cold. Seven crossings of the supply, temperature and passive ranges that CI does not run are in doc/design_notes.md, section "Runs at the crossings".
+
+Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the decoder's logic bench and OpenROAD flow, the layout of nicaf_bq1, and the three planted faults that come with those parts. The CMRR stretch row is missed. The run therefore ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 
 ## Ports
 
@@ -63,12 +69,11 @@ Not built yet, and listed in signoff/pending: the Verilog-A model and its agreem
 | inp, inn | input | vcm +- 50 mV each (200 mVpp differential, the HD3 test level) | signal from a 100 ohm differential source |
 | outp, outn | output | vcm +- 50 mV each at that input level | to the ADC, 1 pF to ground each |
 | vcm | output | about 0.44 vreg | common-mode reference for the driving stage |
-| vref | input | 0.60 V, 15 uA drawn | bandgap voltage for the tuning ladder |
-| iref | input | 10 uA into the pin | bias of the regulator |
+| iref | input | 10 uA into the pin | the only reference: bias of the regulator and of the PTAT ladder current |
 | code0 to code3 | input | CMOS on vdd | tuning code, 0 is the lowest cutoff |
 | band | input | CMOS on vdd | 0 for 10 MHz, 1 for 5 MHz |
 
-The subcircuit is `nicaf` in cells/nicaf.sp, with the ports in the order `inp inn outp outn vcm vref iref code0 code1 code2 code3 band vdd vss`. The code is chosen outside the IP for now (an on-chip tuning loop is later work). The benches find it by a bisection on the measured cutoff, and the best code moves from about 6 at ss_cold to 10 at ff_hot.
+The subcircuit is `nicaf` in cells/nicaf.sp, with the ports in the order `inp inn outp outn vcm iref code0 code1 code2 code3 band vdd vss`. The code is chosen outside the IP for now (an on-chip tuning loop is later work). The benches find it by a bisection on the measured cutoff, and the best code moves from 3 at ff_cold to 12 at ss_hot.
 
 ## Running it
 
@@ -98,9 +103,9 @@ The tests of the measurement code:
 |---|---|
 | cells/ | one SPICE subcircuit per block, sizes explained beside each device |
 | rtl/ | nicaf_ctrl and its synthesis into a transistor-level netlist |
-| benches/ | the benches named by signoff/nicaf.toml, and the regulator's own block benches in benches/reg |
+| benches/ | the benches named by signoff/nicaf.toml |
 | measure/ | the code that turns waveforms into figures |
 | design/ | the gm/ID table generator |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes, the design review table and the response plot |
-| tests/ | tests of the measurement code, with their inputs in tests/cases |
+| tests/ | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |

@@ -52,9 +52,11 @@ The taps themselves now carry a PTAT current. A second Widlar leg (XMw3, XRw3) f
 
 ## Rejection at speed behind the input cell
 
-At the fast cold corners the best code is low and the overdrive smallest, so mismatch converts the most common mode into a differential signal. With the first build the worst of 30 seeds was 37.1 dB at 1 MHz and 34.3 to 34.7 dB at 10 MHz at ff_cold, before the bench repair below took about 2 dB more off the 10 MHz figure. Hand decks with mismatch on one block at a time (ff_cold, code 2, 13 seeds) showed two causes. At 1 MHz the input cell's own matching set the figure (0.51 % rms conversion, against 0.10 % from the rest of bq1). At 10 MHz the input cell's common-mode current rises past its copy pole (51 to 67 MHz), node 1 carried 0.37 of the pins' common mode, and the mismatch of Xq and X2 turned that into signal (0.73 % rms from bq1's other cells).
+At the fast cold corners the best code is low and the overdrive smallest, so mismatch converts the most common mode into a differential signal. With the first build the worst of 30 seeds was 37.1 dB at 1 MHz and 34.3 to 34.7 dB at 10 MHz at ff_cold, before the bench repair below took about 2 dB more off the 10 MHz figure. Hand decks that kept mismatch in one block at a time (ff_cold, code 2, 13 seeds) pointed at two causes. At 1 MHz the input cell's own matching set the figure. At 10 MHz the input cell's common-mode current rises past its copy pole (51 to 67 MHz), node 1 carried 0.37 of the pins' common mode, and the mismatch of Xq and X2 turned that into signal. Note that switching a block's mismatch off in those decks also changes the random draws of the blocks after it, so their block-by-block split is an indication, not a measurement.
 
-Three changes mend it. C1 of bq1 is built as 2 C1 from each node to vss, at four times the MIM area of a floating C1 (about 0.016 mm2 more), which gives node 1 15.7 pF per side for the common mode and cuts its swing at 10 MHz from 0.37 to 0.16. The input cell moves its gate area to the NMOS, whose mismatch per area is about three times the PMOS's: each NMOS is five 0.5 um segments at five times the unit width and each PMOS two segments at twice the width, with the diode 1.5 % narrow. At the same copy pole this cut the conversion sigma from 0.28 % to 0.17 % at tt (`gm_in`, 30 seeds, at commit 622eac9). bq1's node-1 load is its own cell, nicaf_cml_in, whose cross pair is 0.15 G stronger than its self pair to null the output conductance of two unit cells and the stacked input cell (about 0.4 of a unit's), where the old load assumed three unit cells and raised Q by 2 to 3 %.
+Four changes mend it. C1 of bq1 is built as capacitors from each node to vss instead of a floating pair, at four times the MIM area, which gives node 1 common-mode capacitance and cut its swing at 10 MHz from 0.37 to 0.16 of the input. The input cell moves its gate area to the NMOS, whose mismatch per area is about three times the PMOS's: each NMOS is five 0.5 um segments at five times the unit width and each PMOS two segments at twice the width, with the diode 1.5 % narrow. At the same copy pole this cut the conversion sigma from 0.28 % to 0.17 % at tt (`gm_in`, 30 seeds, at commit 622eac9). bq1's node-1 load is its own cell, nicaf_cml_in, whose cross pair is 0.15 G stronger than its self pair to null the output conductance of two unit cells and the stacked input cell (about 0.4 of a unit's), where the old load assumed three unit cells and raised Q by 2 to 3 %.
+
+With those three, the fixed seeds gave 39.6 dB at 1 MHz and 39.7 dB at 10 MHz at worst (whole run at commit 08f8acd), but another draw of 150 samples (seed 7) found one at 35.0 dB at 10 MHz at ff_cold, below the project's own 36 dB row (`signoff sim` of `cmrr`, at commit 31e59f4). The rest of the lag current was still reaching node 1. The fourth change returns it. A 3 pF capacitor from each input to its node 1, about G/wp of the input cell (the copy node's own capacitance), injects s C v for a common-mode input, which cancels the -s G/wp v that the lagging copy leaves in each output. For the differential signal it is part of C1 (the grounded part shrank to 12.7 pF per side) and adds a zero near 100 MHz. At the same code the attenuation at twice the cutoff moved by less than 0.3 dB (`tune` at ff_cold and ss_hot, before and after). On that seed the 10 MHz figure rose from 35.0 to 43.8 dB (hand deck at the sample's code), and the same draw of 150 now gives 39.2 dB at 1 MHz and 38.5 dB at 10 MHz at worst (`cmrr`, seed 7, at commit 39c6330).
 
 ## Widlar output on the servo node
 
