@@ -40,7 +40,8 @@ let gm_diff = abs(i(von) - i(vop))/2
 let ycopy = abs(v(xdut.yp)/v(inp))
 meas ac gm_s find gm_diff at=100k
 meas ac alpha find ycopy at=100k
-meas ac f_yp when ycopy=0.707 fall=1
+let yrel = ycopy/alpha
+meas ac f_yp when yrel=0.707 fall=1
 let gm_ms = gm_s*1e3
 let copy_error_pct = (1 - alpha)*100
 let f_yp_mhz = f_yp/1e6
