@@ -85,7 +85,7 @@ Four rounds of review worked failing cases through NICAF. The first (R1 to R9) r
    * - T2
      - At ff_cold and at ss, -20 C with bcs passives the worst of 30 seeds was 37.1 dB at 1 MHz and 34.3 to 34.7 dB at 10 MHz, and another draw of 60 seeds gave 36.0 dB at 1 MHz.
      - serious
-     - bq1's C1 is grounded, the input cell puts its area in the NMOS, and a 3 pF capacitor from each input to node 1 returns the copy stage's lag current. Worst of 150 fixed samples: 39.6 dB at 1 MHz and 39.6 dB at 10 MHz (ff_cold sample 15, 3.6 dB margin). Another draw of 150 (seed 7, at commit 39c6330): 39.2 and 38.5 dB (ff_cold). The three cold crossings give 39.6 dB or more at commit 31e59f4, before the feedforward capacitor.
+     - bq1's C1 is grounded, the input cell puts its area in the NMOS, and a 3 pF capacitor from each input to node 1 returns the copy stage's lag current. Worst of 150 fixed samples: 39.6 dB at 1 MHz and 39.6 dB at 10 MHz (ff_cold sample 15, 3.6 dB margin). Another draw of 150 (seed 7, at commit 39c6330): 39.2 and 38.5 dB (ff_cold). The seven crossings give 39.6 dB at 1 MHz and 39.7 dB at 10 MHz at worst (ss, -20 C, bcs passives, sample 15, cells of commit 39c6330).
      - locked ``cmrr`` and own ``cmrr_at_cutoff`` at five corners
    * - T3
      - The CMRR bench drove the common mode through the vcm pin's own driver into the pins' gate capacitance, so the pins saw 1.7 to 2.3 dB less common mode than the source at 10 MHz.

@@ -15,7 +15,7 @@ NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive
  code[3:0], band --> nicaf_ctrl (decoder) ---+---- band_en --> 5 MHz capacitor banks
 ```
 
-The response at tt in both ranges, from `make demo`:
+The response at tt in both ranges, from `make demo` on the cells of commit 39c6330:
 
 ![Response at tt](doc/response.png)
 

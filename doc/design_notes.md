@@ -70,80 +70,80 @@ The `cmrr` bench drove the common mode through the vcm pin, whose only driver is
 
 ## Runs at the crossings
 
-Before the corners were called closed, each block's bench ran once on the schematic at the crossings of the specification's ranges that CI does not run (`signoff sim` with a local configuration that adds these corners, at commit 31e59f4, without mismatch unless a row says seeds). Passives are typical unless named. Every figure meets its row, and every best code is at least three codes inside the range.
+Before the corners were called closed, every bench of the filter ran once on the schematic at the crossings of the specification's ranges that CI does not run (`signoff sim` with a local configuration that adds these corners, cells as at commit 39c6330). Passives are typical unless named. Rows with samples drew the 30 fixed seeds at each crossing, and the rest ran without mismatch. Every figure meets its row, and every best code is at least four codes inside the range.
 
 | Corner | Bench | Figure | Best code (10 / 5 MHz) |
 |---|---|---|---|
-| ss, 1.26 V, 85 C | tune | cutoff 2.50 % and -2.37 %, step 5.7 %, code 8 -8.2 % | 10 / 9 |
-|  | loop | margin 62.2 deg, headroom 289.4 mV, F within 0.92 mV of the tap |  |
-|  | startup | settled after 6.24 us |  |
-|  | cmrr | not run |  |
-|  | hd3 | -65.7 dBc |  |
-|  | noise | 109.2 uVrms |  |
-|  | switch | 0.015 % |  |
+| ss, 1.26 V, 85 C | tune | cutoff 2.16 % and -2.46 %, step 5.7 %, code 8 -8.5 % | 10 / 9 |
+|  | loop | margin 62.2 deg (servo 70.9 deg), headroom 289.4 mV, F within 0.92 mV of the tap |  |
+|  | startup | settled after 6.25 us |  |
+|  | cmrr | 43.6 dB at 1 MHz, 43.6 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -64.9 dBc |  |
+|  | noise | 109.5 uVrms |  |
+|  | switch | 0.016 % |  |
 |  | buffer | peaking 0 dB |  |
-|  | gm_in | copy pole 65.2 MHz |  |
-|  | cm | node common mode 7.0 mV from vcm, recovery 5.23 and 4.59 us |  |
-| ff, 1.14 V, 85 C | tune | cutoff -0.70 % and -0.18 %, step 5.9 %, code 8 -6.2 % | 9 / 9 |
-|  | loop | margin 63.4 deg, headroom 352.9 mV, F within 1.28 mV of the tap |  |
+|  | gm_in | copy pole 66.3 MHz, conversion 0.15 % (sigma of 30) |  |
+|  | cm | node common mode 21.0 mV from vcm (worst of 30), recovery 5.23 and 4.60 us |  |
+| ff, 1.14 V, 85 C | tune | cutoff -1.10 % and -0.29 %, step 5.9 %, code 8 -6.6 % | 9 / 9 |
+|  | loop | margin 63.4 deg (servo 74.9 deg), headroom 352.9 mV, F within 1.28 mV of the tap |  |
 |  | startup | settled after 5.24 us |  |
-|  | cmrr | not run |  |
-|  | hd3 | -58.6 dBc |  |
-|  | noise | 107.2 uVrms |  |
+|  | cmrr | 43.4 dB at 1 MHz, 43.4 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -58.2 dBc |  |
+|  | noise | 107.5 uVrms |  |
 |  | switch | 0.008 % |  |
 |  | buffer | peaking 0 dB |  |
-|  | gm_in | copy pole 62.3 MHz |  |
-|  | cm | node common mode 4.0 mV from vcm, recovery 4.59 and 3.68 us |  |
-| ss, 1.14 V, -20 C, bcs | tune | cutoff 0.28 % and 1.56 %, step 5.0 %, code 8 22.3 % | 4 / 4 |
-|  | loop | margin 61.1 deg, headroom 124.1 mV, F within 1.46 mV of the tap |  |
+|  | gm_in | copy pole 63.5 MHz, conversion 0.15 % (sigma of 30) |  |
+|  | cm | node common mode 17.2 mV from vcm (worst of 30), recovery 4.59 and 3.69 us |  |
+| ss, 1.14 V, -20 C, bcs | tune | cutoff -0.09 % and 1.47 %, step 4.9 %, code 8 21.8 % | 4 / 4 |
+|  | loop | margin 61.1 deg (servo 67.6 deg), headroom 124.1 mV, F within 1.46 mV of the tap |  |
 |  | startup | settled after 6.83 us |  |
 |  | cmrr | 39.6 dB at 1 MHz, 39.7 dB at 10 MHz, worst of 30 seeds |  |
-|  | hd3 | -46.0 dBc |  |
-|  | noise | 97.9 uVrms |  |
-|  | switch | 0.031 % |  |
-|  | buffer | peaking 0 dB |  |
-|  | gm_in | copy pole 56.6 MHz |  |
-|  | cm | node common mode 7.3 mV from vcm, recovery 4.86 and 6.10 us |  |
-| ff, 1.26 V, 85 C, wcs | tune | cutoff 1.17 % and 1.22 %, step 6.3 %, code 8 -15.5 % | 11 / 11 |
-|  | loop | margin 62.5 deg, headroom 470.5 mV, F within 1.46 mV of the tap |  |
-|  | startup | settled after 5.71 us |  |
-|  | cmrr | not run |  |
-|  | hd3 | -56.1 dBc |  |
-|  | noise | 103.1 uVrms |  |
-|  | switch | 0.012 % |  |
-|  | buffer | peaking 0 dB |  |
-|  | gm_in | copy pole 68.0 MHz |  |
-|  | cm | node common mode 4.0 mV from vcm, recovery 5.19 and 4.20 us |  |
-| ff, 1.14 V, -20 C | tune | cutoff -0.78 % and 0.12 %, step 5.8 %, code 8 11.0 % | 6 / 6 |
-|  | loop | margin 61.5 deg, headroom 303.4 mV, F within 0.56 mV of the tap |  |
-|  | startup | settled after 5.88 us |  |
-|  | cmrr | 40.2 dB at 1 MHz, 40.3 dB at 10 MHz, worst of 30 seeds |  |
-|  | hd3 | -49.4 dBc |  |
-|  | noise | 90.7 uVrms |  |
-|  | switch | 0.030 % |  |
-|  | buffer | peaking 0 dB |  |
-|  | gm_in | copy pole 60.2 MHz |  |
-|  | cm | node common mode 4.2 mV from vcm, recovery 4.95 and 4.69 us |  |
-| tt, 1.20 V, -20 C | tune | cutoff -1.40 % and -0.42 %, step 5.7 %, code 8 10.1 % | 6 / 6 |
-|  | loop | margin 61.1 deg, headroom 271.8 mV, F within 0.71 mV of the tap |  |
-|  | startup | settled after 6.39 us |  |
-|  | cmrr | 40.1 dB at 1 MHz, 40.2 dB at 10 MHz, worst of 30 seeds |  |
-|  | hd3 | -48.5 dBc |  |
-|  | noise | 93.2 uVrms |  |
+|  | hd3 | -46.1 dBc |  |
+|  | noise | 98.2 uVrms |  |
 |  | switch | 0.032 % |  |
 |  | buffer | peaking 0 dB |  |
-|  | gm_in | copy pole 60.4 MHz |  |
-|  | cm | node common mode 5.8 mV from vcm, recovery 5.29 and 5.06 us |  |
-| tt, 1.20 V, 85 C | tune | cutoff -1.91 % and -1.31 %, step 5.8 %, code 8 -7.3 % | 9 / 9 |
-|  | loop | margin 62.7 deg, headroom 321.3 mV, F within 0.81 mV of the tap |  |
-|  | startup | settled after 5.81 us |  |
-|  | cmrr | not run |  |
-|  | hd3 | -69.0 dBc |  |
-|  | noise | 110.1 uVrms |  |
-|  | switch | 0.011 % |  |
+|  | gm_in | copy pole 57.5 MHz, conversion 0.27 % (sigma of 30) |  |
+|  | cm | node common mode 22.4 mV from vcm (worst of 30), recovery 4.86 and 6.10 us |  |
+| ff, 1.26 V, 85 C, wcs | tune | cutoff 0.86 % and 1.14 %, step 6.3 %, code 8 -15.7 % | 11 / 11 |
+|  | loop | margin 62.5 deg (servo 73.9 deg), headroom 470.5 mV, F within 1.46 mV of the tap |  |
+|  | startup | settled after 5.71 us |  |
+|  | cmrr | 43.9 dB at 1 MHz, 43.8 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -56.0 dBc |  |
+|  | noise | 103.4 uVrms |  |
+|  | switch | 0.012 % |  |
 |  | buffer | peaking 0 dB |  |
-|  | gm_in | copy pole 62.3 MHz |  |
-|  | cm | node common mode 5.5 mV from vcm, recovery 4.97 and 4.10 us |  |
+|  | gm_in | copy pole 69.4 MHz, conversion 0.14 % (sigma of 30) |  |
+|  | cm | node common mode 17.4 mV from vcm (worst of 30), recovery 5.19 and 4.20 us |  |
+| ff, 1.14 V, -20 C | tune | cutoff -1.17 % and 0.02 %, step 5.8 %, code 8 10.5 % | 6 / 6 |
+|  | loop | margin 61.5 deg (servo 66.3 deg), headroom 303.4 mV, F within 0.56 mV of the tap |  |
+|  | startup | settled after 5.89 us |  |
+|  | cmrr | 40.2 dB at 1 MHz, 40.2 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -49.4 dBc |  |
+|  | noise | 90.9 uVrms |  |
+|  | switch | 0.031 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 60.9 MHz, conversion 0.24 % (sigma of 30) |  |
+|  | cm | node common mode 18.6 mV from vcm (worst of 30), recovery 4.95 and 4.69 us |  |
+| tt, 1.20 V, -20 C | tune | cutoff -1.77 % and -0.51 %, step 5.7 %, code 8 9.6 % | 6 / 6 |
+|  | loop | margin 61.1 deg (servo 66.5 deg), headroom 271.8 mV, F within 0.71 mV of the tap |  |
+|  | startup | settled after 6.40 us |  |
+|  | cmrr | 40.2 dB at 1 MHz, 40.2 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -48.6 dBc |  |
+|  | noise | 93.5 uVrms |  |
+|  | switch | 0.033 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 61.2 MHz, conversion 0.25 % (sigma of 30) |  |
+|  | cm | node common mode 20.5 mV from vcm (worst of 30), recovery 5.29 and 5.05 us |  |
+| tt, 1.20 V, 85 C | tune | cutoff -2.27 % and -1.40 %, step 5.8 %, code 8 -7.6 % | 9 / 9 |
+|  | loop | margin 62.7 deg (servo 71.8 deg), headroom 321.3 mV, F within 0.81 mV of the tap |  |
+|  | startup | settled after 5.82 us |  |
+|  | cmrr | 43.4 dB at 1 MHz, 43.4 dB at 10 MHz, worst of 30 seeds |  |
+|  | hd3 | -66.6 dBc |  |
+|  | noise | 110.4 uVrms |  |
+|  | switch | 0.012 % |  |
+|  | buffer | peaking 0 dB |  |
+|  | gm_in | copy pole 63.4 MHz, conversion 0.15 % (sigma of 30) |  |
+|  | cm | node common mode 19.1 mV from vcm (worst of 30), recovery 4.97 and 4.11 us |  |
 
 ## Runs for the design review
 
