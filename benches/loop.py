@@ -2,11 +2,10 @@
 """loop: tuning regulator phase margin at codes 0 and 15, and regulation at every code, with the whole filter as load."""
 import numpy
 
-from nicaf_bench import BenchError, Stimulus, corner_from_env, fixture, main_guard, printed_values, run_deck
+from nicaf_bench import CODES, BenchError, Stimulus, corner_from_env, fixture, main_guard, printed_values, run_deck
 import measure
 
-CODES = 16
-SWEPT = (0, 15)
+SWEPT = (0, CODES - 1)
 TAP_TOLERANCE = 2e-3
 PASS = "@n.xdut.xreg.xmp.nsg13_lv_pmos"
 EA_PMOS = "@n.xdut.xreg.xea.xmop.nsg13_lv_pmos"

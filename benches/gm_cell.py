@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""gm_in: bq1's input cell alone at the corner's best code, with the real regulator and decoder."""
-from nicaf_bench import (Search, code_bits, corner_from_env, iref_mirror, main_guard, pin_source, printed_values,
-                         run_deck)
+"""gm, gm_in: one transconductor cell alone at the corner's best code, with the real regulator and decoder."""
+import sys
+
+from nicaf_bench import (BenchError, Search, code_bits, corner_from_env, iref_mirror, main_guard, pin_source,
+                         printed_values, run_deck)
 import measure
 
 FIGURES = ["idd_cell_ua", "vreg_v", "gm_ms", "copy_error_pct", "f_yp_mhz", "cm_ratio_pct", "cm_ratio_10m_pct",
@@ -23,7 +25,7 @@ Eout om 0 vm 0 1
 Vop outp om dc 0 ac 0
 Von outn om 0
 Vrail vreg vcell 0
-Xdut inp inn outp outn vcell 0 nicaf_gm_in
+Xdut inp inn outp outn vcell 0 {cell}
 """
 
 CONTROL = """\
@@ -72,11 +74,16 @@ print a0_db
 """
 
 
-def gm_in():
+CELLS = ("nicaf_gm", "nicaf_gm_in")
+
+
+def gm_cell(cell):
+    if cell not in CELLS:
+        raise BenchError(f"no cell bench for {cell!r}, only for {', '.join(CELLS)}")
     corner = corner_from_env(band_mhz=10)
     code = Search(corner).best()
     lines = [
-        f"* nicaf_gm_in block bench, {corner.name}, code {code}",
+        f"* {cell} block bench, {corner.name}, code {code}",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f"Vdd vdd 0 dc {corner.vdd:g}",
@@ -85,13 +92,13 @@ def gm_in():
     for bit, level in enumerate(code_bits(code)):
         lines += pin_source(f"code{bit}", f"code{bit}", level * corner.vdd)
     lines += pin_source("band", "band", 0.0)
-    lines += CELL.splitlines()
-    log = run_deck(corner, "gm_in", lines, CONTROL.splitlines())
-    values = printed_values(log, FIGURES, "gm_in")
+    lines += CELL.format(cell=cell).splitlines()
+    log = run_deck(corner, cell, lines, CONTROL.splitlines())
+    values = printed_values(log, FIGURES, cell)
     measure.print_figure("code", code)
     for name in FIGURES:
         measure.print_figure(name, values[name])
 
 
 if __name__ == "__main__":
-    main_guard(gm_in)
+    main_guard(lambda: gm_cell(sys.argv[1] if len(sys.argv) == 2 else ""))

@@ -1,75 +1,0 @@
-* nicaf_gm block bench: Gm, common-mode transconductance, copy gain, output conductance
-* the real regulator and decoder at code 8
-Vdd vdd 0 {vdd}
-* iref from a PMOS mirror on vdd, as a bias block feeds it
-Birefset irefd 0 i = {iref}*tanh(v(irefd)/0.03)
-XMirefd irefd irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
-XMirefo iref irefd vdd vdd sg13_lv_pmos w=20u l=4u ng=4
-Vc0 code0 0 0
-Vc1 code1 0 0
-Vc2 code2 0 0
-Vc3 code3 0 {vdd}
-Vb band 0 0
-Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
-Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
-
-* trip point reference, a unit inverter tied in to out
-XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
-XMpr vm vm vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6
-
-* inputs and outputs held at the trip point
-Ecm cm 0 vm 0 1
-Vdp inp cm dc 0 ac 0.5
-Vdn inn cm dc 0 ac -0.5
-Eout om 0 vm 0 1
-Vop outp om dc 0 ac 0
-Von outn om 0
-Vrail vreg vcell 0
-Xdut inp inn outp outn vcell 0 nicaf_gm
-
-.control
-set num_threads=1
-op
-let idd_cell_ua = i(vrail)*1e6
-let vreg_v = v(vreg)
-print idd_cell_ua vreg_v
-
-* differential drive
-ac dec 20 100k 2g
-let gm_diff = abs(i(von) - i(vop))/2
-let ycopy = abs(v(xdut.yp)/v(inp))
-meas ac gm_s find gm_diff at=100k
-meas ac alpha find ycopy at=100k
-let yrel = ycopy/alpha
-meas ac f_yp when yrel=0.707 fall=1
-let gm_ms = gm_s*1e3
-let copy_error_pct = (1 - alpha)*100
-let f_yp_mhz = f_yp/1e6
-print gm_ms copy_error_pct f_yp_mhz
-set gm_value = "$&gm_s"
-
-* common-mode drive
-alter vdp ac = 1
-alter vdn ac = 1
-ac dec 20 100k 2g
-let gcm = abs(i(vop))
-meas ac gcm_s find gcm at=100k
-meas ac gcm_10m_s find gcm at=10meg
-let cm_ratio_pct = 100*gcm_s/$gm_value
-let cm_ratio_10m_pct = 100*gcm_10m_s/$gm_value
-let gconv = abs(i(vop) - i(von))/2
-meas ac gconv_s find gconv at=1meg
-let conversion_pct = 100*gconv_s/$gm_value
-print cm_ratio_pct cm_ratio_10m_pct conversion_pct
-
-* output conductance, one side
-alter vdp ac = 0
-alter vdn ac = 0
-alter vop ac = 1
-ac dec 20 100k 1meg
-let gout = abs(i(vop))
-meas ac gout_s find gout at=100k
-let a0_db = 20*log10(2*$gm_value/gout_s)
-print a0_db
-.endc
-.end
