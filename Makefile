@@ -4,13 +4,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl gmid test signoff demo clean
+.PHONY: all ctrl layout gmid test signoff demo clean
 
-all: ctrl
+all: ctrl layout
 
 # decoder netlist on the kit's standard cells
 ctrl:
 	$(MAKE) -C rtl netlist check
+
+# first biquad, drawn from its script
+layout:
+	$(PYTHON) layout/nicaf_bq1.py
 
 # gm/ID tables of the kit's LV devices
 gmid:
@@ -19,7 +23,7 @@ gmid:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # the whole filter at tt in both ranges, with its response plot

@@ -25,7 +25,9 @@ Eout om 0 vm 0 1
 Vop outp om dc 0 ac 0
 Von outn om 0
 Vrail vreg vcell 0
-Xdut inp inn outp outn vcell 0 {cell}
+Xdut inp inn outp outn yp yn vcell 0 {cell}
+XCyp yp 0 cparasitic c={copy_load}
+XCyn yn 0 cparasitic c={copy_load}
 """
 
 CONTROL = """\
@@ -37,7 +39,7 @@ print idd_cell_ua vreg_v
 * differential drive
 ac dec 20 100k 2g
 let gm_diff = abs(i(von) - i(vop))/2
-let ycopy = abs(v(xdut.yp)/v(inp))
+let ycopy = abs(v(yp)/v(inp))
 meas ac gm_s find gm_diff at=100k
 meas ac alpha find ycopy at=100k
 let yrel = ycopy/alpha
@@ -74,7 +76,8 @@ print a0_db
 """
 
 
-CELLS = ("nicaf_gm", "nicaf_gm_in")
+# estimated wire load of each copy node, which the cell leaves to its user
+CELLS = {"nicaf_gm": "4f", "nicaf_gm_in": "12f"}
 
 
 def gm_cell(cell):
@@ -92,7 +95,7 @@ def gm_cell(cell):
     for bit, level in enumerate(code_bits(code)):
         lines += pin_source(f"code{bit}", f"code{bit}", level * corner.vdd)
     lines += pin_source("band", "band", 0.0)
-    lines += CELL.format(cell=cell).splitlines()
+    lines += CELL.format(cell=cell, copy_load=CELLS[cell]).splitlines()
     log = run_deck(corner, cell, lines, CONTROL.splitlines())
     values = printed_values(log, FIGURES, cell)
     measure.print_figure("code", code)

@@ -2,10 +2,10 @@
 .subckt nicaf_bq1 inp inn outp outn vreg vss band_en
 
 * integrator loop
-Xin inp inn n1p n1n vreg vss nicaf_gm_in        ; input cell, sized for matching
-Xq n1p n1n n1n n1p vreg vss nicaf_gm            ; damping, wired as a resistor
-Xfb outp outn n1n n1p vreg vss nicaf_gm         ; feedback, inverting
-X2 n1p n1n outp outn vreg vss nicaf_gm          ; second integrator
+Xin inp inn n1p n1n xin_yp xin_yn vreg vss nicaf_gm_in        ; input cell, sized for matching
+Xq n1p n1n n1n n1p xq_yp xq_yn vreg vss nicaf_gm            ; damping, wired as a resistor
+Xfb outp outn n1n n1p xfb_yp xfb_yn vreg vss nicaf_gm         ; feedback, inverting
+X2 n1p n1n outp outn x2_yp x2_yn vreg vss nicaf_gm          ; second integrator
 
 * common-mode loads
 Xl1 n1p n1n vreg vss nicaf_cml_in    ; sized for the input cell's lower output conductance
@@ -32,9 +32,17 @@ XC1n4 n1n vss cap_cmim w=45.95u l=45.95u
 XCffp inp n1p cap_cmim w=44.67u l=44.67u     ; 3.0 pF, about G/wp of the input cell
 XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
-* second integrating capacitor, split in two antiparallel halves for symmetry
-XC2a outp outn cap_cmim w=94.4u l=94.4u      ; C2 = 26.8 pF
-XC2b outn outp cap_cmim w=94.4u l=94.4u      ; second half
+* second integrating capacitor, two antiparallel halves of four units
+* The units are 47.2 um squares, a quarter of each half, because one 13.4 pF MIM would pass
+* the kit's largest single capacitor (8 pF).
+XC2a1 outp outn cap_cmim w=47.2u l=47.2u     ; C2 = 26.8 pF in eight units
+XC2a2 outp outn cap_cmim w=47.2u l=47.2u
+XC2a3 outp outn cap_cmim w=47.2u l=47.2u
+XC2a4 outp outn cap_cmim w=47.2u l=47.2u
+XC2b1 outn outp cap_cmim w=47.2u l=47.2u     ; second half, top plate on outn
+XC2b2 outn outp cap_cmim w=47.2u l=47.2u
+XC2b3 outn outp cap_cmim w=47.2u l=47.2u
+XC2b4 outn outp cap_cmim w=47.2u l=47.2u
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=51.1u l=51.1u       ; four halves make 2 C1 per side
@@ -50,23 +58,41 @@ XS1n b1n band_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4    ; same
 XR1p b1p vss vss rppd w=0.5u l=190u          ; 100 kOhm bleed keeps the open plate at vss, 1.6 us on 15.7 pF
 XR1n b1n vss vss rppd w=0.5u l=190u          ; same
 
-* 5 MHz banks: 2 C2 from each node
-XB2p1 outp b2p cap_cmim w=94.4u l=94.4u      ; four halves make 2 C2 per side
-XB2p2 outp b2p cap_cmim w=94.4u l=94.4u
-XB2p3 outp b2p cap_cmim w=94.4u l=94.4u
-XB2p4 outp b2p cap_cmim w=94.4u l=94.4u
-XB2n1 outn b2n cap_cmim w=94.4u l=94.4u
-XB2n2 outn b2n cap_cmim w=94.4u l=94.4u
-XB2n3 outn b2n cap_cmim w=94.4u l=94.4u
-XB2n4 outn b2n cap_cmim w=94.4u l=94.4u
+* 5 MHz banks: 2 C2 from each node, in the same units as C2
+XB2p1 outp b2p cap_cmim w=47.2u l=47.2u      ; sixteen units make 2 C2 per side
+XB2p2 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p3 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p4 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p5 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p6 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p7 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p8 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p9 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p10 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p11 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p12 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p13 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p14 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p15 outp b2p cap_cmim w=47.2u l=47.2u
+XB2p16 outp b2p cap_cmim w=47.2u l=47.2u
+XB2n1 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n2 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n3 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n4 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n5 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n6 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n7 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n8 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n9 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n10 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n11 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n12 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n13 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n14 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n15 outn b2n cap_cmim w=47.2u l=47.2u
+XB2n16 outn b2n cap_cmim w=47.2u l=47.2u
 XS2p b2p band_en vss vss sg13_lv_nmos w=60u l=0.13u ng=12   ; 11 ohm at ss_cold, Ron C 0.6 ns on 53.5 pF
 XS2n b2n band_en vss vss sg13_lv_nmos w=60u l=0.13u ng=12   ; same
 XR2p b2p vss vss rppd w=0.5u l=58u           ; 30 kOhm bleed, 1.6 us on 53.5 pF
 XR2n b2n vss vss rppd w=0.5u l=58u           ; same
-
-* wiring
-XCw1p n1p vss cparasitic c=60f     ; estimated wire load, node 1
-XCw1n n1n vss cparasitic c=60f
-XCw2p outp vss cparasitic c=60f    ; estimated wire load, node 2
-XCw2n outn vss cparasitic c=60f
 .ends nicaf_bq1

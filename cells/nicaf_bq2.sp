@@ -2,10 +2,10 @@
 .subckt nicaf_bq2 inp inn outp outn vreg vss band_en
 
 * integrator loop
-Xin inp inn n1p n1n vreg vss nicaf_gm           ; input
-Xq n1p n1n n1n n1p vreg vss nicaf_gm            ; damping, wired as a resistor
-Xfb outp outn n1n n1p vreg vss nicaf_gm         ; feedback, inverting
-X2 n1p n1n outp outn vreg vss nicaf_gm          ; second integrator
+Xin inp inn n1p n1n xin_yp xin_yn vreg vss nicaf_gm           ; input
+Xq n1p n1n n1n n1p xq_yp xq_yn vreg vss nicaf_gm            ; damping, wired as a resistor
+Xfb outp outn n1n n1p xfb_yp xfb_yn vreg vss nicaf_gm         ; feedback, inverting
+X2 n1p n1n outp outn x2_yp x2_yn vreg vss nicaf_gm          ; second integrator
 
 * common-mode loads
 Xl1 n1p n1n vreg vss nicaf_cml3
@@ -50,4 +50,12 @@ XCw1p n1p vss cparasitic c=60f     ; estimated wire load, node 1
 XCw1n n1n vss cparasitic c=60f
 XCw2p outp vss cparasitic c=60f    ; estimated wire load, node 2
 XCw2n outn vss cparasitic c=60f
+XCyinp xin_yp vss cparasitic c=4f    ; estimated wire load, each cell's copy nodes
+XCyinn xin_yn vss cparasitic c=4f
+XCyqp xq_yp vss cparasitic c=4f
+XCyqn xq_yn vss cparasitic c=4f
+XCyfbp xfb_yp vss cparasitic c=4f
+XCyfbn xfb_yn vss cparasitic c=4f
+XCy2p x2_yp vss cparasitic c=4f
+XCy2n x2_yn vss cparasitic c=4f
 .ends nicaf_bq2

@@ -1,5 +1,5 @@
 * nicaf_gm: pseudo-differential inverter transconductor with common-mode feedforward
-.subckt nicaf_gm inp inn outp outn vreg vss
+.subckt nicaf_gm inp inn outp outn yp yn vreg vss
 
 * main inverters, driven by the opposite input
 XMn1p outp inn vss vss sg13_lv_nmos w=10u l=0.5u ng=2    ; unit: G = 1 mS at code 8 in moderate inversion, 5 um fingers
@@ -24,8 +24,4 @@ XMn4p outp yp vss vss sg13_lv_nmos w=10u l=0.5u ng=2     ; equal to the main inv
 XMp4p outp yp vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6   ; equal to the main inverter
 XMn4n outn yn vss vss sg13_lv_nmos w=10u l=0.5u ng=2     ; equal to the main inverter
 XMp4n outn yn vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6   ; equal to the main inverter
-
-* copy node wiring
-XCyp yp vss cparasitic c=4f    ; estimated wire load
-XCyn yn vss cparasitic c=4f    ; estimated wire load
 .ends nicaf_gm

@@ -2,7 +2,7 @@
 * The NMOS is five 0.5 um segments in series at five times the unit width and the PMOS two
 * at twice the width. Series unit-length segments keep the threshold of the 0.5 um cells, and
 * most of the gate area goes to the NMOS, whose threshold mismatch per area is the larger.
-.subckt nicaf_gm_in inp inn outp outn vreg vss
+.subckt nicaf_gm_in inp inn outp outn yp yn vreg vss
 
 * main inverter, outp side
 XMn1pa outp inn n1p1 vss sg13_lv_nmos w=52.8u l=0.5u ng=10      ; 25x unit gate area, 6 % wide to match the unit Gm
@@ -73,8 +73,4 @@ XMn4nd n4n3 yn n4n4 vss sg13_lv_nmos w=52.8u l=0.5u ng=10       ; series segment
 XMn4ne n4n4 yn vss vss sg13_lv_nmos w=52.8u l=0.5u ng=10        ; series segment
 XMp4na outn yn p4n1 vreg sg13_lv_pmos w=61u l=0.5u ng=12        ; equal to the main inverter
 XMp4nb p4n1 yn vreg vreg sg13_lv_pmos w=61u l=0.5u ng=12        ; series segment
-
-* copy node wiring
-XCyp yp vss cparasitic c=12f    ; estimated wire load, larger cell
-XCyn yn vss cparasitic c=12f    ; estimated wire load
 .ends nicaf_gm_in
