@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl layout gmid test signoff demo clean
+.PHONY: all ctrl layout layout-picture wiring gmid test signoff demo clean
 
 all: ctrl layout
 
@@ -15,6 +15,16 @@ ctrl:
 # first biquad, drawn from its script
 layout:
 	$(PYTHON) layout/nicaf_bq1.py
+	$(PYTHON) layout/rules.py build/gds/nicaf_bq1.gds --top nicaf_bq1
+
+# picture of the drawn block for the documents
+layout-picture: layout
+	$(PYTHON) doc/plot_layout.py build/gds/nicaf_bq1.gds doc/layout.png
+
+# parasitic capacitance of the drawn filter nodes
+wiring: layout
+	$(SIGNOFF) extract signoff/nicaf_bq1.toml nicaf_bq1
+	$(PYTHON) layout/wiring.py build/extracted/nicaf_bq1.spice
 
 # gm/ID tables of the kit's LV devices
 gmid:

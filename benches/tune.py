@@ -1,20 +1,48 @@
 #!/usr/bin/env python3
 """tune: best code for the range, then cutoff, attenuation, DC gain and passband."""
-from nicaf_bench import CODES, MID_CODE, Search, Stimulus, corner_from_env, fixture, main_guard, operating_point
+from nicaf_bench import CODES, MID_CODE, BenchError, Search, Stimulus, corner_from_env, fixture, main_guard, operating_point
 import measure
 
-# bank switches and the plate capacitance each one grounds (four cap_cmim halves)
+# bank switches by the plate node that each grounds, with that plate capacitance
 SWITCHES = {
-    "bq1_s1": ("xdut.xbq1.xs1p", 15.7e-12),
-    "bq1_s2": ("xdut.xbq1.xs2p", 53.5e-12),
-    "bq2_s1": ("xdut.xbq2.xs1p", 37.9e-12),
-    "bq2_s2": ("xdut.xbq2.xs2p", 22.2e-12),
+    "bq1_s1": ("nicaf_bq1", "xbq1", "b1p", 15.7e-12),
+    "bq1_s2": ("nicaf_bq1", "xbq1", "b2p", 53.5e-12),
+    "bq2_s1": ("nicaf_bq2", "xbq2", "b1p", 37.9e-12),
+    "bq2_s2": ("nicaf_bq2", "xbq2", "b2p", 22.2e-12),
 }
+
+
+def switch_instances(netlist, subckt, plate):
+    """NMOS instances of a subcircuit with a drain or source on the plate node and the gate on band_en.
+
+    An extracted block has its devices renumbered and may split a switch into
+    several, so they are found by their nodes rather than by name.
+    """
+    names, inside = [], False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and "sg13_lv_nmos" in words[1:7]:
+            drain, gate, source = words[1:4]
+            if gate == "band_en" and plate in (drain, source):
+                names.append(words[0].lower())
+    if not names:
+        raise BenchError(f"no switch on {plate} in {subckt} of {netlist}")
+    return names
 
 
 def switch_resistance(corner, code):
     """On resistance of every bank switch in the 5 MHz range, from the operating point."""
-    quantities = {name: f"1/@n.{switch}.nsg13_lv_nmos[gds]" for name, (switch, _) in SWITCHES.items()}
+    quantities = {}
+    for name, (subckt, instance, plate, _) in SWITCHES.items():
+        devices = switch_instances(corner.netlist, subckt, plate)
+        conductance = " + ".join(f"@n.xdut.{instance}.{device}.nsg13_lv_nmos[gds]" for device in devices)
+        quantities[name] = f"1/({conductance})"
     return operating_point(corner, "tune_switches", fixture(corner, Stimulus(code, corner.band)), quantities)
 
 
@@ -46,7 +74,7 @@ def tune():
     if corner.band:
         resistance = switch_resistance(corner, code)
         measure.print_figure("bank_ron_ohm", measure.worst(list(resistance.values()), "max"))
-        measure.print_figure("bank_ronc_ns", measure.worst([resistance[name] * SWITCHES[name][1] for name in SWITCHES], "max") * 1e9)
+        measure.print_figure("bank_ronc_ns", measure.worst([resistance[name] * SWITCHES[name][3] for name in SWITCHES], "max") * 1e9)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 """Measurements on ngspice results for the NICAF benches."""
 from .checks import MeasureError
 from .figures import print_figure, worst
+from .netlist import net_capacitance
 from .noise import integrate_noise_vrms
-from .response import (attenuation_db, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
+from .response import (attenuation_db, biquad_pole, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
                        passband_error_db, phase_margin_deg)
 from .waveform import harmonic_dbc, settle_error_pct, settle_time
 from .wrdata import read_wrdata
@@ -20,7 +21,9 @@ __all__ = [
     "settle_error_pct",
     "settle_time",
     "phase_margin_deg",
+    "biquad_pole",
     "integrate_noise_vrms",
+    "net_capacitance",
     "worst",
     "print_figure",
 ]

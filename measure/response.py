@@ -128,3 +128,29 @@ def phase_margin_deg(freq, loop_gain):
     fraction = -level[0] / (level[1] - level[0])
     phase = np.degrees(np.unwrap(np.angle(loop)))
     return float(180 + phase[index] + fraction * (phase[index + 1] - phase[index]))
+
+
+def biquad_pole(freq, response):
+    """Pole frequency and Q of a low-pass second-order section from its complex response.
+
+    The first point is taken as DC. The pole lies where the phase has turned by
+    90 deg from there, and Q is the magnitude at that point over the DC magnitude.
+    """
+    freq = axis(freq, "frequency", strictly_positive=True)
+    response = paired(freq, response, "frequency", "response", kinds="c")
+    if response[0] == 0:
+        raise MeasureError("the response is zero at the first point")
+    relative = response / response[0]
+    phase = np.degrees(np.unwrap(np.angle(relative)))
+
+    past = np.flatnonzero(phase <= -90)
+    if past.size == 0:
+        raise MeasureError(f"the phase turns only {-phase.min():.4g} deg by {freq[-1]:.4g} Hz, "
+                           f"so the sweep stops short of the pole")
+    index = past[0]
+    fraction = (-90 - phase[index - 1]) / (phase[index] - phase[index - 1])
+    low, high = np.log10(freq[index - 1 : index + 1])
+    f0 = 10 ** (low + fraction * (high - low))
+    magnitude = np.abs(relative[index - 1 : index + 1])
+    q = magnitude[0] + fraction * (magnitude[1] - magnitude[0])
+    return float(f0), float(q)

@@ -201,6 +201,37 @@ def test_phase_margin_without_crossing_raises():
         measure.phase_margin_deg(short, two_pole(1e3, 1e4, 1e7, short))
 
 
+# Second-order section
+
+def biquad(f0, q, freq, gain=1.0):
+    s = 1j * freq / f0
+    return gain / (s * s + s / q + 1)
+
+
+def test_pole_and_q_of_a_low_q_section():
+    freq = np.logspace(4, 8, 161)
+    f0, q = measure.biquad_pole(freq, biquad(7e6, 0.541, freq, gain=0.8))
+    assert f0 == pytest.approx(7e6, rel=5e-3)
+    assert q == pytest.approx(0.541, rel=5e-3)
+
+
+def test_pole_and_q_of_an_inverting_high_q_section():
+    freq = np.logspace(4, 8, 161)
+    f0, q = measure.biquad_pole(freq, biquad(3.5e6, 1.307, freq, gain=-1.2))
+    assert f0 == pytest.approx(3.5e6, rel=5e-3)
+    assert q == pytest.approx(1.307, rel=5e-3)
+    doubled, _ = measure.biquad_pole(freq, biquad(7e6, 1.307, freq))
+    assert doubled / f0 == pytest.approx(2, rel=5e-3)
+
+
+def test_pole_refuses_a_short_sweep_and_a_magnitude():
+    freq = np.logspace(4, 6, 41)
+    with pytest.raises(MeasureError, match="short of the pole"):
+        measure.biquad_pole(freq, biquad(7e6, 0.541, freq))
+    with pytest.raises(MeasureError):
+        measure.biquad_pole(freq, np.abs(biquad(7e4, 0.541, freq)))
+
+
 # Noise
 
 def test_flat_noise_density():
@@ -315,3 +346,23 @@ def test_unusable_file_raises(name, message):
 def test_missing_column_raises():
     with pytest.raises(MeasureError, match=r"rc_ac\.txt: no vector 'v\(in\)'; the file holds frequency, v\(out\)"):
         measure.read_wrdata(CASES / "rc_ac.txt", names=["frequency", "v(in)"])
+
+
+# Extracted net capacitance
+
+def test_net_capacitance_counts_each_side_of_a_coupling():
+    totals = measure.net_capacitance(CASES / "extracted_small.spice", ["a", "b", "c"])
+    assert totals["a"] == pytest.approx(9.5e-15)
+    assert totals["b"] == pytest.approx(25e-15)
+    assert totals["c"] == pytest.approx(1e-12)
+
+
+def test_net_capacitance_refuses_a_missing_net_or_file(tmp_path):
+    with pytest.raises(MeasureError, match="no net named zz"):
+        measure.net_capacitance(CASES / "extracted_small.spice", ["a", "zz"])
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.net_capacitance(tmp_path / "none.spice", ["a"])
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("Cw0 a b three\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.net_capacitance(garbled, ["a"])
