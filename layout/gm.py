@@ -131,10 +131,7 @@ class Builder:
         tracks = {net: bar_edge - direction * (0.4 + PITCH * k) for k, net in enumerate(track_nets)}
         for net, y in tracks.items():
             self.tracks.append((net, y))
-        far = min(tracks.values()) if direction > 0 else max(tracks.values())
-        deepest = max(d.height for d in devices)
-        margin = 0.45 if kind == "n" else 0.75
-        rail_edge = bar_edge - direction * max(deepest + margin, abs(far - bar_edge) + 0.145 + 0.3)
+        rail_edge = bar_edge - direction * _depth(kind, devices, track_nets)
 
         for device in devices:
             source, drain, gate = device.nets
@@ -296,23 +293,43 @@ def _load(devices, prefix):
     return [("n", n_row, ["ap", "an"]), ("p", p_row, ["ap", "an"])], ["ap", "an"], ["vss", "ap", "an", "vreg"]
 
 
+def _depth(kind, devices, track_nets):
+    """Distance from the gate-side active edge to the tie rail, past the deepest device and track."""
+    margin = 0.45 if kind == "n" else 0.75
+    return max(max(d.height for d in devices) + margin, 0.4 + PITCH * (len(track_nets) - 1) + 0.445)
+
+
+def _width(rows):
+    return max(sum(d.width for d in devices) + GAP * (len(devices) - 1) for _, devices, _ in rows)
+
+
+def _pair(builder, base, lower, upper, gate_nets, width):
+    """Two rows whose gate bars face one channel of gate tracks, the lower row starting at base."""
+    lower_edge = base + _depth(*lower)
+    bar = lower_edge + 0.37
+    gates = {net: bar + PITCH * (k + 1) for k, net in enumerate(gate_nets)}
+    upper_edge = bar + PITCH * (len(gate_nets) + 1) + 0.37
+    builder.row(lower[1], lower[0], 1, lower_edge, 0.0, lower[2], gates)
+    top = builder.row(upper[1], upper[0], -1, upper_edge, 0.0, upper[2], gates)
+    builder.tracks += list(gates.items())
+
+    # wells and implant of PMOS rows
+    half = width / 2
+    if lower[0] == "p":
+        builder.rect(NWELL, -half - 0.4, base, half + 0.4, top if upper[0] == "p" else lower_edge + 0.31)
+        builder.rect(PSD, -half - 0.2, base + 0.35, half + 0.2, lower_edge + 0.3)
+    if upper[0] == "p":
+        builder.rect(NWELL, -half - 0.4, base if lower[0] == "p" else upper_edge - 0.31, half + 0.4, top)
+        builder.rect(PSD, -half - 0.2, upper_edge - 0.3, half + 0.2, top - 0.35)
+    return top
+
+
 def _two_rows(builder, rows, gate_nets):
     """NMOS row with its gate bars up, the shared gate channel, then the PMOS row with bars down."""
-    (_, nmos, n_tracks), (_, pmos, p_tracks) = rows
-    width = max(sum(d.width for d in r) + GAP * (len(r) - 1) for r in (nmos, pmos))
-    n_deep = max(max(d.height for d in nmos) + 0.45, 0.4 + PITCH * (len(n_tracks) - 1) + 0.445)
-    rail_top = 0.0
-    n_edge = rail_top + n_deep
-    bar = n_edge + 0.37
-    gates = {net: bar + PITCH * (k + 1) for k, net in enumerate(gate_nets)}
-    p_edge = bar + PITCH * (len(gate_nets) + 1) + 0.37
-    builder.tie("vss", rail_top, 1, -width / 2, width / 2)
-    builder.row(nmos, "n", 1, n_edge, 0.0, n_tracks, gates)
-    rail = builder.row(pmos, "p", -1, p_edge, 0.0, p_tracks, gates)
-    builder.tie("vreg", rail, -1, -width / 2, width / 2)
-    builder.rect(NWELL, -width / 2 - 0.4, p_edge - 0.31, width / 2 + 0.4, rail)
-    builder.rect(PSD, -width / 2 - 0.2, p_edge - 0.3, width / 2 + 0.2, rail - 0.35)
-    builder.tracks += list(gates.items())
+    width = _width(rows)
+    builder.tie("vss", 0.0, 1, -width / 2, width / 2)
+    top = _pair(builder, 0.0, rows[0], rows[1], gate_nets, width)
+    builder.tie("vreg", top, -1, -width / 2, width / 2)
 
 
 def draw(cell, devices):
@@ -333,8 +350,66 @@ def draw(cell, devices):
     return builder.finish(pins, cell)
 
 
+def _stacked(devices, kind, function, segments):
+    """Halves of one function's series segments, p and n sides interleaved and mirrored."""
+    size, out_p, out_n, gate_p, gate_n, prefix = function
+    rail = "vss" if kind == "n" else "vreg"
+    sequence = []
+    for index in range(segments):
+        for side, out, gate in (("p", out_p, gate_p), ("n", out_n, gate_n)):
+            upper = out if index == 0 else f"{prefix}{side}{index}"
+            lower = rail if index == segments - 1 else f"{prefix}{side}{index + 1}"
+            sequence.append((size, lower, upper, gate))
+    nets = [out_p, out_n] + [f"{prefix}{side}{k}" for k in range(1, segments) for side in "pn"]
+    return sequence, nets
+
+
 def _gm_in(builder, devices):
-    raise SystemExit("gm: nicaf_gm_in not drawn yet")
+    # (size, outp side drain, outn side drain, outp side gate, outn side gate, node prefix)
+    n_functions = {
+        "main": ("gmin_n", "outp", "outn", "inn", "inp", "n1"),
+        "copy": ("gmin_n", "yp", "yn", "inp", "inn", "n2"),
+        "diode": ("gmin_nd", "yp", "yn", "yp", "yn", "n3"),
+        "cross": ("gmin_n", "outp", "outn", "yp", "yn", "n4"),
+    }
+    p_functions = {
+        "main": ("gmin_p", "outp", "outn", "inn", "inp", "p1"),
+        "copy": ("gmin_p", "yp", "yn", "inp", "inn", "p2"),
+        "diode": ("gmin_pd", "yp", "yn", "yp", "yn", "p3"),
+        "cross": ("gmin_p", "outp", "outn", "yp", "yn", "p4"),
+    }
+
+    def row(kind, functions, table, segments, dummy):
+        sequence, nets = [], []
+        for name in functions:
+            part, part_nets = _stacked(devices, kind, table[name], segments)
+            sequence += part
+            nets += part_nets
+        rail = "vss" if kind == "n" else "vreg"
+        members = [_split(devices, dummy, rail, rail, rail)]
+        members += [_split(devices, size, source, drain, gate) for size, source, drain, gate in _mirror(sequence)]
+        members += [_split(devices, dummy, rail, rail, rail)]
+        return (kind, members, nets)
+
+    diode = row("n", ["diode"], n_functions, 5, "gmin_ndummy")
+    cross = row("n", ["cross"], n_functions, 5, "gmin_ndummy")
+    main = row("n", ["main"], n_functions, 5, "gmin_ndummy")
+    copy = row("n", ["copy"], n_functions, 5, "gmin_ndummy")
+    p_in = row("p", ["main", "copy"], p_functions, 2, "gmin_pdummy")
+    p_y = row("p", ["diode", "cross"], p_functions, 2, "gmin_pdummy")
+    width = _width([diode, cross, main, copy, p_in, p_y])
+    half = width / 2
+
+    builder.tie("vss", 0.0, 1, -half, half)
+    top = _pair(builder, 0.0, diode, cross, ["yp", "yn"], width)
+    builder.tie("vss", top, -1, -half, half)
+    top = _pair(builder, top + RAIL, main, copy, ["inn", "inp"], width)
+    builder.tie("vss", top, -1, -half, half)
+    base = top + 2 * RAIL + 1.0
+    builder.tie("vreg", base, 1, -half, half)
+    top = _pair(builder, base, p_in, p_y, ["inp", "inn", "yp", "yn"], width)
+    builder.tie("vreg", top, -1, -half, half)
+    return ["vss", "inp", "outp", "yp", "yn", "outn", "inn", "vreg"]
 
 
 def main():
