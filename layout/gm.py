@@ -21,7 +21,7 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 METAL3_TEXT = (30, 25)
 
-# tracks and vias
+# tracks, ties and spacing between device actives
 TRACK = 0.28
 PITCH = 0.54
 VIA = 0.19
@@ -41,14 +41,14 @@ def _pmos(w, ng):
     return ("pmos", {"w": w, "l": "0.5u", "ng": ng})
 
 
-# Every device is split into two parallel halves, so that each half of a matched
-# pair can sit on either side of the common centre.
+# Every device is drawn as two parallel halves, so that a matched pair can be
+# placed about a common centre.
 DEVICES = {
-    "gm_n5": _nmos("5u", "1"),
-    "gm_n4u75": _nmos("4.75u", "1"),
-    "gm_p15": _pmos("15u", "3"),
-    "gm_p14u25": _pmos("14.25u", "3"),
-    "gm_pd": _pmos("5u", "1"),
+    "gm_n": _nmos("5u", "1"),
+    "gm_nd": _nmos("4.75u", "1"),
+    "gm_p": _pmos("15u", "3"),
+    "gm_pd": _pmos("14.25u", "3"),
+    "gm_pdummy": _pmos("5u", "1"),
     "cmli_na": _nmos("1.25u", "1"),
     "cmli_nb": _nmos("2.75u", "1"),
     "cmli_pa": _pmos("3.75u", "1"),
@@ -71,11 +71,10 @@ def snap(value):
 
 
 class Device:
-    """One placed PCell with the geometry that the wiring needs."""
+    """One PCell instance with the geometry that the wiring needs."""
 
-    def __init__(self, master, name, source, drain, gate):
+    def __init__(self, master, source, drain, gate):
         self.master = master
-        self.name = name
         self.nets = (source, drain, gate)
         active = max((p for p in master.polygons if (p.layer, p.datatype) == ACTIV), key=lambda p: p.area())
         (self.ax0, self.ay0), (self.ax1, self.ay1) = active.bounding_box()
@@ -95,10 +94,47 @@ class Device:
         return self.ay1 - self.ay0
 
 
+class Row:
+    """Devices in a line, gate bars on one side (direction +1 is up) and a tie rail on the other."""
+
+    def __init__(self, kind, devices, track_nets):
+        self.kind = kind
+        self.devices = devices
+        self.track_nets = track_nets
+        self.rail_net = "vss" if kind == "n" else "vreg"
+        self.positions = None
+
+    @property
+    def length(self):
+        return sum(d.width for d in self.devices) + GAP * (len(self.devices) - 1)
+
+    def contiguous(self):
+        x = -self.length / 2
+        self.positions = []
+        for device in self.devices:
+            self.positions.append(x)
+            x += device.width + GAP
+
+    def pitch(self):
+        # spread the tracks over the active where there is room, to cut their coupling
+        if len(self.track_nets) < 2:
+            return PITCH
+        height = min(d.height for d in self.devices)
+        return snap(max(PITCH, (height - 0.8) / (len(self.track_nets) - 1)))
+
+    def depth(self):
+        margin = 0.45 if self.kind == "n" else 0.75
+        deepest = max(d.height for d in self.devices)
+        return max(deepest + margin, 0.4 + self.pitch() * (len(self.track_nets) - 1) + 0.445)
+
+    def span(self):
+        return self.positions[0], self.positions[-1] + self.devices[-1].width
+
+
 class Builder:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.tracks = []
+        self.tracks = {}
         self.rails = []
         self.stubs = []
 
@@ -108,52 +144,52 @@ class Builder:
                                       layer=layer[0], datatype=layer[1]))
 
     def box(self, layer, xc, yc, width, height):
+        xc = snap(xc)
+        yc = snap(yc)
         self.rect(layer, xc - width / 2, yc - height / 2, xc + width / 2, yc + height / 2)
 
-    def via1(self, x, y):
+    def via1(self, net, x, y):
         self.box(VIA1, x, y, VIA, VIA)
         self.box(METAL1, x, y, 0.21, 0.29)
+        self.tracks.setdefault((net, snap(y)), []).append(x)
 
     # rows of devices
 
-    def row(self, devices, kind, direction, bar_edge, centre, track_nets, gate_tracks):
-        """Place devices left to right, their active edges on bar_edge, gate bars toward direction."""
-        rail_net = "vss" if kind == "n" else "vreg"
-        total = sum(d.width for d in devices) + GAP * (len(devices) - 1)
-        x = centre - total / 2
-        for device in devices:
+    def row(self, row, direction, bar_edge, gate_tracks):
+        """Place a row with its active edges on bar_edge and wire it to its tracks; return the rail edge."""
+        if row.positions is None:
+            row.contiguous()
+        for device, x in zip(row.devices, row.positions):
             device.x = snap(x - device.ax0)
             device.y = snap(bar_edge - device.ay1) if direction > 0 else snap(bar_edge - device.ay0)
             self.cell.add(gdstk.Reference(device.master, (device.x, device.y)))
-            x += device.width + GAP
 
         # drain tracks, away from the gate bars
-        tracks = {net: bar_edge - direction * (0.4 + PITCH * k) for k, net in enumerate(track_nets)}
-        for net, y in tracks.items():
-            self.tracks.append((net, y))
-        rail_edge = bar_edge - direction * _depth(kind, devices, track_nets)
+        pitch = row.pitch()
+        tracks = {net: snap(bar_edge - direction * (0.4 + pitch * k)) for k, net in enumerate(row.track_nets)}
+        rail_edge = bar_edge - direction * row.depth()
 
-        for device in devices:
+        for device in row.devices:
             source, drain, gate = device.nets
             for index, xs in enumerate(device.strips):
                 net = source if index % 2 == 0 else drain
                 x = device.x + xs
                 y0 = device.y + device.ay0
                 y1 = device.y + device.ay1
-                if net == rail_net:
+                if net == row.rail_net:
                     if direction > 0:
                         self.rect(METAL1, x - 0.08, rail_edge, x + 0.08, y1)
                     else:
                         self.rect(METAL1, x - 0.08, y0, x + 0.08, rail_edge)
                     continue
                 y = tracks[net]
-                self.via1(x, y)
+                self.via1(net, x, y)
                 self.rect(METAL1, x - 0.08, min(y0, y), x + 0.08, max(y1, y))
-            self.gate(device, direction, bar_edge, rail_net, gate_tracks)
+            self.gate(device, direction, bar_edge, row.rail_net, gate_tracks)
         return rail_edge
 
     def gate(self, device, direction, bar_edge, rail_net, gate_tracks):
-        source, drain, gate = device.nets
+        gate = device.nets[2]
         near = bar_edge + direction * 0.22
         far = bar_edge + direction * 0.52
         centre = bar_edge + direction * 0.37
@@ -165,10 +201,15 @@ class Builder:
         self.rect(POLY, left, near, right, far)
         self.rect(METAL1, left, centre - 0.13, right, centre + 0.13)
         if gate == rail_net:
-            # dummy: gate tied to its own source strip
+            # dummy, gate tied to its own source strip
             xs = device.x + device.strips[0]
             self.rect(METAL1, xs - 0.08, bar_edge - direction * 0.1, left, centre + direction * 0.13)
+            low, high = sorted((bar_edge - direction * 0.1, centre + direction * 0.13))
+            self.stubs.append((xs - 0.08, low, right, high))
             return
+
+        # Stubs from the bars of both rows meet in one channel, so each stub takes the
+        # free place nearest its device's centre.
         y = gate_tracks[gate]
         reach = 0.45
         steps = int((right - left + 2 * reach - 0.21) / 0.05) + 1
@@ -180,21 +221,41 @@ class Builder:
                    for x0, b0, x1, b1 in self.stubs):
                 break
         else:
-            raise SystemExit(f"gm: no room for the gate stub of {device.name}")
+            raise SystemExit(f"gm: no room for a gate stub on {gate}")
         self.stubs.append((x - 0.105, y0, x + 0.105, y1))
         self.stubs.append((min(left, x - 0.105), centre - 0.13, max(right, x + 0.105), centre + 0.13))
         self.rect(METAL1, x - 0.105, y0, x + 0.105, y1)
         self.rect(METAL1, min(left, x - 0.105), centre - 0.13, max(right, x + 0.105), centre + 0.13)
-        self.via1(x, y)
+        self.via1(gate, x, y)
+
+    def channel(self, lower, upper, base, gate_nets, spacing):
+        """Lower row with bars up, the gate tracks, upper row with bars down; return the top rail edge."""
+        lower_edge = base + lower.depth()
+        bar = lower_edge + 0.37
+        gates = {net: snap(bar + 0.54 + spacing * k) for k, net in enumerate(gate_nets)}
+        upper_edge = bar + 0.54 * 2 + spacing * (len(gate_nets) - 1) + 0.37
+        self.row(lower, 1, lower_edge, gates)
+        top = self.row(upper, -1, upper_edge, gates)
+        self.wells(lower, base, lower_edge, 1)
+        self.wells(upper, top, upper_edge, -1)
+        return top
+
+    def wells(self, row, rail_edge, bar_edge, direction):
+        if row.kind != "p":
+            return
+        x0, x1 = row.span()
+        y0, y1 = sorted((rail_edge, bar_edge + direction * 0.31))
+        self.rect(NWELL, x0 - 0.4, y0, x1 + 0.4, y1)
+        y0, y1 = sorted((rail_edge + direction * 0.35, bar_edge + direction * 0.3))
+        self.rect(PSD, x0 - 0.2, y0, x1 + 0.2, y1)
 
     # ties
 
-    def tie(self, net, y_edge, direction, x0, x1):
-        """A tie rail of RAIL height beside y_edge on the side away from the devices."""
-        y0, y1 = sorted((y_edge, y_edge - direction * RAIL))
+    def tie(self, net, y0, x0, x1):
+        """A tie rail from y0 up, on Activ, Metal1 and Metal2."""
+        y1 = y0 + RAIL
         self.rect(ACTIV, x0, y0, x1, y1)
         self.rect(METAL1, x0, y0, x1, y1)
-        self.rect(METAL2, x0, y0, x1, y1)
         if net == "vss":
             self.rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
         else:
@@ -204,164 +265,188 @@ class Builder:
         start = (x0 + x1) / 2 - (count - 1) * 0.36 / 2
         for k in range(count):
             self.box(CONT, start + 0.36 * k, yc, 0.16, 0.16)
-        count = int((x1 - x0 - 0.4) / 0.5) + 1
-        start = (x0 + x1) / 2 - (count - 1) * 0.5 / 2
-        for k in range(count):
-            self.box(VIA1, start + 0.5 * k, yc, VIA, VIA)
         self.rails.append((net, yc))
+        return y1
 
     # pins
 
-    def finish(self, pin_order, name_width):
-        """Shift to the origin, run the tracks full width and drop the Metal3 pins onto them."""
+    def finish(self, pin_order):
+        """Shift to the origin, place the Metal3 pins near their nets and run the tracks to them."""
         widths = {net: SUPPLY_PIN_WIDTH if net in ("vss", "vreg") else PIN_WIDTH for net in pin_order}
-        least = sum(widths.values()) + PIN_SPACE * (len(pin_order) - 1) + 2 * 0.5
+        least = sum(widths.values()) + PIN_SPACE * (len(pin_order) - 1) + 1.0
         (bx0, by0), (bx1, by1) = self.cell.bounding_box()
-        width = max(bx1 - bx0 + 1.0, least)
+        width = snap(max(bx1 - bx0 + 1.0, least))
+        height = snap(by1 - by0 + 1.0)
         dx = snap((width - (bx1 - bx0)) / 2 - bx0)
         dy = snap(0.5 - by0)
         self.cell.flatten()
         self.cell.remove(*self.cell.labels)
         for polygon in self.cell.polygons:
             polygon.translate(dx, dy)
-        width = snap(width)
-        height = snap(by1 - by0 + 1.0)
+        tracks = {(net, snap(y + dy)): [snap(x + dx) for x in xs] for (net, y), xs in self.tracks.items()}
 
-        # full-width tracks and rails
-        for net, y in self.tracks:
-            self.box(METAL2, width / 2, y + dy, width - 0.6, TRACK)
-        for net, y in self.rails:
-            self.rect(METAL2, 0.3, y + dy - RAIL / 2, width - 0.3, y + dy + RAIL / 2)
-            self.rect(METAL1, 0.3, y + dy - RAIL / 2, width - 0.3, y + dy + RAIL / 2)
+        # pins in the order of their nets' centres, pushed apart to the pin spacing
+        def centre(net):
+            if net == "vss":
+                return -1.0
+            if net == "vreg":
+                return width + 1.0
+            xs = [x for (name, _), points in tracks.items() if name == net for x in points]
+            return sum(xs) / len(xs)
 
-        spare = (width - 1.0 - sum(widths.values())) / (len(pin_order) - 1)
+        def place(net):
+            if net in ("vss", "vreg"):
+                return (centre(net), 0)
+            return (snap((centre(net) + centre(partner(net))) / 2), net.endswith("n"))
+
+        order = sorted(pin_order, key=place)
+        left = {}
+        edge = 0.5 - PIN_SPACE
+        for net in order:
+            left[net] = max(centre(net) - widths[net] / 2, edge + PIN_SPACE)
+            edge = left[net] + widths[net]
+        edge = width - 0.5 + PIN_SPACE
+        for net in reversed(order):
+            left[net] = min(left[net], edge - PIN_SPACE - widths[net])
+            edge = left[net]
         pins = {}
-        x = 0.5
         for net in pin_order:
-            x0 = snap(x)
-            x1 = snap(x + widths[net])
+            x0 = snap(left[net])
+            x1 = snap(x0 + widths[net])
             pins[net] = (x0, 0.0, x1, height)
             self.rect(METAL3, x0, 0.0, x1, height)
-            count = int((x1 - x0 - 0.19 - 0.2) / 0.5) + 1
-            landings = [y for n, y in self.tracks if n == net] + [y for n, y in self.rails if n == net]
-            for y in landings:
-                for k in range(count):
-                    self.box(VIA2, (x0 + x1) / 2 + (k - (count - 1) / 2) * 0.5, y + dy, VIA, VIA)
-            x += widths[net] + spare
+
+        # Each track runs over the span of its own vias and pin and of its partner's on the
+        # other side, so that the outp and outn sides see the same length of wire.
+        spans = {}
+        for (net, y), xs in tracks.items():
+            ends = xs + ([pins[net][0], pins[net][2]] if net in pins else [])
+            spans[(net, y)] = (min(ends), max(ends))
+        for (net, y), xs in tracks.items():
+            twins = [key for key in spans if key[0] == partner(net)]
+            twin = min(twins, key=lambda key: abs(key[1] - y))
+            x0 = min(spans[(net, y)][0], spans[twin][0])
+            x1 = max(spans[(net, y)][1], spans[twin][1])
+            self.rect(METAL2, x0 - 0.2, y - TRACK / 2, x1 + 0.2, y + TRACK / 2)
+            if net in pins:
+                self.landing(pins[net], y)
+        for net, y in self.rails:
+            y += dy
+            self.rect(METAL1, 0.3, y - RAIL / 2, width - 0.3, y + RAIL / 2)
+            self.rect(METAL2, 0.3, y - RAIL / 2, width - 0.3, y + RAIL / 2)
+            count = int((width - 1.0) / 0.5) + 1
+            for k in range(count):
+                self.box(VIA1, width / 2 + (k - (count - 1) / 2) * 0.5, y, VIA, VIA)
+            self.landing(pins[net], y)
         return self.cell, pins
+
+    def landing(self, pin, y):
+        x0, _, x1, _ = pin
+        count = int((x1 - x0 - 0.19 - 0.2) / 0.5) + 1
+        for k in range(count):
+            self.box(VIA2, (x0 + x1) / 2 + (k - (count - 1) / 2) * 0.5, y, VIA, VIA)
+
+
+def partner(net):
+    """The same node on the other side: outp and outn, ap and an, n1p2 and n1n2."""
+    swap = {"p": "n", "n": "p"}
+    if len(net) == 4 and net[0] in "np" and net[1].isdigit():
+        return net[:2] + swap[net[2]] + net[3:]
+    return net[:-1] + swap[net[-1]]
 
 
 # cell recipes
 
-def _split(devices, name, source, drain, gate):
-    return Device(devices[name], name, source, drain, gate)
+def _device(devices, name, source, drain, gate):
+    return Device(devices[name], source, drain, gate)
 
 
-def _mirror(sequence):
-    return sequence + sequence[::-1]
+def _dummy(devices, name, rail):
+    return Device(devices[name], rail, rail, rail)
 
 
-def _gm(devices):
-    # main, copy, diode and cross inverters: (NMOS, PMOS, drain, gate) for each side
+def _gm(builder, devices):
+    # (NMOS, PMOS, outp side drain, outn side drain, outp side gate, outn side gate) for each function
     functions = [
-        ("gm_n5", "gm_p15", "outp", "inn"), ("gm_n5", "gm_p15", "outn", "inp"),
-        ("gm_n5", "gm_p15", "yp", "inp"), ("gm_n5", "gm_p15", "yn", "inn"),
-        ("gm_n4u75", "gm_p14u25", "yp", "yp"), ("gm_n4u75", "gm_p14u25", "yn", "yn"),
-        ("gm_n5", "gm_p15", "outp", "yp"), ("gm_n5", "gm_p15", "outn", "yn"),
+        ("gm_n", "gm_p", "outp", "outn", "inn", "inp"),
+        ("gm_n", "gm_p", "outp", "outn", "yp", "yn"),
+        ("gm_nd", "gm_pd", "yp", "yn", "yp", "yn"),
+        ("gm_n", "gm_p", "yp", "yn", "inp", "inn"),
     ]
-    order = _mirror(list(range(8)))
-    nmos = [_split(devices, "gm_n5", "vss", "vss", "vss")]
-    nmos += [_split(devices, functions[k][0], "vss", functions[k][2], functions[k][3]) for k in order]
-    nmos += [_split(devices, "gm_n5", "vss", "vss", "vss")]
-    pmos = [_split(devices, "gm_pd", "vreg", "vreg", "vreg")]
-    pmos += [_split(devices, functions[k][1], "vreg", functions[k][2], functions[k][3]) for k in order]
-    pmos += [_split(devices, "gm_pd", "vreg", "vreg", "vreg")]
-    return [("n", nmos, ["outp", "yp", "yn", "outn"]), ("p", pmos, ["outp", "yp", "yn", "outn"])], \
-        ["inp", "yp", "yn", "inn"], ["vss", "inp", "outp", "yp", "yn", "outn", "inn", "vreg"]
+
+    # NMOS halves p n n p in one row; PMOS halves p n over n p in two rows
+    nmos = [_dummy(devices, "gm_n", "vss")]
+    lower = [_dummy(devices, "gm_pdummy", "vreg")]
+    upper = [_dummy(devices, "gm_pdummy", "vreg")]
+    for n_size, p_size, out_p, out_n, gate_p, gate_n in functions:
+        p_side = (out_p, gate_p)
+        n_side = (out_n, gate_n)
+        for drain, gate in (p_side, n_side, n_side, p_side):
+            nmos.append(_device(devices, n_size, "vss", drain, gate))
+        for row, sides in ((lower, (p_side, n_side)), (upper, (n_side, p_side))):
+            for drain, gate in sides:
+                row.append(_device(devices, p_size, "vreg", drain, gate))
+    nmos.append(_dummy(devices, "gm_n", "vss"))
+    lower.append(_dummy(devices, "gm_pdummy", "vreg"))
+    upper.append(_dummy(devices, "gm_pdummy", "vreg"))
+
+    # The track next to the gate bars sees the gates, the one next to the rail the supply, so the
+    # middle row takes its tracks in the opposite order.
+    n_row = Row("n", nmos, ["outp", "yp", "yn", "outn"])
+    p_lower = Row("p", lower, ["outn", "yn", "yp", "outp"])
+    p_upper = Row("p", upper, ["outp", "yp", "yn", "outn"])
+
+    # each NMOS group of four under its two PMOS halves, at one pitch along the row
+    p_lower.contiguous()
+    p_upper.contiguous()
+    pitch = (p_lower.devices[1].width + GAP) / 2
+    middle = p_lower.positions[1] + p_lower.devices[1].width + GAP / 2
+    n_row.positions = [snap(middle + (k - 2.5) * pitch - nmos[k].width / 2) for k in range(len(nmos))]
+    width = max(p_lower.length, n_row.span()[1] - n_row.span()[0])
+    top = builder.tie("vss", 0.0, -width / 2, width / 2)
+    top = builder.channel(n_row, p_lower, top, ["inp", "yp", "yn", "inn"], 0.8)
+    top = builder.tie("vreg", top, -width / 2, width / 2)
+    edge = top + p_upper.depth()
+    gates = {net: snap(edge + 0.37 + 0.54 + 0.8 * k) for k, net in enumerate(["inn", "yn", "yp", "inp"])}
+    builder.row(p_upper, 1, edge, gates)
+    builder.wells(p_upper, top, edge, 1)
+    return ["vss", "inp", "outp", "yp", "yn", "outn", "inn", "vreg"]
 
 
-def _load(devices, prefix):
-    # self pair on the outside, cross pair in the middle
-    nmos = [("na", "ap", "ap"), ("nb", "ap", "an"), ("nb", "an", "ap"), ("na", "an", "an")]
-    pmos = [("pa", "ap", "ap"), ("pb", "ap", "an"), ("pb", "an", "ap"), ("pa", "an", "an")]
-    n_row = [_split(devices, prefix + "na", "vss", "vss", "vss")]
-    n_row += [_split(devices, prefix + size, "vss", drain, gate) for size, drain, gate in nmos]
-    n_row += [_split(devices, prefix + "na", "vss", "vss", "vss")]
-    p_row = [_split(devices, prefix + "pa", "vreg", "vreg", "vreg")]
-    p_row += [_split(devices, prefix + size, "vreg", drain, gate) for size, drain, gate in pmos]
-    p_row += [_split(devices, prefix + "pa", "vreg", "vreg", "vreg")]
-    return [("n", n_row, ["ap", "an"]), ("p", p_row, ["ap", "an"])], ["ap", "an"], ["vss", "ap", "an", "vreg"]
+def _load(builder, devices, prefix):
+    # self pair outside, cross pair inside
+    plan = [("a", "ap", "ap"), ("b", "ap", "an"), ("b", "an", "ap"), ("a", "an", "an")]
+    rows = []
+    for kind, rail in (("n", "vss"), ("p", "vreg")):
+        members = [_dummy(devices, f"{prefix}{kind}a", rail)]
+        members += [_device(devices, f"{prefix}{kind}{size}", rail, drain, gate) for size, drain, gate in plan]
+        members.append(_dummy(devices, f"{prefix}{kind}a", rail))
+        rows.append(Row(kind, members, ["ap", "an"]))
+    width = max(row.length for row in rows)
+    top = builder.tie("vss", 0.0, -width / 2, width / 2)
+    top = builder.channel(rows[0], rows[1], top, ["ap", "an"], 0.8)
+    builder.tie("vreg", top, -width / 2, width / 2)
+    return ["vss", "ap", "an", "vreg"]
 
 
-def _depth(kind, devices, track_nets):
-    """Distance from the gate-side active edge to the tie rail, past the deepest device and track."""
-    margin = 0.45 if kind == "n" else 0.75
-    return max(max(d.height for d in devices) + margin, 0.4 + PITCH * (len(track_nets) - 1) + 0.445)
-
-
-def _width(rows):
-    return max(sum(d.width for d in devices) + GAP * (len(devices) - 1) for _, devices, _ in rows)
-
-
-def _pair(builder, base, lower, upper, gate_nets, width):
-    """Two rows whose gate bars face one channel of gate tracks, the lower row starting at base."""
-    lower_edge = base + _depth(*lower)
-    bar = lower_edge + 0.37
-    gates = {net: bar + PITCH * (k + 1) for k, net in enumerate(gate_nets)}
-    upper_edge = bar + PITCH * (len(gate_nets) + 1) + 0.37
-    builder.row(lower[1], lower[0], 1, lower_edge, 0.0, lower[2], gates)
-    top = builder.row(upper[1], upper[0], -1, upper_edge, 0.0, upper[2], gates)
-    builder.tracks += list(gates.items())
-
-    # wells and implant of PMOS rows
-    half = width / 2
-    if lower[0] == "p":
-        builder.rect(NWELL, -half - 0.4, base, half + 0.4, top if upper[0] == "p" else lower_edge + 0.31)
-        builder.rect(PSD, -half - 0.2, base + 0.35, half + 0.2, lower_edge + 0.3)
-    if upper[0] == "p":
-        builder.rect(NWELL, -half - 0.4, base if lower[0] == "p" else upper_edge - 0.31, half + 0.4, top)
-        builder.rect(PSD, -half - 0.2, upper_edge - 0.3, half + 0.2, top - 0.35)
-    return top
-
-
-def _two_rows(builder, rows, gate_nets):
-    """NMOS row with its gate bars up, the shared gate channel, then the PMOS row with bars down."""
-    width = _width(rows)
-    builder.tie("vss", 0.0, 1, -width / 2, width / 2)
-    top = _pair(builder, 0.0, rows[0], rows[1], gate_nets, width)
-    builder.tie("vreg", top, -1, -width / 2, width / 2)
-
-
-def draw(cell, devices):
-    builder = Builder("bq1_" + cell.removeprefix("nicaf_"))
-    if cell == "nicaf_gm":
-        rows, gate_nets, pins = _gm(devices)
-        _two_rows(builder, rows, gate_nets)
-    elif cell == "nicaf_cml_in":
-        rows, gate_nets, pins = _load(devices, "cmli_")
-        _two_rows(builder, rows, gate_nets)
-    elif cell == "nicaf_cml1":
-        rows, gate_nets, pins = _load(devices, "cml1_")
-        _two_rows(builder, rows, gate_nets)
-    elif cell == "nicaf_gm_in":
-        pins = _gm_in(builder, devices)
-    else:
-        raise SystemExit(f"gm: no cell {cell}")
-    return builder.finish(pins, cell)
-
-
-def _stacked(devices, kind, function, segments):
-    """Halves of one function's series segments, p and n sides interleaved and mirrored."""
+def _quads(devices, kind, function, segments, reverse):
+    """Halves of one function's series stack, p n n p for every segment, the top segment first."""
     size, out_p, out_n, gate_p, gate_n, prefix = function
     rail = "vss" if kind == "n" else "vreg"
-    sequence = []
+    members = []
     for index in range(segments):
+        sides = {}
         for side, out, gate in (("p", out_p, gate_p), ("n", out_n, gate_n)):
-            upper = out if index == 0 else f"{prefix}{side}{index}"
-            lower = rail if index == segments - 1 else f"{prefix}{side}{index + 1}"
-            sequence.append((size, lower, upper, gate))
-    nets = [out_p, out_n] + [f"{prefix}{side}{k}" for k in range(1, segments) for side in "pn"]
-    return sequence, nets
+            drain = out if index == 0 else f"{prefix}{side}{index}"
+            source = rail if index == segments - 1 else f"{prefix}{side}{index + 1}"
+            sides[side] = (source, drain, gate)
+        quad = [sides["p"], sides["n"], sides["n"], sides["p"]]
+        members.append([_device(devices, size, *nets) for nets in quad])
+    if reverse:
+        members.reverse()
+    nodes_p = [f"{prefix}p{k}" for k in range(1, segments)]
+    nodes_n = [f"{prefix}n{k}" for k in range(segments - 1, 0, -1)]
+    return [d for quad in members for d in quad], [out_p] + nodes_p, nodes_n + [out_n]
 
 
 def _gm_in(builder, devices):
@@ -379,47 +464,62 @@ def _gm_in(builder, devices):
         "cross": ("gmin_p", "outp", "outn", "yp", "yn", "p4"),
     }
 
-    def row(kind, functions, table, segments, dummy):
-        sequence, nets = [], []
-        for name in functions:
-            part, part_nets = _stacked(devices, kind, table[name], segments)
-            sequence += part
-            nets += part_nets
+    # The outputs sit at the left end of every row and the copy nodes at the right.
+    # Rows that carry the same node take their tracks in opposite orders, so that neither side
+    # always gets the track next to the gate bars.
+    def row(kind, parts, table, segments, dummy, flip):
         rail = "vss" if kind == "n" else "vreg"
-        members = [_split(devices, dummy, rail, rail, rail)]
-        members += [_split(devices, size, source, drain, gate) for size, source, drain, gate in _mirror(sequence)]
-        members += [_split(devices, dummy, rail, rail, rail)]
-        return (kind, members, nets)
+        members, p_nets, n_nets = [_dummy(devices, dummy, rail)], [], []
+        for name, reverse in parts:
+            part, part_p, part_n = _quads(devices, kind, table[name], segments, reverse)
+            members += part
+            p_nets += part_p
+            n_nets = part_n + n_nets
+        members.append(_dummy(devices, dummy, rail))
+        nets = p_nets + n_nets
+        return Row(kind, members, nets[::-1] if flip else nets)
 
-    diode = row("n", ["diode"], n_functions, 5, "gmin_ndummy")
-    cross = row("n", ["cross"], n_functions, 5, "gmin_ndummy")
-    main = row("n", ["main"], n_functions, 5, "gmin_ndummy")
-    copy = row("n", ["copy"], n_functions, 5, "gmin_ndummy")
-    p_in = row("p", ["main", "copy"], p_functions, 2, "gmin_pdummy")
-    p_y = row("p", ["diode", "cross"], p_functions, 2, "gmin_pdummy")
-    width = _width([diode, cross, main, copy, p_in, p_y])
+    diode = row("n", [("diode", True)], n_functions, 5, "gmin_ndummy", False)
+    cross = row("n", [("cross", False)], n_functions, 5, "gmin_ndummy", False)
+    main = row("n", [("main", False)], n_functions, 5, "gmin_ndummy", True)
+    copy = row("n", [("copy", True)], n_functions, 5, "gmin_ndummy", True)
+    p_in = row("p", [("main", False), ("copy", True)], p_functions, 2, "gmin_pdummy", False)
+    p_y = row("p", [("cross", False), ("diode", True)], p_functions, 2, "gmin_pdummy", True)
+    width = max(r.length for r in (diode, cross, main, copy, p_in, p_y))
     half = width / 2
 
-    builder.tie("vss", 0.0, 1, -half, half)
-    top = _pair(builder, 0.0, diode, cross, ["yp", "yn"], width)
-    builder.tie("vss", top, -1, -half, half)
-    top = _pair(builder, top + RAIL, main, copy, ["inn", "inp"], width)
-    builder.tie("vss", top, -1, -half, half)
-    base = top + 2 * RAIL + 1.0
-    builder.tie("vreg", base, 1, -half, half)
-    top = _pair(builder, base, p_in, p_y, ["inp", "inn", "yp", "yn"], width)
-    builder.tie("vreg", top, -1, -half, half)
+    top = builder.tie("vss", 0.0, -half, half)
+    top = builder.channel(diode, cross, top, ["yp", "yn"], 1.5)
+    top = builder.tie("vss", top, -half, half)
+    top = builder.channel(main, copy, top, ["inp", "inn"], 1.5)
+    top = builder.tie("vss", top, -half, half)
+    top = builder.tie("vreg", top + 1.0, -half, half)
+    top = builder.channel(p_in, p_y, top, ["inn", "yn", "yp", "inp"], 0.8)
+    builder.tie("vreg", top, -half, half)
     return ["vss", "inp", "outp", "yp", "yn", "outn", "inn", "vreg"]
+
+
+RECIPES = {
+    "nicaf_gm": _gm,
+    "nicaf_gm_in": _gm_in,
+    "nicaf_cml_in": lambda builder, devices: _load(builder, devices, "cmli_"),
+    "nicaf_cml1": lambda builder, devices: _load(builder, devices, "cml1_"),
+}
+
+
+def draw(cell, devices):
+    if cell not in RECIPES:
+        raise SystemExit(f"gm: no cell {cell}")
+    builder = Builder("bq1_" + cell.removeprefix("nicaf_"))
+    pin_order = RECIPES[cell](builder, devices)
+    return builder.finish(pin_order)
 
 
 def main():
     out = ROOT / "build" / "gds"
     out.mkdir(parents=True, exist_ok=True)
     devices = pcells.devices(DEVICES, "gm")
-    for master in devices.values():
-        master.remove(*master.labels)
-    cells = sys.argv[1:] or ["nicaf_gm", "nicaf_cml_in", "nicaf_cml1", "nicaf_gm_in"]
-    for name in cells:
+    for name in sys.argv[1:] or list(RECIPES):
         layout_cell, pins = draw(name, devices)
         top = gdstk.Cell(name)
         top.add(gdstk.Reference(layout_cell))
@@ -428,8 +528,9 @@ def main():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         library.write_gds(str(out / f"{name}.gds"))
-        (bx0, by0), (bx1, by1) = layout_cell.bounding_box()
-        print(f"{name}: {bx1 - bx0:.2f} x {by1 - by0:.2f} um")
+        height = max(pin[3] for pin in pins.values())
+        (_, _), (right, _) = layout_cell.bounding_box()
+        print(f"{name}: {right + 0.3:.2f} x {height:.2f} um")
 
 
 if __name__ == "__main__":
