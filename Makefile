@@ -15,6 +15,7 @@ ctrl:
 # first biquad, drawn from its script
 layout:
 	$(PYTHON) layout/nicaf_bq1.py
+	$(PYTHON) layout/gm.py
 	$(PYTHON) layout/rules.py build/gds/nicaf_bq1.gds --top nicaf_bq1
 
 # picture of the drawn block for the documents

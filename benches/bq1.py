@@ -1,28 +1,80 @@
 #!/usr/bin/env python3
-"""bq1: the first biquad's pole and Q at the corner's best code, loaded by the second biquad."""
-from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
+"""bq1: the drawn first biquad alone, its rail set for the nominal pole, loaded by bq2's input cell."""
+from nicaf_bench import (BenchError, SOURCE_OHMS, corner_from_env, main_guard, osdi_init, pin_source,
+                         run_deck)
 import measure
 
 # from far below the pole, so that the first point serves as DC
 SWEEP = "dec 100 10k 100meg"
 
+# The rail takes the place of the regulator's code: a bisection over vreg puts the pole
+# on the range's nominal, and Q is read there.
+VREG_LOW, VREG_HIGH = 0.55, 1.10
+STEPS = 9
+
+FIXTURE = """\
+Vreg vreg 0 dc {vreg}
+
+* trip point of a unit inverter, the cells' common mode
+XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XMpr vm vm vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6
+Ecm cm 0 vm 0 1
+
+* 100 ohm differential source
+Vsp sp cm dc 0 ac 0.5
+Vsn sn cm dc 0 ac -0.5
+Rsp sp inp {source}
+Rsn sn inn {source}
+Xdut inp inn outp outn vreg 0 band_en nicaf_bq1
+
+* load: bq2's input cell behind the wiring between the biquads, its outputs held at the trip point
+XCwp outp 0 cparasitic c=40f
+XCwn outn 0 cparasitic c=40f
+Xload outp outn lp ln lyp lyn vreg 0 nicaf_gm
+XClyp lyp 0 cparasitic c=34f
+XClyn lyn 0 cparasitic c=34f
+Elp lp 0 vm 0 1
+Eln ln 0 vm 0 1
+"""
+
+
+def pole(corner, vreg, name):
+    lines = [
+        f"* bq1 block bench, {corner.name}, {corner.band_mhz} MHz range, vreg {vreg:.4f} V",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+    ]
+    lines += pin_source("band", "band_en", corner.band * corner.vdd)
+    lines += FIXTURE.format(vreg=f"{vreg:.5f}", source=f"{SOURCE_OHMS:g}").splitlines()
+    control = ["op", f"ac {SWEEP}", "let h1 = v(outp) - v(outn)", f"wrdata {name}.txt h1"]
+    run_deck(corner, name, lines, control)
+    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "h1"])
+    return measure.biquad_pole(data["frequency"], data["h1"])
+
 
 def bq1():
     corner = corner_from_env()
-    code = Search(corner).best()
-    control = [
-        "op",
-        f"ac {SWEEP}",
-        "let h1 = v(xdut.m1p) - v(xdut.m1n)",
-        "wrdata bq1_ac.txt h1",
-    ]
-    run_deck(corner, "bq1_ac", fixture(corner, Stimulus(code, corner.band)), control)
-    data = measure.read_wrdata(corner.workdir / "bq1_ac.txt", ["frequency", "h1"])
-    f0, q = measure.biquad_pole(data["frequency"], data["h1"])
+    osdi_init(corner.workdir)
+    target = corner.nominal_hz
+    low, high = VREG_LOW, min(VREG_HIGH, corner.vdd - 0.05)
+    f_low, _ = pole(corner, low, "bq1_low")
+    f_high, _ = pole(corner, high, "bq1_high")
+    if not f_low < target < f_high:
+        raise BenchError(f"the pole spans {f_low / 1e6:.3g} to {f_high / 1e6:.3g} MHz over vreg "
+                         f"{low:.2f} to {high:.2f} V, which misses {target / 1e6:g} MHz")
+    for step in range(STEPS):
+        middle = (low + high) / 2
+        f0, _ = pole(corner, middle, f"bq1_step{step}")
+        if f0 < target:
+            low = middle
+        else:
+            high = middle
+    vreg = (low + high) / 2
+    f0, q = pole(corner, vreg, "bq1_ac")
 
-    measure.print_figure("code", code)
+    measure.print_figure("vreg_v", vreg)
     measure.print_figure("f0_mhz", f0 / 1e6)
-    measure.print_figure("f0_error_pct", 100 * (f0 / corner.nominal_hz - 1))
+    measure.print_figure("f0_error_pct", 100 * (f0 / target - 1))
     measure.print_figure("q", q)
 
 

@@ -76,8 +76,9 @@ print a0_db
 """
 
 
-# estimated wire load of each copy node, which the cell leaves to its user
-CELLS = {"nicaf_gm": "4f", "nicaf_gm_in": "12f"}
+# wire load of each copy node, which the cell leaves to its user: the extracted figure of
+# the cells drawn in bq1
+CELLS = {"nicaf_gm": "34f", "nicaf_gm_in": "190f"}
 
 
 def gm_cell(cell):

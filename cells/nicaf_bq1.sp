@@ -16,14 +16,14 @@ Xl2 outp outn vreg vss nicaf_cml1
 * 12.7 pF per side for the common mode. The input cell's common-mode current rises with
 * frequency past its copy pole, and without this capacitance the common-mode swing on node 1
 * reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
-XC1p1 n1p vss cap_cmim w=45.95u l=45.95u     ; 3.2 pF, with XCffp 15.7 pF per side: C1 = 7.84 pF at Gm 0.91 mS, Q 0.541
-XC1p2 n1p vss cap_cmim w=45.95u l=45.95u
-XC1p3 n1p vss cap_cmim w=45.95u l=45.95u
-XC1p4 n1p vss cap_cmim w=45.95u l=45.95u
-XC1n1 n1n vss cap_cmim w=45.95u l=45.95u
-XC1n2 n1n vss cap_cmim w=45.95u l=45.95u
-XC1n3 n1n vss cap_cmim w=45.95u l=45.95u
-XC1n4 n1n vss cap_cmim w=45.95u l=45.95u
+XC1p1 n1p vss cap_cmim w=45.05u l=45.05u     ; 3.05 pF, with XCffp 15.2 pF per side: C1 = 7.6 pF at Gm 0.91 mS
+XC1p2 n1p vss cap_cmim w=45.05u l=45.05u
+XC1p3 n1p vss cap_cmim w=45.05u l=45.05u
+XC1p4 n1p vss cap_cmim w=45.05u l=45.05u
+XC1n1 n1n vss cap_cmim w=45.05u l=45.05u
+XC1n2 n1n vss cap_cmim w=45.05u l=45.05u
+XC1n3 n1n vss cap_cmim w=45.05u l=45.05u
+XC1n4 n1n vss cap_cmim w=45.05u l=45.05u
 
 * copy pole feedforward
 * The input cell's copy stage lags, so a common-mode input leaves a current of about
@@ -33,16 +33,18 @@ XCffp inp n1p cap_cmim w=44.67u l=44.67u     ; 3.0 pF, about G/wp of the input c
 XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
 * second integrating capacitor, two antiparallel halves of four units
-* The units are 47.2 um squares, a quarter of each half, because one 13.4 pF MIM would pass
-* the kit's largest single capacitor (8 pF).
-XC2a1 outp outn cap_cmim w=47.2u l=47.2u     ; C2 = 26.8 pF in eight units
-XC2a2 outp outn cap_cmim w=47.2u l=47.2u
-XC2a3 outp outn cap_cmim w=47.2u l=47.2u
-XC2a4 outp outn cap_cmim w=47.2u l=47.2u
-XC2b1 outn outp cap_cmim w=47.2u l=47.2u     ; second half, top plate on outn
-XC2b2 outn outp cap_cmim w=47.2u l=47.2u
-XC2b3 outn outp cap_cmim w=47.2u l=47.2u
-XC2b4 outn outp cap_cmim w=47.2u l=47.2u
+* Four units make each half because one 13.7 pF MIM would pass the kit's largest single
+* capacitor (8 pF). C1/C2 is 0.276, below the 0.293 that gives Q 0.541 in an ideal loop,
+* because the copy poles and the drawn block's node-1 parasitics raise Q by 2 to 4 % in the
+* 10 MHz range.
+XC2a1 outp outn cap_cmim w=47.75u l=47.75u   ; C2 = 27.5 pF in eight units
+XC2a2 outp outn cap_cmim w=47.75u l=47.75u
+XC2a3 outp outn cap_cmim w=47.75u l=47.75u
+XC2a4 outp outn cap_cmim w=47.75u l=47.75u
+XC2b1 outn outp cap_cmim w=47.75u l=47.75u   ; second half, top plate on outn
+XC2b2 outn outp cap_cmim w=47.75u l=47.75u
+XC2b3 outn outp cap_cmim w=47.75u l=47.75u
+XC2b4 outn outp cap_cmim w=47.75u l=47.75u
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=51.1u l=51.1u       ; four halves make 2 C1 per side
@@ -58,7 +60,7 @@ XS1n b1n band_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4    ; same
 XR1p b1p vss vss rppd w=0.5u l=190u          ; 100 kOhm bleed keeps the open plate at vss, 1.6 us on 15.7 pF
 XR1n b1n vss vss rppd w=0.5u l=190u          ; same
 
-* 5 MHz banks: 2 C2 from each node, in the same units as C2
+* 5 MHz banks: 2 C2 from each node
 XB2p1 outp b2p cap_cmim w=47.2u l=47.2u      ; sixteen units make 2 C2 per side
 XB2p2 outp b2p cap_cmim w=47.2u l=47.2u
 XB2p3 outp b2p cap_cmim w=47.2u l=47.2u

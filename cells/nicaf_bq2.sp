@@ -46,16 +46,18 @@ XR2p b2p vss vss rppd w=0.5u l=138u          ; 72 kOhm bleed, 1.6 us on 22.2 pF
 XR2n b2n vss vss rppd w=0.5u l=138u          ; same
 
 * wiring
-XCw1p n1p vss cparasitic c=60f     ; estimated wire load, node 1
-XCw1n n1n vss cparasitic c=60f
-XCw2p outp vss cparasitic c=60f    ; estimated wire load, node 2
-XCw2n outn vss cparasitic c=60f
-XCyinp xin_yp vss cparasitic c=4f    ; estimated wire load, each cell's copy nodes
-XCyinn xin_yn vss cparasitic c=4f
-XCyqp xq_yp vss cparasitic c=4f
-XCyqn xq_yn vss cparasitic c=4f
-XCyfbp xfb_yp vss cparasitic c=4f
-XCyfbn xfb_yn vss cparasitic c=4f
-XCy2p x2_yp vss cparasitic c=4f
-XCy2n x2_yn vss cparasitic c=4f
+* Estimated from the drawn bq1, whose extracted nodes carry 372 fF (node 1), 565 fF (node 2)
+* and 34 fF (each unit cell's copy node), most of it MIM plate edges and the cells' gate tracks.
+XCw1p n1p vss cparasitic c=370f    ; estimated wire load, node 1
+XCw1n n1n vss cparasitic c=370f
+XCw2p outp vss cparasitic c=560f   ; estimated wire load, node 2
+XCw2n outn vss cparasitic c=560f
+XCyinp xin_yp vss cparasitic c=34f   ; estimated wire load, each cell's copy nodes
+XCyinn xin_yn vss cparasitic c=34f
+XCyqp xq_yp vss cparasitic c=34f
+XCyqn xq_yn vss cparasitic c=34f
+XCyfbp xfb_yp vss cparasitic c=34f
+XCyfbn xfb_yn vss cparasitic c=34f
+XCy2p x2_yp vss cparasitic c=34f
+XCy2n x2_yn vss cparasitic c=34f
 .ends nicaf_bq2

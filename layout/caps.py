@@ -12,9 +12,10 @@ import pcells
 ROOT = Path(__file__).resolve().parent.parent
 
 DEVICES = {
-    "caps_c1": ("cmim", {"w": "45.95u", "l": "45.95u"}),
+    "caps_c1": ("cmim", {"w": "45.05u", "l": "45.05u"}),
     "caps_cff": ("cmim", {"w": "44.67u", "l": "44.67u"}),
-    "caps_c2": ("cmim", {"w": "47.2u", "l": "47.2u"}),
+    "caps_c2": ("cmim", {"w": "47.75u", "l": "47.75u"}),
+    "caps_b2": ("cmim", {"w": "47.2u", "l": "47.2u"}),
     "caps_b1": ("cmim", {"w": "51.1u", "l": "51.1u"}),
     "caps_s1": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
     "caps_s2": ("nmos", {"w": "60u", "l": "0.13u", "ng": "12"}),
@@ -43,8 +44,8 @@ VSS_BUS = (1.0, 3.0, WIDTH - 1.0, 6.0)
 BAND_BUS = (20.0, 9.0, WIDTH - 20.0, 10.0)
 
 # unit sides (MIM) and their TopMetal1 inset, as the PCell draws them
-SIDE = {"caps_c1": 45.95, "caps_cff": 44.67, "caps_c2": 47.2, "caps_b1": 51.1}
-PLATE_INSET = {"caps_c1": 0.295, "caps_cff": 0.285, "caps_c2": 0.29, "caps_b1": 0.35}
+SIDE = {"caps_c1": 45.05, "caps_cff": 44.67, "caps_c2": 47.75, "caps_b1": 51.1, "caps_b2": 47.2}
+PLATE_INSET = {"caps_c1": 0.475, "caps_cff": 0.285, "caps_c2": 0.565, "caps_b1": 0.35, "caps_b2": 0.29}
 MIM_ENCLOSURE = 0.6
 
 GRID = 0.005
@@ -269,7 +270,7 @@ def draw(devices):
     b1 = [Unit("caps_b1", column, row) for row in (1, 2) for column in (0, 1)]
     b2_slots = [(column, row) for row in (3, 4) for column in (0, 1)]
     b2_slots += [(column, row) for row in (5, 6, 7) for column in range(4)]
-    b2 = [Unit("caps_c2", column, row) for column, row in b2_slots]
+    b2 = [Unit("caps_b2", column, row) for column, row in b2_slots]
     for unit in b1 + b2:
         unit.place(half)
     sheet(half, b1)

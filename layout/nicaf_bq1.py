@@ -38,8 +38,8 @@ BUS_SPACE = 1.5
 STRAP = 3.0
 CHANNEL_MARGIN = 3.0
 
-# via arrays: 0.19 um cuts at 0.22 um spacing, well inside both metals
-CUT, PITCH, ENCLOSURE = 0.19, 0.45, 0.12
+# via arrays: 0.19 um cuts at 0.31 um spacing (arrays of more than three by three need 0.29 um)
+CUT, PITCH, ENCLOSURE = 0.19, 0.5, 0.12
 
 
 def snap(value):

@@ -54,6 +54,9 @@ def devices(specs, tag):
         sys.stderr.write(run.stdout + run.stderr)
         raise SystemExit(f"pcells: KLayout failed on {tag}")
     cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
+    # the PCells' own texts (sub!, well, device names) would name nets in the extraction
+    for cell in cells.values():
+        cell.remove(*cell.labels)
     missing = sorted(set(specs) - set(cells))
     if missing:
         raise SystemExit(f"pcells: {tag} lacks {', '.join(missing)}")
