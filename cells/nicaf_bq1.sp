@@ -13,17 +13,17 @@ Xl2 outp outn vreg vss nicaf_cml1
 
 * first integrating capacitor, 2 C1 from each node to vss
 * C1 is grounded rather than floating, at four times the MIM area, so that node 1 also has
-* 12.7 pF per side for the common mode. The input cell's common-mode current rises with
+* 11.9 pF per side for the common mode. The input cell's common-mode current rises with
 * frequency past its copy pole, and without this capacitance the common-mode swing on node 1
 * reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
-XC1p1 n1p vss cap_cmim w=45.05u l=45.05u     ; 3.05 pF, with XCffp 15.2 pF per side: C1 = 7.6 pF at Gm 0.91 mS
-XC1p2 n1p vss cap_cmim w=45.05u l=45.05u
-XC1p3 n1p vss cap_cmim w=45.05u l=45.05u
-XC1p4 n1p vss cap_cmim w=45.05u l=45.05u
-XC1n1 n1n vss cap_cmim w=45.05u l=45.05u
-XC1n2 n1n vss cap_cmim w=45.05u l=45.05u
-XC1n3 n1n vss cap_cmim w=45.05u l=45.05u
-XC1n4 n1n vss cap_cmim w=45.05u l=45.05u
+XC1p1 n1p vss cap_cmim w=44.5u l=44.5u       ; 2.98 pF, with XCffp 14.9 pF per side: C1 = 7.45 pF at Gm 0.91 mS
+XC1p2 n1p vss cap_cmim w=44.5u l=44.5u
+XC1p3 n1p vss cap_cmim w=44.5u l=44.5u
+XC1p4 n1p vss cap_cmim w=44.5u l=44.5u
+XC1n1 n1n vss cap_cmim w=44.5u l=44.5u
+XC1n2 n1n vss cap_cmim w=44.5u l=44.5u
+XC1n3 n1n vss cap_cmim w=44.5u l=44.5u
+XC1n4 n1n vss cap_cmim w=44.5u l=44.5u
 
 * copy pole feedforward
 * The input cell's copy stage lags, so a common-mode input leaves a current of about
@@ -33,18 +33,18 @@ XCffp inp n1p cap_cmim w=44.67u l=44.67u     ; 3.0 pF, about G/wp of the input c
 XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
 * second integrating capacitor, two antiparallel halves of four units
-* Four units make each half because one 13.7 pF MIM would pass the kit's largest single
-* capacitor (8 pF). C1/C2 is 0.276, below the 0.293 that gives Q 0.541 in an ideal loop,
+* Four units make each half because one 13.4 pF MIM would pass the kit's largest single
+* capacitor (8 pF). C1/C2 is 0.277, below the 0.293 that gives Q 0.541 in an ideal loop,
 * because the copy poles and the drawn block's node-1 parasitics raise Q by 2 to 4 % in the
 * 10 MHz range.
-XC2a1 outp outn cap_cmim w=47.75u l=47.75u   ; C2 = 27.5 pF in eight units
-XC2a2 outp outn cap_cmim w=47.75u l=47.75u
-XC2a3 outp outn cap_cmim w=47.75u l=47.75u
-XC2a4 outp outn cap_cmim w=47.75u l=47.75u
-XC2b1 outn outp cap_cmim w=47.75u l=47.75u   ; second half, top plate on outn
-XC2b2 outn outp cap_cmim w=47.75u l=47.75u
-XC2b3 outn outp cap_cmim w=47.75u l=47.75u
-XC2b4 outn outp cap_cmim w=47.75u l=47.75u
+XC2a1 outp outn cap_cmim w=47.3u l=47.3u     ; C2 = 26.9 pF in eight units
+XC2a2 outp outn cap_cmim w=47.3u l=47.3u
+XC2a3 outp outn cap_cmim w=47.3u l=47.3u
+XC2a4 outp outn cap_cmim w=47.3u l=47.3u
+XC2b1 outn outp cap_cmim w=47.3u l=47.3u     ; second half, top plate on outn
+XC2b2 outn outp cap_cmim w=47.3u l=47.3u
+XC2b3 outn outp cap_cmim w=47.3u l=47.3u
+XC2b4 outn outp cap_cmim w=47.3u l=47.3u
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=51.1u l=51.1u       ; four halves make 2 C1 per side

@@ -7,14 +7,16 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pcells
+import pcells  # noqa: E402
+from layers import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TEXT, TOPMETAL1,  # noqa: E402
+                    TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 ROOT = Path(__file__).resolve().parent.parent
 
 DEVICES = {
-    "caps_c1": ("cmim", {"w": "45.05u", "l": "45.05u"}),
+    "caps_c1": ("cmim", {"w": "44.5u", "l": "44.5u"}),
     "caps_cff": ("cmim", {"w": "44.67u", "l": "44.67u"}),
-    "caps_c2": ("cmim", {"w": "47.75u", "l": "47.75u"}),
+    "caps_c2": ("cmim", {"w": "47.3u", "l": "47.3u"}),
     "caps_b2": ("cmim", {"w": "47.2u", "l": "47.2u"}),
     "caps_b1": ("cmim", {"w": "51.1u", "l": "51.1u"}),
     "caps_s1": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
@@ -24,12 +26,11 @@ DEVICES = {
     "caps_tap": ("ptap1", {"w": "1u", "l": "5u"}),
 }
 
-# layers
-ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+# layers by metal level, TopMetal1 as level 6
+METAL = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5, 6: TOPMETAL1}
+VIA = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4, 5: TOPVIA1}
 M1, M2, M3, M4, M5, TM1 = (METAL[n] for n in range(1, 7))
-PIN_TEXT = (67, 25)
+PIN_TEXT = (METAL5[0], TEXT)
 
 # unit grid
 PITCH = 62.0
@@ -44,8 +45,8 @@ VSS_BUS = (1.0, 3.0, WIDTH - 1.0, 6.0)
 BAND_BUS = (20.0, 9.0, WIDTH - 20.0, 10.0)
 
 # unit sides (MIM) and their TopMetal1 inset, as the PCell draws them
-SIDE = {"caps_c1": 45.05, "caps_cff": 44.67, "caps_c2": 47.75, "caps_b1": 51.1, "caps_b2": 47.2}
-PLATE_INSET = {"caps_c1": 0.475, "caps_cff": 0.285, "caps_c2": 0.565, "caps_b1": 0.35, "caps_b2": 0.29}
+SIDE = {"caps_c1": 44.5, "caps_cff": 44.67, "caps_c2": 47.3, "caps_b1": 51.1, "caps_b2": 47.2}
+PLATE_INSET = {"caps_c1": 0.2, "caps_cff": 0.285, "caps_c2": 0.34, "caps_b1": 0.35, "caps_b2": 0.29}
 MIM_ENCLOSURE = 0.6
 
 GRID = 0.005

@@ -6,20 +6,12 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pcells  # noqa: E402
+from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TEXT, VIA1, VIA2  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-METAL3_TEXT = (30, 25)
+POLY = GATPOLY
+METAL3_TEXT = (METAL3[0], TEXT)
 
 # tracks, ties and spacing between device actives
 TRACK = 0.28

@@ -8,13 +8,11 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import caps  # noqa: E402
 import gm  # noqa: E402
+from layers import METAL3, METAL4, METAL5, TEXT, VIA3, VIA4  # noqa: E402
 import pcells  # noqa: E402
 
 OUT = pcells.ROOT / "build" / "gds" / "nicaf_bq1.gds"
 
-METAL3, METAL4, METAL5 = (30, 0), (50, 0), (67, 0)
-VIA3, VIA4 = (49, 0), (66, 0)
-TEXT = 25
 PORTS = ("inp", "inn", "outp", "outn", "vreg", "vss", "band_en")
 
 # transconductor row, left to right, with each port's net in bq1

@@ -8,29 +8,26 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NSD_BLOCK, NWELL, PSD,  # noqa: E402
+                    PWELL_BLOCK, TOPMETAL2)
+
 # Every shape is scaled to 0.5 nm units, so a space rule on the 10 nm grid halves into a
 # whole number of units and a gap of exactly the rule is never closed.
 UNIT_UM = 0.0005
 
-# GDS layer/datatype
-ACTIV = (1, 0)
-CONT = (6, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
 
 LATCHUP_REACH_UM = 20.0
 DISC_SIDES = 256
 
 # layer: GDS layer, then (line wider than, run above, space) in um
 WIDE_SPACE = {
-    "Metal1": ((8, 0), [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)]),
-    "Metal2": ((10, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
-    "Metal3": ((30, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
-    "Metal4": ((50, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
-    "Metal5": ((67, 0), [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
-    "TopMetal2": ((134, 0), [(5.0, 50.0, 5.0)]),
+    "Metal1": (METAL1, [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)]),
+    "Metal2": (METAL2, [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "Metal3": (METAL3, [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "Metal4": (METAL4, [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "Metal5": (METAL5, [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)]),
+    "TopMetal2": (TOPMETAL2, [(5.0, 50.0, 5.0)]),
 }
 
 

@@ -1,0 +1,25 @@
+"""GDS layer and datatype of the SG13G2 layers that the drawn blocks use."""
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+MIM = (36, 0)
+PWELL_BLOCK = (46, 21)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL2 = (134, 0)
+
+# datatype of a port label on its metal
+TEXT = 25

@@ -94,18 +94,21 @@ The tests of the measurement code:
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | Yosys with read_slang | synthesis of nicaf_ctrl onto sg13g2_stdcell |
-| ihp-sg13g2 kit under $PDK_ROOT | models, standard cells |
-| Python 3.11 with numpy, pytest, matplotlib | measurement code, benches, tests, plots |
+| ihp-sg13g2 kit under $PDK_ROOT | models, standard cells, PCells and the DRC deck |
+| KLayout | runs the kit's PCells for the layout script, and (inside signoff) the DRC |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| Python 3.11 with numpy, pytest, matplotlib, gdstk, klayout | measurement code, benches, layout script, rule check, tests, plots |
 
 ## Where things are
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, sizes explained beside each device |
+| layout/ | the script that draws nicaf_bq1 (transconductor cells, capacitor arrays, assembly), the kit's layer numbers, and our own LU.b and wide-space check |
 | rtl/ | nicaf_ctrl and its synthesis into a transistor-level netlist |
 | benches/ | the benches named by signoff/nicaf.toml |
 | measure/ | the code that turns waveforms into figures |
 | design/ | the gm/ID table generator |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table and the response plot |
+| signoff/ | the configurations (the whole filter, and the drawn bq1), the locked limits and the pending list |
+| doc/ | design notes, the design review table, the response plot and the layout picture with their scripts |
 | tests/ | tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |

@@ -68,6 +68,37 @@ Three benches of the first build could pass on a wrong circuit. The `startup` an
 
 The `cmrr` bench drove the common mode through the vcm pin, whose only driver is a small diode inverter, into the input pins' gate capacitance, so the pins saw 2.3 dB less common mode than the source at 10 MHz (ff_cold, at commit 1db9d8f). Both gains are now referred to the pins, and the pins' common mode is printed. The ideal iref source rose to 4.5 V during the supply ramp, which no bias block can do, so every bench now feeds iref from a PMOS mirror on vdd, and a run in which ngspice fell back to a transient operating point fails.
 
+## Layout of bq1
+
+The first biquad is drawn by layout/nicaf_bq1.py (`make layout`), from the kit's PCells, which layout/pcells.py has KLayout generate one at a time. The block is a row of transconductors at the bottom (layout/gm.py), a channel of Metal4 buses above it, and the capacitor arrays with the 5 MHz banks, their switches and bleeds on top (layout/caps.py). The row's pins rise on Metal3 and the capacitors' pins drop on Metal5, so the two sets of stubs can cross every bus without touching. Each signal pair (inp/inn, n1p/n1n, outp/outn) runs between two vss buses, so its p and n lines see the same neighbours.
+
+In the transconductors every device is two equal halves in parallel, all in one orientation, with a dummy at each end of every row. In the unit cell the NMOS halves of each function sit as p n n p in one row and the PMOS halves form a cross-quad over two rows. In the input cell every function and every series segment is a p n n p group of its own, so the two sides share a centroid segment by segment. The capacitors sit on a 62 um grid of eight by eight. C1's p and n units and C2's two antiparallel halves are checkerboards, the banks and their switches are mirrored about the block's axis, and Cff sits below C1 on both sides. The block is 518.5 by 602.6 um (the row is only 256 um wide under the 520 um array), 0.312 mm2 (`signoff run signoff/nicaf_bq1.toml`, figure nicaf_bq1.area_um2).
+
+Extracted parasitic capacitance of the filter nodes (capacitance only, `make wiring`, layout of commit 92b1c31, which the later commits do not change):
+
+| Node pair | p side | n side | Imbalance |
+|---|---|---|---|
+| node 1 (n1p, n1n) | 367.4 fF | 373.3 fF | -1.61 % |
+| node 2 (outp, outn) | 557.4 fF | 563.8 fF | -1.14 % |
+| input (inp, inn) | 175.1 fF | 169.3 fF | +3.35 % |
+
+Most of it is MIM plate edges and the bottom plates' capacitance to the substrate, which the kit's cap_cmim model leaves out. The imbalance comes from the channel: the n bus of each pair lies above the p bus, so the stubs of one side are one bus pitch longer. Six femtofarads against 15.2 pF per side of node 1 is a 0.04 % mismatch, well below the MIM's own matching. The copy nodes carry 34 fF in each unit cell and 190 fF in the input cell (gate tracks and the poly bars that reach every series segment), where the schematic had assumed 4 and 12 fF. bq2's wire loads and the cell benches now use the drawn figures (370 fF on node 1, 560 fF on node 2, 34 and 190 fF on the copy nodes) until bq2 is drawn.
+
+The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR, a recommended rule that the sign-off deck does not run). The filter alone holds about 245,000 um2 (bq1 131,000, bq2 100,000, the regulator 14,000), so the chip's MIM budget must be settled at integration. We drew no dummy MIM units for the same reason: every C2 unit already has units of the same pitch around it.
+
+Problems met on the way:
+
+- **Wire loads in the schematic.** LVS refuses the kit's cparasitic as an ideal element, and the cells carried their copy nodes' wire estimate inside. The copy nodes are now ports of nicaf_gm and nicaf_gm_in, and the level that wires a cell adds its estimate (bq2 and the cell benches). The drawn bq1 has none, since the extraction gives them.
+- **Via arrays.** The bus vias first sat at 0.26 um spacing, and the kit asks 0.29 um inside an array larger than three by three (V3.b1, V4.b1). The cuts now sit on a 0.5 um pitch.
+- **Wide Metal5.** A riser of n1p came within 0.5 um of the B1 bank's Metal5 sheet (M5.f asks 0.6 um beside wide metal), because the 51.1 um unit's bottom plate is 52.3 um wide: the PCell encloses the MIM by 0.6 um on every side. The riser was moved out to 0.85 um.
+- **pSD notches.** Each PMOS PCell draws its pSD 0.3 um past the active, and the row's own pSD stopped at 0.18 um, leaving 17 notches (pSD.b). The row's pSD now matches the PCell's.
+- **Floating gates.** LVS first found 40 nets in the unit cell instead of 8. The gate tracks on Metal2 had been recorded but not drawn, so every gate via landed on nothing.
+- **Vias off the grid.** Via1 cuts centred on half of an odd cell width came out 0.185 or 0.195 um wide (V1.a), because each edge was snapped on its own. The centre is now snapped first.
+- **Copy-node capacitance.** The first cut of the cells ran full-width tracks and gave 92 fF on the unit cell's copy node and 319 fF on the input cell's. Tracks are now cut to the span of their vias and the matched groups kept local, which gave the figures above.
+- **A block row that used schematic cells.** bq1's own row first came from a bench of the whole filter, and the sign-off refused it in the drawn block's configuration, since the regulator and bq2 have no layout. The `bq1` bench now runs the drawn block alone, loaded by the drawn unit cell as bq2's input cell, and sets vreg by bisection so that the pole sits on the range's nominal.
+- **Q after extraction.** The drawn block's node-1 parasitics (about 0.3 pF per side more than the estimate) raised bq1's Q to 0.5645 at ff_cold in the 10 MHz range, 0.6 % from the own row's 0.568 (`signoff run signoff/nicaf_bq1.toml` on the working tree just before commit 92b1c31, with the old units). C1's units went from 45.95 to 45.05 um and C2's from 47.2 to 47.75 um, which keeps the product C1 C2 and brings Q to 0.532 to 0.550 over tt, ss_hot and ff_cold in both ranges (same command, commit 541c38f). The bank units are unchanged.
+- **Simulation time.** Magic extracts every finger as a device of its own, so bq1 has 934 MOS instances where the schematic had about 130, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range: 35 s extracted, 12.7 s schematic).
+
 ## Runs at the crossings
 
 Before the corners were called closed, every bench of the filter ran once on the schematic at the crossings of the specification's ranges that CI does not run (`signoff sim` with a local configuration that adds these corners, cells as at commit 39c6330). Passives are typical unless named. Rows with samples drew the 30 fixed seeds at each crossing, and the rest ran without mismatch. Every figure meets its row, and every best code is at least four codes inside the range.
