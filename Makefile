@@ -38,7 +38,7 @@ signoff: ctrl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # the whole filter at tt in both ranges, with its response plot
-demo: ctrl
+demo: ctrl layout
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt --at band_mhz=5,10
 	$(PYTHON) doc/plot_response.py build/signoff/nicaf.sim.tune/spec/tune doc/response.png
 

@@ -28,7 +28,7 @@ def main(run_folder, output):
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title("tune bench on the schematic, best code (dotted: ideal Butterworth)")
+    axes.set_title("tune bench, bq1 extracted, best code (dotted: ideal Butterworth)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

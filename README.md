@@ -15,51 +15,67 @@ NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive
  code[3:0], band --> nicaf_ctrl (decoder) ---+---- band_en --> 5 MHz capacitor banks
 ```
 
-The response at tt in both ranges, from `make demo` on the cells of commit 39c6330:
+The response at tt in both ranges, from `make demo` on the cells of commit 39c6330 (schematic, before bq1 was drawn):
 
 ![Response at tt](doc/response.png)
 
 ## Results
 
-All figures come from one whole sign-off run, `signoff run signoff/nicaf.toml` at commit 39c6330, on the schematic (no layout is extracted yet). Each is the worst over the five corners tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives), ff_hot (ff, 1.26 V, 85 C, bcs), ss_hot (ss, 1.14 V, 85 C, wcs) and ff_cold (ff, 1.26 V, -20 C, bcs), and over 30 mismatch seeds at each corner where the row asks for samples. Every filter figure is taken at the code that the bench finds for its range.
+All figures come from one whole sign-off run, `signoff run signoff/nicaf.toml` at commit ff29f3c, with nicaf_bq1 extracted from its layout (capacitance only) and the rest of the path (bq2, the follower, the regulator and the decoder) as schematic with estimated wire loads. The sign-off table words every row of this mixed path "on the schematic", and its notes list the cells that ran from their SPICE. Each figure is the worst over the five corners tt (1.20 V, 27 C), ss_cold (ss, 1.14 V, -20 C, wcs passives), ff_hot (ff, 1.26 V, 85 C, bcs), ss_hot (ss, 1.14 V, 85 C, wcs) and ff_cold (ff, 1.26 V, -20 C, bcs), and over 30 mismatch seeds at each corner where the row asks for samples. Every filter figure is taken at the code that the bench finds for its range.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Cutoff error, best code | within +-8 % | +2.64 % | tt, 5 MHz |
-| Cutoff error at code 8 (reported only) | none | -20.4 to +30.0 % | ss_hot, ff_cold |
-| Attenuation at twice the cutoff | at least 20 dB | 22.9 dB | ff_hot, 10 MHz |
-| DC gain, 100 ohm source into 1 pF | within +-1 dB | -0.25 dB | ff_cold, 10 MHz |
+| Cutoff error, best code, bq1 extracted | within +-8 % | -2.12 % | ss_hot, 10 MHz |
+| Cutoff error at code 8 (reported only) | none | -22.0 to +28.8 % | ss_hot, ff_cold |
+| Attenuation at twice the cutoff | at least 20 dB | 23.4 dB | tt, 5 MHz |
+| DC gain, 100 ohm source into 1 pF | within +-1 dB | -0.25 dB | ff_cold, 5 MHz |
 | Passband error against Butterworth, tt | at most 1 dB | 0.21 dB | tt, 10 MHz |
-| Passband error against Butterworth | at most 1 dB | 0.31 dB | ff_hot, 10 MHz |
-| CMRR at 1 MHz, worst of 150 samples | at least 36 dB (stretch 45 dB) | 39.6 dB | ff_cold sample 15 |
-| HD3, 200 mVpp at a third of the cutoff | at most -36 dBc (stretch -42 dBc) | -46.9 dBc | ff_cold |
-| Input-referred noise, 10 kHz to 10 MHz (.noise estimate) | at most 150 uVrms | 108.3 uVrms | ff_hot |
+| Passband error against Butterworth | at most 1 dB | 0.40 dB | ff_hot, 10 MHz |
+| CMRR at 1 MHz, worst of 150 samples | at least 36 dB (stretch 45 dB) | 42.6 dB | ff_cold sample 17 |
+| HD3, 200 mVpp at a third of the cutoff | at most -36 dBc (stretch -42 dBc) | -47.9 dBc | ff_cold |
+| Input-referred noise, 10 kHz to 10 MHz (.noise estimate) | at most 150 uVrms | 109.3 uVrms | ff_hot |
 | Supply current at tt, 10 MHz range (transient) | at most 3.3 mA | 2.50 mA | tt |
-| Range switch error 1 us after the switch | at most 1 % | 0.040 % | ss_cold |
+| Range switch error 1 us after the switch | at most 1 % | 0.038 % | ss_cold |
 | Regulator phase margin, codes 0 and 15 | at least 45 deg | 60.7 deg | ff_cold |
 | Output follower peaking into 1 pF | at most 1 dB | 0 dB | every corner |
-| Start-up settling | at most 10 us | 7.75 us | ss_cold |
+| Start-up settling | at most 10 us | 7.80 us | ss_cold |
 
 Our own rows, from the same run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Codes left between the best code and either end | at least 2 | 3 | ss_hot (code 12), ff_cold (code 3) |
-| CMRR at 10 MHz, worst of 150 samples | at least 36 dB | 39.6 dB | ff_cold sample 15 |
-| Input cell common-mode-to-differential conversion, sigma of 30 | at most 0.5 % | 0.24 % | ss_cold |
-| Input cell copy pole | at least 50 MHz | 55.2 MHz | ff_cold |
-| Node common mode from vcm, worst of 150 samples | at most 50 mV | 22.6 mV | ss_cold sample 11 |
+| Codes left between the best code and either end | at least 2 | 3 | ss_hot (code 12), ff_cold (code 3), 5 MHz |
+| CMRR at 10 MHz, worst of 150 samples | at least 36 dB | 41.9 dB | ff_cold sample 17 |
+| Input cell common-mode-to-differential conversion, sigma of 30 | at most 0.5 % | 0.23 % | ss_cold |
+| Input cell copy pole, with the drawn copy-node load | at least 50 MHz | 54.7 MHz | ff_cold |
+| Node common mode from vcm, worst of 150 samples | at most 50 mV | 22.7 mV | ss_cold sample 4 |
 | Common-mode loop gain, bq1 and bq2 | at most 0.5 | 0.0015 | ff_hot |
-| Recovery from a start with the nodes held at vss or vdd | at most 10 us | 6.33 us | ss_cold |
-| Final state after the supply ramp against the operating point | at most 2 mV | 0.00005 mV | ss_hot |
+| Recovery from a start with the nodes held at vss or vdd | at most 10 us | 6.39 us | ss_cold |
+| Final state after the supply ramp against the operating point | at most 2 mV | 0.00006 mV | ff_hot |
 | F against its tap after the supply ramp | at most 2 mV | 0.76 mV | ss_cold |
 | Stack current servo phase margin | at least 45 deg | 66.2 deg | ff_cold |
 | Smallest vreg step between codes, every code regulating | at least 1 mV | 6.7 mV | ss_cold |
 | vdd minus vreg at code 15 | at least 120 mV | 132.0 mV | ss_cold |
 
-The planted fault in tests/faults (the regulator's old bias loop put back) is caught by the `startup` row in the same run. A second draw of 150 mismatch samples (`signoff sim signoff/nicaf.toml cmrr --samples 30 --seed 7` at the same commit) gives 39.2 dB at 1 MHz and 38.5 dB at 10 MHz, both at ff_cold. Seven crossings of the supply, temperature and passive ranges that CI does not run are in doc/design_notes.md, section "Runs at the crossings".
+The input cell's two rows simulate the cell's schematic alone, with the copy-node load taken from its extracted layout. The planted circuit fault in tests/faults (the regulator's old bias loop put back) is caught by the `startup` row in the same run. Seven crossings of the supply, temperature and passive ranges that CI does not run are in doc/design_notes.md, section "Runs at the crossings".
 
-Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the decoder's logic bench and OpenROAD flow, the layout of nicaf_bq1, and the three planted faults that come with those parts. The CMRR stretch row is missed. The run therefore ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the decoder's logic bench and OpenROAD flow, and the two planted faults that come with those parts. The CMRR stretch row is missed. The run therefore ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+
+## Layout
+
+nicaf_bq1 is drawn by a script, layout/nicaf_bq1.py, from the kit's PCells: a row of common-centroid transconductors, a channel of buses, and the capacitor arrays with the 5 MHz banks mirrored about the block's axis. The picture is made by `make layout-picture` from the layout of commit ff29f3c.
+
+![Layout of nicaf_bq1](doc/layout.png)
+
+| Figure | Value |
+|---|---|
+| Size (stretch row core_area, reported only) | 518.5 x 602.6 um, 312,469 um2 |
+| DRC (the kit's KLayout deck), LVS (Magic and Netgen) | clean, matched |
+| Our own LU.b and wide-space check (layout/rules.py) | no breach |
+| Q of bq1 alone, pole set on the nominal (own row, 0.541 within 5 %) | 0.532 to 0.550 |
+| Extracted node capacitance, p and n | node 1 371 / 377 fF, node 2 560 / 567 fF |
+
+These come from `signoff run signoff/nicaf_bq1.toml` at commit ff29f3c, which also catches the planted layout fault (a missing via on node 1, found by LVS), and from `make wiring`. The kit recommends at most 174,800 um2 of MIM on one chip, and the filter holds about 245,000 um2, so the chip's MIM budget must be agreed at integration.
 
 ## Ports
 
@@ -85,7 +101,7 @@ The tests of the measurement code:
 
     make test
 
-`make signoff` runs the whole sign-off (about 12 minutes on 8 cores), and `.ci/run` is what CI runs: it installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. `make gmid` writes the gm/ID tables that sized the cells to build/gmid/.
+`make layout` draws bq1 into build/gds and runs our own rule check on it, and `make wiring` prints its extracted node capacitance. `make signoff` runs the whole sign-off (about 36 minutes on 8 cores, since the extracted bq1 has every finger as a device of its own), and `.ci/run` is what CI runs: it installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. `make gmid` writes the gm/ID tables that sized the cells to build/gmid/.
 
 ## Tools
 

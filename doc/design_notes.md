@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure we met while building NICAF, with its cause and the fix, followed by the runs that the design review asked for. "The plan" below is the document NICAF architecture, and its budgets are the ones in its section of the same block. Figures name the run that showed them. `signoff sim` runs are `signoff sim signoff/nicaf.toml BENCH --corner CORNER` on the schematic, and "hand sweep" means a throwaway ngspice deck outside the project's benches, whose figures we give only as the reason for a choice.
+Each entry is a failure we met while building NICAF, with its cause and the fix, followed by the runs that the design review asked for. "The plan" below is the document NICAF architecture, and its budgets are the ones in its section of the same block. Figures name the run that showed them. `signoff sim` runs are `signoff sim signoff/nicaf.toml BENCH --corner CORNER`, on the schematic for runs before commit 92b1c31 and with bq1 extracted from its layout for runs at that commit or later, and "hand sweep" means a throwaway ngspice deck outside the project's benches, whose figures we give only as the reason for a choice.
 
 ## Wide PMOS fingers fall out of the model
 
@@ -74,15 +74,15 @@ The first biquad is drawn by layout/nicaf_bq1.py (`make layout`), from the kit's
 
 In the transconductors every device is two equal halves in parallel, all in one orientation, with a dummy at each end of every row. In the unit cell the NMOS halves of each function sit as p n n p in one row and the PMOS halves form a cross-quad over two rows. In the input cell every function and every series segment is a p n n p group of its own, so the two sides share a centroid segment by segment. The capacitors sit on a 62 um grid of eight by eight. C1's p and n units and C2's two antiparallel halves are checkerboards, the banks and their switches are mirrored about the block's axis, and Cff sits below C1 on both sides. The block is 518.5 by 602.6 um (the row is only 256 um wide under the 520 um array), 0.312 mm2 (`signoff run signoff/nicaf_bq1.toml`, figure nicaf_bq1.area_um2).
 
-Extracted parasitic capacitance of the filter nodes (capacitance only, `make wiring`, layout of commit 92b1c31, which the later commits do not change):
+Extracted parasitic capacitance of the filter nodes (capacitance only, `make wiring` on the layout of commit ff29f3c):
 
 | Node pair | p side | n side | Imbalance |
 |---|---|---|---|
-| node 1 (n1p, n1n) | 367.4 fF | 373.3 fF | -1.61 % |
-| node 2 (outp, outn) | 557.4 fF | 563.8 fF | -1.14 % |
+| node 1 (n1p, n1n) | 371.1 fF | 377.0 fF | -1.59 % |
+| node 2 (outp, outn) | 560.3 fF | 566.6 fF | -1.13 % |
 | input (inp, inn) | 175.1 fF | 169.3 fF | +3.35 % |
 
-Most of it is MIM plate edges and the bottom plates' capacitance to the substrate, which the kit's cap_cmim model leaves out. The imbalance comes from the channel: the n bus of each pair lies above the p bus, so the stubs of one side are one bus pitch longer. Six femtofarads against 15.2 pF per side of node 1 is a 0.04 % mismatch, well below the MIM's own matching. The copy nodes carry 34 fF in each unit cell and 190 fF in the input cell (gate tracks and the poly bars that reach every series segment), where the schematic had assumed 4 and 12 fF. bq2's wire loads and the cell benches now use the drawn figures (370 fF on node 1, 560 fF on node 2, 34 and 190 fF on the copy nodes) until bq2 is drawn.
+Most of it is MIM plate edges and the bottom plates' capacitance to the substrate, which the kit's cap_cmim model leaves out. The imbalance comes from the channel: the n bus of each pair lies above the p bus, so the stubs of one side are one bus pitch longer. Six femtofarads against 14.9 pF per side of node 1 is a 0.04 % mismatch, well below the MIM's own matching. The copy nodes carry 34 fF in each unit cell and 190 fF in the input cell (gate tracks and the poly bars that reach every series segment), where the schematic had assumed 4 and 12 fF. bq2's wire loads and the cell benches now use the drawn figures (370 fF on node 1, 560 fF on node 2, 34 and 190 fF on the copy nodes) until bq2 is drawn.
 
 The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR, a recommended rule that the sign-off deck does not run). The filter alone holds about 245,000 um2 (bq1 131,000, bq2 100,000, the regulator 14,000), so the chip's MIM budget must be settled at integration. We drew no dummy MIM units for the same reason: every C2 unit already has units of the same pitch around it.
 
@@ -96,7 +96,8 @@ Problems met on the way:
 - **Vias off the grid.** Via1 cuts centred on half of an odd cell width came out 0.185 or 0.195 um wide (V1.a), because each edge was snapped on its own. The centre is now snapped first.
 - **Copy-node capacitance.** The first cut of the cells ran full-width tracks and gave 92 fF on the unit cell's copy node and 319 fF on the input cell's. Tracks are now cut to the span of their vias and the matched groups kept local, which gave the figures above.
 - **A block row that used schematic cells.** bq1's own row first came from a bench of the whole filter, and the sign-off refused it in the drawn block's configuration, since the regulator and bq2 have no layout. The `bq1` bench now runs the drawn block alone, loaded by the drawn unit cell as bq2's input cell, and sets vreg by bisection so that the pole sits on the range's nominal.
-- **Q after extraction.** The drawn block's node-1 parasitics (about 0.3 pF per side more than the estimate) raised bq1's Q to 0.5645 at ff_cold in the 10 MHz range, 0.6 % from the own row's 0.568 (`signoff run signoff/nicaf_bq1.toml` on the working tree just before commit 92b1c31, with the old units). C1's units went from 45.95 to 45.05 um and C2's from 47.2 to 47.75 um, which keeps the product C1 C2 and brings Q to 0.532 to 0.550 over tt, ss_hot and ff_cold in both ranges (same command, commit 541c38f). The bank units are unchanged.
+- **Q after extraction.** The drawn block's node-1 parasitics (about 0.3 pF per side more than the estimate) raised bq1's Q to 0.5645 at ff_cold in the 10 MHz range, 0.6 % from the own row's 0.568 (`signoff run signoff/nicaf_bq1.toml` on the working tree just before commit 92b1c31, with the old units). C1's units went from 45.95 to 45.05 um and C2's from 47.2 to 47.75 um, which keeps the product C1 C2 and brought Q to 0.532 to 0.550 over tt, ss_hot and ff_cold in both ranges (same command, commit 541c38f). The bank units are unchanged.
+- **Trim margin after extraction.** The extra capacitance also slowed the filter, so ss_hot needed code 13 in the 10 MHz range and the own row `code_margin` stood at its limit of 2 (whole run at commit 541c38f). C1's and C2's units were then made about 2 % smaller in area (44.5 and 47.3 um). Q stays at 0.532 to 0.550 (`signoff run signoff/nicaf_bq1.toml` at commit ff29f3c), and the best codes run from 3 (ff_cold, 5 MHz) to 12 (ss_hot) with the cutoff within -2.12 to +1.77 % (`signoff sim` of `tune` at the five corners, same commit).
 - **Simulation time.** Magic extracts every finger as a device of its own, so bq1 has 934 MOS instances where the schematic had about 130, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range: 35 s extracted, 12.7 s schematic).
 
 ## Runs at the crossings
