@@ -15,7 +15,7 @@ NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive
  code[3:0], band --> nicaf_ctrl (decoder) ---+---- band_en --> 5 MHz capacitor banks
 ```
 
-The response at tt in both ranges, from `make demo` on the cells of commit 39c6330 (schematic, before bq1 was drawn):
+The response at tt in both ranges, from `make demo` at commit ac193da with bq1 extracted:
 
 ![Response at tt](doc/response.png)
 
@@ -57,7 +57,7 @@ Our own rows, from the same run:
 | Smallest vreg step between codes, every code regulating | at least 1 mV | 6.7 mV | ss_cold |
 | vdd minus vreg at code 15 | at least 120 mV | 132.0 mV | ss_cold |
 
-The input cell's two rows simulate the cell's schematic alone, with the copy-node load taken from its extracted layout. The planted circuit fault in tests/faults (the regulator's old bias loop put back) is caught by the `startup` row in the same run. Seven crossings of the supply, temperature and passive ranges that CI does not run are in doc/design_notes.md, section "Runs at the crossings".
+The input cell's two rows simulate the cell's schematic alone, with the copy-node load taken from its extracted layout. The planted circuit fault in tests/faults (the regulator's old bias loop put back) is caught by the `startup` row in the same run. A second mismatch draw (`signoff sim signoff/nicaf.toml cmrr --corner ff_cold,ss_cold --samples 30 --seed 7`, same commit) gives 39.4 dB at 1 MHz and 39.7 dB at 10 MHz, both at ff_cold. Seven crossings of the supply, temperature and passive ranges that CI does not run, with bq1 extracted, are in doc/design_notes.md, section "Runs at the crossings".
 
 Not built yet, and listed in signoff/pending: the Verilog-A model and its agreement row, the decoder's logic bench and OpenROAD flow, and the two planted faults that come with those parts. The CMRR stretch row is missed. The run therefore ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
 

@@ -177,6 +177,21 @@ Before the corners were called closed, every bench of the filter ran once on the
 |  | gm_in | copy pole 63.4 MHz, conversion 0.15 % (sigma of 30) |  |
 |  | cm | node common mode 19.1 mV from vcm (worst of 30), recovery 4.97 and 4.11 us |  |
 
+With bq1 drawn, the path benches ran again at the same seven crossings with bq1 extracted (same local configuration, cells and layout of commit ff29f3c, without mismatch except for `cmrr`). Every row is met:
+
+| Bench | Worst figure | At |
+|---|---|---|
+| tune | cutoff -2.31 to +2.57 %, attenuation 22.7 dB, passband 0.34 dB, best codes 4 to 11 | ff 1.14 V 85 C (cutoff, attenuation), ss 1.14 V -20 C bcs (code 4) |
+| switch | 0.034 % | tt -20 C |
+| startup | 6.87 us, F within 0.51 mV of its tap | ss 1.14 V -20 C bcs |
+| loop | margin 61.1 deg (servo 66.3 deg), headroom 124.1 mV, smallest vreg step 6.5 mV | tt -20 C, ff 1.14 V -20 C, ss 1.14 V -20 C bcs |
+| hd3 | -46.1 dBc | ss 1.14 V -20 C bcs |
+| noise | 110.4 uVrms | ss 1.26 V 85 C |
+| cm | loop gain 0.0015, recovery 5.27 and 6.10 us | ff 1.14 V 85 C, ss 1.26 V 85 C, ss 1.14 V -20 C bcs |
+| cmrr, 30 seeds at ss 1.14 V -20 C bcs and ff 1.14 V -20 C | 42.6 dB at 1 MHz, 42.4 dB at 10 MHz | ss 1.14 V -20 C bcs |
+
+A second draw of 30 samples at ff_cold and ss_cold (`signoff sim signoff/nicaf.toml cmrr --corner ff_cold,ss_cold --samples 30 --seed 7` at commit ff29f3c) gives 39.4 dB at 1 MHz and 39.7 dB at 10 MHz, both at ff_cold, against 42.6 and 41.9 dB over the fixed seeds of the whole run. The worst of a few dozen samples moves by about 3 dB from draw to draw, so the rejection rows keep about 3 dB over their 36 dB.
+
 ## Runs for the design review
 
 These ran once on the schematic, outside CI, at commit 54ebf8b, on the first build's regulator.
