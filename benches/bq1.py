@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """bq1: the drawn first biquad alone, its rail set for the nominal pole, loaded by bq2's input cell."""
-from nicaf_bench import (BenchError, SOURCE_OHMS, corner_from_env, main_guard, osdi_init, pin_source,
-                         run_deck)
+from nicaf_bench import BenchError, SOURCE_OHMS, corner_from_env, main_guard, pin_source, run_deck
 import measure
 
 # from far below the pole, so that the first point serves as DC
@@ -54,7 +53,6 @@ def pole(corner, vreg, name):
 
 def bq1():
     corner = corner_from_env()
-    osdi_init(corner.workdir)
     target = corner.nominal_hz
     low, high = VREG_LOW, min(VREG_HIGH, corner.vdd - 0.05)
     f_low, _ = pole(corner, low, "bq1_low")

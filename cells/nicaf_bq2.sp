@@ -46,8 +46,9 @@ XR2p b2p vss vss rppd w=0.5u l=138u          ; 72 kOhm bleed, 1.6 us on 22.2 pF
 XR2n b2n vss vss rppd w=0.5u l=138u          ; same
 
 * wiring
-* Estimated from the drawn bq1, whose extracted nodes carry 372 fF (node 1), 565 fF (node 2)
-* and 34 fF (each unit cell's copy node), most of it MIM plate edges and the cells' gate tracks.
+* Estimated from the drawn bq1, whose extracted nodes carry 371 to 377 fF (node 1), 560 to
+* 567 fF (node 2) and 34 fF (each unit cell's copy node), most of it MIM plate edges and the
+* cells' gate tracks.
 XCw1p n1p vss cparasitic c=370f    ; estimated wire load, node 1
 XCw1n n1n vss cparasitic c=370f
 XCw2p outp vss cparasitic c=560f   ; estimated wire load, node 2

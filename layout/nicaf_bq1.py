@@ -85,6 +85,7 @@ def main():
             drawn[schematic] = gm.draw(schematic, gm_devices)
     row_top = max(cell.bounding_box()[1][1] - cell.bounding_box()[0][1] for cell, _ in drawn.values())
     stubs = {}
+    centres = {}
     x = 0.0
     for instance, schematic, nets in ROW:
         cell, pins = drawn[schematic]
@@ -95,13 +96,14 @@ def main():
         for port, (x0, _, x1, y1) in pins.items():
             if port in nets:
                 stubs.setdefault(nets[port], []).append(("below", origin[0] + x0, origin[0] + x1, origin[1] + y1))
+        centres[instance] = x + (right - left) / 2
         x += right - left + CELL_GAP
     row_width = x - CELL_GAP
 
     # bus channel
     bus_y = {}
     y = row_top + CHANNEL_MARGIN
-    for index, (net, width) in enumerate(BUSES):
+    for net, width in BUSES:
         bus_y.setdefault(net, []).append((y, y + width))
         y += width + BUS_SPACE
     channel_top = y - BUS_SPACE + CHANNEL_MARGIN
@@ -109,8 +111,7 @@ def main():
     # capacitor arrays above, centred on the input cell
     caps_cell, caps_pins = caps.draw(caps_devices)
     (left, bottom), (right, _) = caps_cell.bounding_box()
-    xin_centre = row_centre(drawn, "xin")
-    origin = (snap(xin_centre - (right + left) / 2), snap(channel_top - bottom))
+    origin = (snap(centres["xin"] - (right + left) / 2), snap(channel_top - bottom))
     top.add(gdstk.Reference(caps_cell, origin))
     for net, (x0, y0, x1, _) in caps_pins.items():
         stubs.setdefault(net, []).append(("above", origin[0] + x0, origin[0] + x1, origin[1] + y0))
@@ -158,16 +159,6 @@ def main():
     library.write_gds(str(OUT))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"nicaf_bq1: {x1 - x0:.1f} x {y1 - y0:.1f} um, row {row_width:.1f} um wide, written to {OUT}")
-
-
-def row_centre(drawn, instance):
-    x = 0.0
-    for name, schematic, _ in ROW:
-        (left, _), (right, _) = drawn[schematic][0].bounding_box()
-        if name == instance:
-            return x + (right - left) / 2
-        x += right - left + CELL_GAP
-    raise SystemExit(f"nicaf_bq1: no instance {instance}")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ def net_capacitance(path, nets):
         words = line.split()
         if not words or words[0][0] in "*.+":
             continue
-        found.update(word for word in words[1:3] if word in totals)
+        found.update(word for word in words[1:] if word in totals)
         if words[0][0] in "cC":
             if len(words) < 4:
                 raise MeasureError(f"{path}: short capacitor line: {line}")

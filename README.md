@@ -101,7 +101,7 @@ The tests of the measurement code:
 
     make test
 
-`make layout` draws bq1 into build/gds and runs our own rule check on it, and `make wiring` prints its extracted node capacitance. `make signoff` runs the whole sign-off (about 36 minutes on 8 cores, since the extracted bq1 has every finger as a device of its own), and `.ci/run` is what CI runs: it installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. `make gmid` writes the gm/ID tables that sized the cells to build/gmid/.
+`make layout` draws bq1 into build/gds and runs our own rule check on it, and `make wiring` prints its extracted node capacitance. `make signoff` runs the whole sign-off (36 minutes on 8 cores for the run at commit ff29f3c, since the extracted bq1 has every finger as a device of its own), and `.ci/run` is what CI runs: it installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. `make gmid` writes the gm/ID tables that sized the cells to build/gmid/.
 
 ## Tools
 

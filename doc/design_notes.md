@@ -72,7 +72,7 @@ The `cmrr` bench drove the common mode through the vcm pin, whose only driver is
 
 The first biquad is drawn by layout/nicaf_bq1.py (`make layout`), from the kit's PCells, which layout/pcells.py has KLayout generate one at a time. The block is a row of transconductors at the bottom (layout/gm.py), a channel of Metal4 buses above it, and the capacitor arrays with the 5 MHz banks, their switches and bleeds on top (layout/caps.py). The row's pins rise on Metal3 and the capacitors' pins drop on Metal5, so the two sets of stubs can cross every bus without touching. Each signal pair (inp/inn, n1p/n1n, outp/outn) runs between two vss buses, so its p and n lines see the same neighbours.
 
-In the transconductors every device is two equal halves in parallel, all in one orientation, with a dummy at each end of every row. In the unit cell the NMOS halves of each function sit as p n n p in one row and the PMOS halves form a cross-quad over two rows. In the input cell every function and every series segment is a p n n p group of its own, so the two sides share a centroid segment by segment. The capacitors sit on a 62 um grid of eight by eight. C1's p and n units and C2's two antiparallel halves are checkerboards, the banks and their switches are mirrored about the block's axis, and Cff sits below C1 on both sides. The block is 518.5 by 602.6 um (the row is only 256 um wide under the 520 um array), 0.312 mm2 (`signoff run signoff/nicaf_bq1.toml`, figure nicaf_bq1.area_um2).
+In the transconductors every device is two equal halves in parallel, all in one orientation, with a dummy at each end of every row. In the unit cell the NMOS halves of each function sit as p n n p in one row and the PMOS halves form a cross-quad over two rows. In the input cell every function and every series segment is a p n n p group of its own, so the two sides share a centroid segment by segment. The capacitors sit on a 62 um grid of eight by eight. C1's p and n units and C2's two antiparallel halves are checkerboards, the banks and their switches are mirrored about the block's axis, and Cff sits below C1 on both sides. The block is 518.5 by 602.6 um (the row is only 256 um wide under the 520 um array), 0.312 mm2 (`signoff run signoff/nicaf_bq1.toml` at commit ff29f3c, figure nicaf_bq1.area_um2).
 
 Extracted parasitic capacitance of the filter nodes (capacitance only, `make wiring` on the layout of commit ff29f3c):
 
@@ -98,7 +98,7 @@ Problems met on the way:
 - **A block row that used schematic cells.** bq1's own row first came from a bench of the whole filter, and the sign-off refused it in the drawn block's configuration, since the regulator and bq2 have no layout. The `bq1` bench now runs the drawn block alone, loaded by the drawn unit cell as bq2's input cell, and sets vreg by bisection so that the pole sits on the range's nominal.
 - **Q after extraction.** The drawn block's node-1 parasitics (about 0.3 pF per side more than the estimate) raised bq1's Q to 0.5645 at ff_cold in the 10 MHz range, 0.6 % from the own row's 0.568 (`signoff run signoff/nicaf_bq1.toml` on the working tree just before commit 92b1c31, with the old units). C1's units went from 45.95 to 45.05 um and C2's from 47.2 to 47.75 um, which keeps the product C1 C2 and brought Q to 0.532 to 0.550 over tt, ss_hot and ff_cold in both ranges (same command, commit 541c38f). The bank units are unchanged.
 - **Trim margin after extraction.** The extra capacitance also slowed the filter, so ss_hot needed code 13 in the 10 MHz range and the own row `code_margin` stood at its limit of 2 (whole run at commit 541c38f). C1's and C2's units were then made about 2 % smaller in area (44.5 and 47.3 um). Q stays at 0.532 to 0.550 (`signoff run signoff/nicaf_bq1.toml` at commit ff29f3c), and the best codes run from 3 (ff_cold, 5 MHz) to 12 (ss_hot) with the cutoff within -2.12 to +1.77 % (`signoff sim` of `tune` at the five corners, same commit).
-- **Simulation time.** Magic extracts every finger as a device of its own, so bq1 has 934 MOS instances where the schematic had about 130, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range: 35 s extracted, 12.7 s schematic).
+- **Simulation time.** Magic extracts every finger as a device of its own, so bq1 has 934 MOS instances where the schematic had about 130, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range, on the working tree just after commit e6b4a0a: 35 s extracted, 12.7 s with `--schematic`). A whole sign-off run took 36 minutes on 8 cores at commit ff29f3c, against about 12 before, which puts CI past its 30-minute aim.
 
 ## Runs at the crossings
 
