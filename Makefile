@@ -4,13 +4,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl layout layout-picture wiring gmid test signoff demo clean
+.PHONY: all ctrl model logic layout layout-picture wiring gmid test signoff demo model-records clean
 
-all: ctrl layout
+all: ctrl model layout
 
 # decoder netlist on the kit's standard cells
 ctrl:
 	$(MAKE) -C rtl netlist check
+
+# transconductor model, compiled for ngspice
+model: build/model/nicaf_gm.osdi
+
+build/model/nicaf_gm.osdi: model/nicaf_gm.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# decoder's Icarus bench and the power-up test of its gate netlist
+logic:
+	$(MAKE) -s -C rtl logic
 
 # first biquad, drawn from its script
 layout:
@@ -34,13 +45,20 @@ gmid:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl layout
+signoff: ctrl model layout
 	$(SIGNOFF) run $(CONFIG)
 
 # the whole filter at tt in both ranges, with its response plot
-demo: ctrl layout
+demo: ctrl model layout
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt --at band_mhz=5,10
 	$(PYTHON) doc/plot_response.py build/signoff/nicaf.sim.tune/spec/tune doc/response.png
+
+# the model's records: cutoff at every code in both ranges, and the two-tone IM3, at every corner
+RECORDS := model/records.toml
+model-records: ctrl model layout
+	$(SIGNOFF) sim $(RECORDS) model_sweep --at band_mhz=5,10 --out build/records/sweep
+	$(SIGNOFF) sim $(RECORDS) model_two_tone --at band_mhz=5,10 --out build/records/two_tone
+	$(PYTHON) doc/records.py build/records doc/records
 
 clean:
 	rm -rf build

@@ -146,17 +146,20 @@ def fixture(corner, stimulus, extra=()):
     return lines
 
 
-def osdi_init(workdir):
+def osdi_init(workdir, extra=()):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = [f"osdi {kit / name}" for name in ("psp103.osdi", "r3_cmc.osdi")]
-    (workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
+    paths = [kit / name for name in ("psp103.osdi", "r3_cmc.osdi")] + [Path(path) for path in extra]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"compiled model {path} does not exist")
+    (workdir / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in paths))
 
 
-def run_deck(corner, name, lines, control):
+def run_deck(corner, name, lines, control, osdi=()):
     """Write DECK.sp in the run folder, run ngspice once, and return its log."""
     workdir = corner.workdir
     workdir.mkdir(parents=True, exist_ok=True)
-    osdi_init(workdir)
+    osdi_init(workdir, osdi)
     deck = workdir / f"{name}.sp"
     body = lines + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     body += control + [".endc", ".end"]

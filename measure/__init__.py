@@ -5,7 +5,7 @@ from .netlist import net_capacitance
 from .noise import integrate_noise_vrms
 from .response import (attenuation_db, biquad_pole, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
                        passband_error_db, phase_margin_deg)
-from .waveform import harmonic_dbc, settle_error_pct, settle_time
+from .waveform import harmonic_dbc, intermod_dbc, settle_error_pct, settle_time, two_tone_spectrum
 from .wrdata import read_wrdata
 
 __all__ = [
@@ -18,6 +18,8 @@ __all__ = [
     "butterworth_db",
     "passband_error_db",
     "harmonic_dbc",
+    "intermod_dbc",
+    "two_tone_spectrum",
     "settle_error_pct",
     "settle_time",
     "phase_margin_deg",

@@ -69,6 +69,57 @@ def harmonic_dbc(time, signal, f0, harmonic=3, periods=None):
     return float(20 * np.log10(spectrum[harmonic * count] / fundamental))
 
 
+def two_tone_spectrum(time, signal, f1, f2, periods):
+    """Amplitude spectrum over whole periods of the tones' spacing, ending at the last sample.
+
+    Both tones must be whole multiples of their spacing, so that every tone and
+    every intermodulation product falls on a bin. Returns the bin frequencies and
+    the peak amplitude in each bin.
+    """
+    time, signal = _waveform(time, signal)
+    if time.size < 4:
+        raise MeasureError(f"the waveform has {time.size} points, at least 4 are needed")
+    f1, f2 = positive(f1, "f1"), positive(f2, "f2")
+    if f2 <= f1:
+        raise MeasureError(f"f2 ({f2:.6g} Hz) must lie above f1 ({f1:.6g} Hz)")
+    spacing = f2 - f1
+    for name, f in (("f1", f1), ("f2", f2)):
+        if abs(f / spacing - round(f / spacing)) > 1e-6:
+            raise MeasureError(f"{name} = {f:.6g} Hz is not a whole multiple of the spacing {spacing:.6g} Hz")
+    count = whole(periods, "periods", 1)
+    if count / spacing > (time[-1] - time[0]) * (1 + 1e-6):
+        raise MeasureError(f"{count} period(s) of the {spacing:.4g} Hz spacing asked for, "
+                           f"the waveform lasts only {time[-1] - time[0]:.4g} s")
+
+    # resampled well past the upper third-order product
+    highest = round((2 * f2 - f1) / spacing)
+    per_period = SAMPLES_PER_PERIOD
+    while per_period < 8 * highest:
+        per_period *= 2
+    samples = count * per_period
+    step = count / spacing / samples
+    grid = time[-1] - step * np.arange(samples - 1, -1, -1)
+    spectrum = np.abs(np.fft.rfft(_cubic(time, signal, grid))) * 2 / samples
+    return np.arange(spectrum.size) * spacing / count, spectrum
+
+
+def intermod_dbc(time, signal, f1, f2, periods):
+    """Worse third-order product (2 f1 - f2, 2 f2 - f1) against the tone beside it, in dBc."""
+    freq, spectrum = two_tone_spectrum(time, signal, f1, f2, periods)
+    spacing = (f2 - f1) / whole(periods, "periods", 1)
+
+    def level(f):
+        return spectrum[int(round(f / spacing))]
+
+    tones = level(f1), level(f2)
+    total = np.sqrt(np.sum(spectrum[1:] ** 2) / 2)
+    if min(tones) == 0 or min(tones) ** 2 / 2 < 0.01 * total ** 2:
+        raise MeasureError(f"no tone at {f1:.4g} Hz and {f2:.4g} Hz: one carries under 1 % of the AC power")
+    lower = level(2 * f1 - f2) / tones[0]
+    upper = level(2 * f2 - f1) / tones[1]
+    return float(20 * np.log10(max(lower, upper)))
+
+
 def settle_error_pct(time, signal, t_check, final, reference=None):
     """100 |v(t_check) - final| / |reference|, the reference being final unless given."""
     time, signal = _waveform(time, signal)

@@ -128,6 +128,51 @@ def test_harmonic_needs_two_periods_and_a_fundamental():
         measure.harmonic_dbc(time, signal, 1e6, periods=40)
 
 
+def two_tones(seed, lower_dbc=-80.0, upper_dbc=-80.0, count=20000, stop=12e-6, cubic=0.0):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(0.3, 1.7, count)) * stop / count))
+    tones = 0.05 * (np.sin(2 * np.pi * 3.2e6 * time) + np.sin(2 * np.pi * 3.4e6 * time + 0.4))
+    products = (0.05 * 10 ** (lower_dbc / 20) * np.sin(2 * np.pi * 3.0e6 * time + 1.1)
+                + 0.05 * 10 ** (upper_dbc / 20) * np.sin(2 * np.pi * 3.6e6 * time + 2.3))
+    signal = tones + products
+    return time, 0.4 + signal + cubic * signal ** 3
+
+
+def test_intermod_picks_the_worse_product():
+    time, signal = two_tones(seed=5, lower_dbc=-50, upper_dbc=-44)
+    assert measure.intermod_dbc(time, signal, 3.2e6, 3.4e6, periods=2) == pytest.approx(-44, abs=0.1)
+    time, signal = two_tones(seed=6, lower_dbc=-44, upper_dbc=-50)
+    assert measure.intermod_dbc(time, signal, 3.2e6, 3.4e6, periods=2) == pytest.approx(-44, abs=0.1)
+
+
+def test_intermod_of_a_cubic():
+    # y = x + c x^3 on two tones of amplitude A gives products at 3/4 c A^2 of a tone
+    time, signal = two_tones(seed=7, lower_dbc=-200, upper_dbc=-200, cubic=2.0)
+    expected = 20 * math.log10(0.75 * 2.0 * 0.05**2)
+    assert measure.intermod_dbc(time, signal, 3.2e6, 3.4e6, periods=2) == pytest.approx(expected, abs=0.3)
+
+
+def test_two_tone_spectrum_levels():
+    time, signal = two_tones(seed=8, lower_dbc=-40)
+    freq, spectrum = measure.two_tone_spectrum(time, signal, 3.2e6, 3.4e6, periods=2)
+    assert spectrum[np.argmin(abs(freq - 3.2e6))] == pytest.approx(0.05, rel=1e-3)
+    assert spectrum[np.argmin(abs(freq - 3.0e6))] == pytest.approx(0.0005, rel=1e-2)
+
+
+def test_intermod_needs_tones_on_the_grid_and_a_long_record():
+    time, signal = two_tones(seed=9)
+    with pytest.raises(MeasureError, match="not a whole multiple"):
+        measure.intermod_dbc(time, signal, 3.25e6, 3.4e6, periods=2)
+    with pytest.raises(MeasureError, match="must lie above"):
+        measure.intermod_dbc(time, signal, 3.4e6, 3.2e6, periods=2)
+    with pytest.raises(MeasureError, match="lasts only"):
+        measure.intermod_dbc(time, signal, 3.2e6, 3.4e6, periods=3)
+    with pytest.raises(MeasureError, match="no tone"):
+        measure.intermod_dbc(time, signal, 1.2e6, 1.4e6, periods=2)
+    with pytest.raises(MeasureError):
+        measure.intermod_dbc(time[:3], signal[:3], 3.2e6, 3.4e6, periods=1)
+
+
 # Settling and stability
 
 def test_settle_error_of_an_exponential():

@@ -1,0 +1,287 @@
+"""Transconductor model: parameter fit from the cells at every code, and the model filter's netlist."""
+import math
+from dataclasses import replace
+
+import numpy as np
+
+from nicaf_bench import (CODES, ROOT, BenchError, Search, code_bits, iref_mirror, pin_source, printed_values,
+                         run_deck)
+import measure
+
+OSDI = ROOT / "build" / "model" / "nicaf_gm.osdi"
+BQ1_SCHEMATIC = ROOT / "cells" / "nicaf_bq1.sp"
+
+# cells that the model stands in for, and whether their copy nodes are ports
+CELLS = {"nicaf_gm": True, "nicaf_gm_in": True, "nicaf_gmh": False}
+PARAMETERS = ["gm", "k3", "vm", "alpha", "gd", "cy", "go", "cin", "cout", "idd"]
+
+LOW_HZ = 100e3
+HIGH_HZ = 10e6
+VSAT = 0.8               # the model's default input swing at which an inverter's current is bounded
+SWEEP_V = 0.2            # differential half range of the third-order fit
+SWEEP_STEP = 0.02
+
+FIXTURE = """\
+Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
+Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
+
+* trip point reference, a unit inverter tied in to out
+XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XMpr vm vm vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6
+
+* inputs: common mode at the trip point, a differential source and a probe on each pin
+Ecm cm 0 vm 0 1
+Edp inpx cm vdiff 0 0.5
+Edn innx cm vdiff 0 -0.5
+Vdiff vdiff 0 dc 0 ac 0
+Vip inp inpx dc 0 ac 0
+Vin inn innx dc 0 ac 0
+
+* outputs held at the trip point
+Eout om 0 vm 0 1
+Vop outp om dc 0 ac 0
+Von outn om dc 0 ac 0
+Vrail vreg vcell 0
+"""
+
+# One block of analyses for each code. The AC sweeps have three points a decade apart,
+# LOW_HZ to HIGH_HZ, and every figure is read by index, because a failed meas keeps its old value.
+CODE_STEPS = """\
+alter vcode0 dc = {bit0}
+alter vcode1 dc = {bit1}
+alter vcode2 dc = {bit2}
+alter vcode3 dc = {bit3}
+op
+let c{code}_idd = i(vrail)
+let c{code}_vm = v(vm)
+let c{code}_vreg = v(vreg)
+print c{code}_idd c{code}_vm c{code}_vreg
+
+alter vdiff ac = 1
+ac dec 1 {low:g} {high:g}
+let idiff = (i(vop) - i(von))/2
+let ratio = -v({copy})/v(inp)
+let c{code}_gdiff = real(idiff[0])
+let c{code}_alpha = real(ratio[0])
+let c{code}_lag = -cph(ratio)[2]
+print c{code}_gdiff c{code}_alpha c{code}_lag
+alter vdiff ac = 0
+
+alter vop ac = 1
+ac dec 1 {low:g} {high:g}
+let c{code}_go = -real(i(vop)[0])
+let c{code}_cout = -imag(i(vop)[2])/(2*pi*{high:g})
+print c{code}_go c{code}_cout
+alter vop ac = 0
+
+alter vip ac = 1
+ac dec 1 {low:g} {high:g}
+let c{code}_cin = -imag(i(vip)[2])/(2*pi*{high:g})
+print c{code}_cin
+alter vip ac = 0
+
+dc vdiff {start:g} {stop:g} {step:g}
+let idiff = (i(vop) - i(von))/2
+wrdata {name}_c{code:02d}.txt idiff
+"""
+
+PRINTED = ["idd", "vm", "vreg", "gdiff", "alpha", "lag", "go", "cout", "cin"]
+
+
+def fit_deck(corner, cell, name):
+    """Block bench of one cell with the real regulator and decoder, every code in one run."""
+    ports = "inp inn outp outn yp yn vcell 0" if CELLS[cell] else "inp inn outp outn vcell 0"
+    lines = [
+        f"* {cell} model fit, {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f"Vdd vdd 0 dc {corner.vdd:g}",
+    ]
+    lines += iref_mirror(corner.iref)
+    for bit in range(4):
+        lines += pin_source(f"code{bit}", f"code{bit}", 0.0)
+    lines += pin_source("band", "band", 0.0)
+    lines += FIXTURE.splitlines()
+    lines.append(f"Xdut {ports} {cell}")
+
+    copy = "yp" if CELLS[cell] else "xdut.yp"
+    control = []
+    for code in range(CODES):
+        bits = {f"bit{bit}": level * corner.vdd for bit, level in enumerate(code_bits(code))}
+        control += CODE_STEPS.format(code=code, copy=copy, name=name, low=LOW_HZ, high=HIGH_HZ,
+                                     start=-SWEEP_V, stop=SWEEP_V, step=SWEEP_STEP, **bits).splitlines()
+    return lines, control
+
+
+def odd_fit(volts, amps):
+    """Least-squares a1 v + a3 v^3 through the transfer curve."""
+    basis = np.column_stack([volts, volts ** 3])
+    (a1, a3), *_ = np.linalg.lstsq(basis, amps, rcond=None)
+    return float(a1), float(a3)
+
+
+def fit_cell(corner, cell):
+    """Model parameters of one cell at each code, from its block run."""
+    name = f"fit_{cell}"
+    lines, control = fit_deck(corner, cell, name)
+    log = run_deck(corner, name, lines, control)
+    wanted = [f"c{code}_{item}" for code in range(CODES) for item in PRINTED]
+    printed = printed_values(log, wanted, name)
+
+    fits = []
+    for code in range(CODES):
+        value = {item: printed[f"c{code}_{item}"] for item in PRINTED}
+        curve = measure.read_wrdata(corner.workdir / f"{name}_c{code:02d}.txt", ["v-sweep", "idiff"])
+        a1, a3 = odd_fit(curve["v-sweep"], curve["idiff"])
+        alpha = value["alpha"]
+        for item in ("gdiff", "alpha", "go", "cin", "cout", "idd"):
+            if not value[item] > 0:
+                raise BenchError(f"{cell} code {code}: {item} = {value[item]:g} is not positive")
+        if not 0 < value["lag"] < math.pi / 2:
+            raise BenchError(f"{cell} code {code}: copy lag of {value['lag']:g} rad at {HIGH_HZ:g} Hz")
+
+        # Every inverter of the cell has the same size, so the copy inverter's gm is the
+        # main inverter's G, and the diode load then follows from alpha = G / gd.
+        gm = 2 * value["gdiff"] / (1 + alpha)
+        k3 = 8 * a3 / (1 + alpha ** 3)
+        if k3 < -gm / (3 * VSAT ** 2):
+            raise BenchError(f"{cell} code {code}: k3 = {k3:g} A/V3 folds the model's bounded inverter curve")
+        gd = gm / alpha
+        pole_hz = HIGH_HZ / math.tan(value["lag"])
+        fits.append({
+            "gm": gm,
+            "k3": k3,
+            "vm": value["vm"],
+            "alpha": alpha,
+            "gd": gd,
+            "cy": gd / (2 * math.pi * pole_hz),
+            "go": value["go"],
+            "cin": value["cin"],
+            "cout": value["cout"],
+            "idd": value["idd"],
+            "vreg": value["vreg"],
+            "pole_hz": pole_hz,
+            "a1_dc": a1,
+        })
+    return fits
+
+
+def fit_all(corner):
+    return {cell: fit_cell(corner, cell) for cell in CELLS}
+
+
+# model filter
+
+def subckt_blocks(text):
+    """Split a netlist into lines outside subcircuits and a dict of subcircuit blocks."""
+    outside, blocks, current = [], {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            blocks.setdefault(current, []).append(line)
+        elif current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+        else:
+            outside.append(line)
+    return outside, blocks
+
+
+def instance_nodes(line):
+    """Nodes of an X or C line: the words up to the first parameter, less the model name."""
+    words = line.split(";")[0].split()
+    nodes = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        nodes.append(word)
+    return nodes[:-1] if words[0][0] in "xX" else nodes[:2]
+
+
+def bq1_for_model(netlist_blocks):
+    """bq1's schematic, with the drawn block's extracted wiring capacitance when it has one.
+
+    A node of the extracted block that the schematic does not have (a series node
+    inside the input cell, an unlabelled fill net) is taken to vss.
+    """
+    _, schematic = subckt_blocks(BQ1_SCHEMATIC.read_text())
+    body = schematic["nicaf_bq1"]
+    used = netlist_blocks.get("nicaf_bq1")
+    if used is None:
+        raise BenchError("the sign-off netlist has no nicaf_bq1")
+    if any("nicaf_gm" in line for line in used):
+        return used
+
+    nets = set(body[0].split()[2:])
+    for line in body[1:]:
+        if line.split() and line.split()[0][0] in "xX":
+            nets.update(instance_nodes(line))
+    wiring = []
+    for line in used:
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        first, second = (node if node in nets else "vss" for node in words[1:3])
+        if first != second:
+            wiring.append(f"{words[0]}m {first} {second} {words[3]}")
+    if not wiring:
+        raise BenchError("the extracted nicaf_bq1 in the sign-off netlist has no capacitors")
+    return body[:-1] + ["* wiring of the drawn block, from its extraction"] + wiring + [body[-1]]
+
+
+def model_cards(fits, code):
+    lines = []
+    for cell, ports in CELLS.items():
+        values = " ".join(f"{name}={fits[cell][code][name]:.6e}" for name in PARAMETERS)
+        lines.append(f".model {cell}_va nicaf_gm {values}")
+        if ports:
+            lines += [f".subckt {cell} inp inn outp outn yp yn vreg vss",
+                      f"Ncell inp inn outp outn yp yn vreg vss {cell}_va", f".ends {cell}"]
+        else:
+            lines += [f".subckt {cell} inp inn outp outn vreg vss",
+                      f"Ncell inp inn outp outn yp yn vreg vss {cell}_va", f".ends {cell}"]
+    return lines
+
+
+def model_netlist(corner, fits, code):
+    """The sign-off netlist with the model in place of every transconductor, at one code."""
+    outside, blocks = subckt_blocks(corner.netlist.read_text())
+    lines = [f"* model filter, code {code}"] + [line for line in outside if line.strip()]
+    for name, block in blocks.items():
+        if name not in CELLS and name != "nicaf_bq1":
+            lines += block
+    lines += bq1_for_model(blocks)
+    lines += model_cards(fits, code)
+    path = corner.workdir / f"model_c{code:02d}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+class ModelSearch(Search):
+    """The code search and responses of the model filter."""
+
+    def __init__(self, corner, fits):
+        super().__init__(corner)
+        self.fits = fits
+        self.transistors = corner
+
+    def model_corner(self, code):
+        return replace(self.transistors, netlist=model_netlist(self.transistors, self.fits, code))
+
+    def response(self, code):
+        if code not in self.cache:
+            self.corner = self.model_corner(code)
+            band = self.corner.band
+            freq, mag = ac_model(self.corner, code, band, f"model_b{band}_c{code:02d}")
+            self.cache[code] = (freq, mag, measure.cutoff_hz(freq, mag))
+        return self.cache[code]
+
+
+def ac_model(corner, code, band, name):
+    from nicaf_bench import SWEEP, Stimulus, fixture
+    control = ["op", f"ac {SWEEP}", "let h = db(abs(v(outp) - v(outn)))", f"wrdata {name}.txt h"]
+    run_deck(corner, name, fixture(corner, Stimulus(code, band)), control, osdi=[OSDI])
+    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "h"])
+    return data["frequency"], data["h"]
