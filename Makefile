@@ -4,13 +4,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl layout layout-picture wiring gmid test signoff demo clean
+.PHONY: all ctrl flow layout layout-picture wiring gmid test signoff demo clean
 
 all: ctrl layout
 
 # decoder netlist on the kit's standard cells
 ctrl:
 	$(MAKE) -C rtl netlist check
+
+# decoder placed and routed by the OpenROAD flow, with its slack
+flow:
+	flow/run.sh
 
 # first biquad, drawn from its script
 layout:
