@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl model logic layout layout-picture wiring gmid test signoff demo model-records clean
+.PHONY: all ctrl model logic flow layout layout-picture wiring gmid test signoff demo model-records clean
 
 all: ctrl model layout
 
@@ -22,6 +22,10 @@ build/model/nicaf_gm.osdi: model/nicaf_gm.va
 # decoder's Icarus bench and the power-up test of its gate netlist
 logic:
 	$(MAKE) -s -C rtl logic
+
+# decoder placed and routed by the OpenROAD flow, with its slack
+flow:
+	flow/run.sh
 
 # first biquad, drawn from its script
 layout:
