@@ -18,13 +18,13 @@ STEPS_PER_PERIOD = 128       # of the upper tone
 
 
 def print_fit(fits):
-    """The fitted parameters that the cells' own benches also measure, worst over the codes."""
+    """Copy error over every cell and code, and what the cells' own benches also measure."""
+    copy_error = [100 * (1 - fit["alpha"]) for cell in CELLS for fit in fits[cell]]
+    measure.print_figure("copy_error_pct", min(copy_error))
+    measure.print_figure("copy_error_pct", max(copy_error))
     for cell in CELLS:
         name = NAMES[cell]
-        copy_error = [100 * (1 - fit["alpha"]) for fit in fits[cell]]
         a0 = [20 * math.log10(fit["gm"] * (1 + fit["alpha"]) / fit["go"]) for fit in fits[cell]]
-        measure.print_figure(f"{name}_copy_error_min_pct", min(copy_error))
-        measure.print_figure(f"{name}_copy_error_max_pct", max(copy_error))
         measure.print_figure(f"{name}_a0_min_db", min(a0))
         measure.print_figure(f"{name}_copy_pole_min_mhz", min(fit["pole_hz"] for fit in fits[cell]) / 1e6)
         measure.print_figure(f"{name}_gm_span", fits[cell][-1]["gm"] / fits[cell][0]["gm"])
@@ -33,15 +33,14 @@ def print_fit(fits):
 def agreement():
     """Model against transistors at both ends of the code range and at the model's best code."""
     corner = corner_from_env()
-    fits = fit_all(corner)
-    print_fit(fits)
-    model = ModelSearch(corner, fits)
+    model = ModelSearch(corner, fit_all(corner))
     transistors = Search(corner)
     best = model.best()
     measure.print_figure("code", best)
     for code in sorted({0, best, CODES - 1}):
         model_fc, transistor_fc = model.cutoff(code), transistors.cutoff(code)
-        print(f"code {code}: model {model_fc / 1e6:.4f} MHz, transistors {transistor_fc / 1e6:.4f} MHz")
+        measure.print_figure(f"model_fc_c{code:02d}_mhz", model_fc / 1e6)
+        measure.print_figure(f"transistor_fc_c{code:02d}_mhz", transistor_fc / 1e6)
         measure.print_figure("fc_delta_pct", 100 * (model_fc - transistor_fc) / transistor_fc)
 
 

@@ -2,10 +2,8 @@
 import math
 from dataclasses import replace
 
-import numpy as np
-
-from nicaf_bench import (CODES, ROOT, BenchError, Search, code_bits, iref_mirror, pin_source, printed_values,
-                         run_deck)
+from nicaf_bench import (CODES, ROOT, SWEEP, BenchError, Search, Stimulus, code_bits, fixture, iref_mirror,
+                         pin_source, printed_values, run_deck)
 import measure
 
 OSDI = ROOT / "build" / "model" / "nicaf_gm.osdi"
@@ -113,13 +111,6 @@ def fit_deck(corner, cell, name):
     return lines, control
 
 
-def odd_fit(volts, amps):
-    """Least-squares a1 v + a3 v^3 through the transfer curve."""
-    basis = np.column_stack([volts, volts ** 3])
-    (a1, a3), *_ = np.linalg.lstsq(basis, amps, rcond=None)
-    return float(a1), float(a3)
-
-
 def fit_cell(corner, cell):
     """Model parameters of one cell at each code, from its block run."""
     name = f"fit_{cell}"
@@ -132,7 +123,7 @@ def fit_cell(corner, cell):
     for code in range(CODES):
         value = {item: printed[f"c{code}_{item}"] for item in PRINTED}
         curve = measure.read_wrdata(corner.workdir / f"{name}_c{code:02d}.txt", ["v-sweep", "idiff"])
-        a1, a3 = odd_fit(curve["v-sweep"], curve["idiff"])
+        _, a3 = measure.odd_fit(curve["v-sweep"], curve["idiff"], SWEEP_V)
         alpha = value["alpha"]
         for item in ("gdiff", "alpha", "go", "cin", "cout", "idd"):
             if not value[item] > 0:
@@ -161,7 +152,6 @@ def fit_cell(corner, cell):
             "idd": value["idd"],
             "vreg": value["vreg"],
             "pole_hz": pole_hz,
-            "a1_dc": a1,
         })
     return fits
 
@@ -280,7 +270,6 @@ class ModelSearch(Search):
 
 
 def ac_model(corner, code, band, name):
-    from nicaf_bench import SWEEP, Stimulus, fixture
     control = ["op", f"ac {SWEEP}", "let h = db(abs(v(outp) - v(outn)))", f"wrdata {name}.txt h"]
     run_deck(corner, name, fixture(corner, Stimulus(code, band)), control, osdi=[OSDI])
     data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "h"])

@@ -173,6 +173,30 @@ def test_intermod_needs_tones_on_the_grid_and_a_long_record():
         measure.intermod_dbc(time[:3], signal[:3], 3.2e6, 3.4e6, periods=1)
 
 
+# Transfer curve fit
+
+def test_odd_fit_recovers_a_cubic():
+    volts = np.linspace(-0.3, 0.3, 61)
+    amps = 1e-3 * volts + 4e-3 * volts**3 + 2e-5 * volts**2
+    a1, a3 = measure.odd_fit(volts, amps, span=0.2)
+    assert a1 == pytest.approx(1e-3, rel=1e-9)
+    assert a3 == pytest.approx(4e-3, rel=1e-6)
+    a1, a3 = measure.odd_fit(volts, -amps, span=0.2)
+    assert (a1, a3) == (pytest.approx(-1e-3, rel=1e-9), pytest.approx(-4e-3, rel=1e-6))
+
+
+def test_odd_fit_needs_the_whole_span():
+    volts = np.linspace(0.0, 0.3, 31)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.odd_fit(volts, volts, span=0.2)
+    with pytest.raises(MeasureError, match="at least 5"):
+        measure.odd_fit(np.linspace(-0.2, 0.2, 3), np.zeros(3), span=0.2)
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        measure.odd_fit([0.1, -0.1, 0.0, 0.2, -0.2], np.zeros(5), span=0.2)
+    with pytest.raises(MeasureError):
+        measure.odd_fit(np.linspace(-0.2, 0.2, 9), [0.0, "x", 0, 0, 0, 0, 0, 0, 0], span=0.2)
+
+
 # Settling and stability
 
 def test_settle_error_of_an_exponential():
