@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl model logic flow layout layout-picture wiring gmid test signoff demo model-records clean
+.PHONY: all ctrl model logic flow layout layout-picture wiring gmid test signoff demo model-records datasheet clean
 
 all: ctrl model layout
 
@@ -63,6 +63,11 @@ model-records: ctrl model layout
 	$(SIGNOFF) sim $(RECORDS) model_sweep --at band_mhz=5,10 --out build/records/sweep
 	$(SIGNOFF) sim $(RECORDS) model_two_tone --at band_mhz=5,10 --out build/records/two_tone
 	$(PYTHON) doc/records.py build/records doc/records
+
+# the datasheet's plots and tables, from the last whole sign-off run and the model's records
+datasheet:
+	@test -n "$(LABEL)" || { echo "error: name the sign-off run in LABEL" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py build/signoff/nicaf build/records "$(LABEL)"
 
 clean:
 	rm -rf build

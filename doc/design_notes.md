@@ -100,6 +100,17 @@ Problems met on the way:
 - **Trim margin after extraction.** The extra capacitance also slowed the filter, so ss_hot needed code 13 in the 10 MHz range and the own row `code_margin` stood at its limit of 2 (whole run at commit 541c38f). C1's and C2's units were then made about 2 % smaller in area (44.5 and 47.3 um). Q stays at 0.532 to 0.550 (`signoff run signoff/nicaf_bq1.toml` at commit ff29f3c), and the best codes run from 3 (ff_cold, 5 MHz) to 12 (ss_hot) with the cutoff within -2.12 to +1.77 % (`signoff sim` of `tune` at the five corners, same commit).
 - **Simulation time.** Magic extracts every finger as a device of its own, so bq1 has 934 MOS instances where the schematic had about 130, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range, on the working tree just after commit e6b4a0a: 35 s extracted, 12.7 s with `--schematic`). A whole sign-off run took 36 minutes on 8 cores at commit ff29f3c, against about 12 before, which puts CI past its 30-minute aim.
 
+## Model, decoder and flow
+
+The transconductor model (model/nicaf_gm.va) is fitted at every code from the unit, input and half cells on their schematics with the real regulator and decoder (benches/nicaf_model.py). Problems met on the way:
+
+- **A model that ran away.** The first model gave each inverter a current gm x + k3 x^3. The model filter's operating point then came out with nodes at tens of volts, since the cubic has other roots far from the trip point, and the AC response was meaningless. Each inverter's current is now bounded by a tanh at gm times 0.8 V, with the tanh's own cubic term put back into k3, so the small-signal gm and the fitted third-order term are unchanged about the trip point.
+- **A fit that saw one frequency.** The first fit deck used a two-point linear AC sweep to read the cell's gain at 100 kHz and its copy lag at 10 MHz, and got one point back. It now runs `ac dec 1` from 100 kHz to 10 MHz and reads each point by its index, because a failed `meas` would keep its old value without an error.
+- **Copy error of the wrong sign.** "Copy gain of the full-size copy stage" above found alpha slightly above 1 at ss_cold at code 8. The fit over all sixteen codes and the three cells puts the copy error at -0.55 % (ss_cold, code 0) to +1.70 % (ff_hot), against the plan's budget of 0 to 2 % (`signoff sim` of `model_fit` at the five corners, at commit 257ba1b). Our own row `model_copy_error` holds it within -1 to +2 %. It is an own row, not the plan's budget, and the negative end stays outside the plan's budget by 0.55 %: a cell with alpha above 1 has a small common-mode gain of the wrong sign, which the common-mode loads swamp. The planted copy-diode fault (the unit's diodes at full width) gives 5.2 to 6.8 % at every corner and is caught by that row.
+- **Decoder bench that read X.** The first cut of the bench's behavioural model of the taps and banks used `always @*` blocks, whose outputs Icarus left at X until an input changed, so the first check after reset saw X. The model now uses continuous assignments.
+- **Decoder core set by the power grid.** The decoder's 43 cells take 401 um2, but the platform's power grid for ihp-sg13g2 refused a core smaller than about 54 um each way (PDN-0185), which its TopMetal straps need, so flow/config.mk sets a core of 56.16 by 60.48 um. The flow then meets its virtual 20 ns clock with 11.15 ns of setup slack and 0.18 ns of hold slack at the worse of the slow and fast corners, with no routing or antenna violation (`flow/run.sh` at commit 8190fe8).
+- **The kit's cell models in Icarus.** The kit's sg13g2_stdcell.v makes Icarus print "sorry: ifnone with an unconditional delay" and an implicit net in one cell. rtl/Makefile lets messages that point into the kit's cell models through and stops on any other compile message.
+
 ## Runs at the crossings
 
 Before the corners were called closed, every bench of the filter ran once on the schematic at the crossings of the specification's ranges that CI does not run (`signoff sim` with a local configuration that adds these corners, cells as at commit 39c6330). Passives are typical unless named. Rows with samples drew the 30 fixed seeds at each crossing, and the rest ran without mismatch. Every figure meets its row, and every best code is at least four codes inside the range.
