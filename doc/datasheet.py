@@ -4,6 +4,7 @@ import csv
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -78,6 +79,14 @@ def figures(log):
             except ValueError:
                 pass
     return values
+
+
+def dress(axis, ylabel, title):
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
 
 
 def finish(figure, name, label):
@@ -175,11 +184,7 @@ def cmrr_plot(run, label):
         axis.semilogx(freq, cmrr, color=COLOURS[corner], linewidth=1,
                       label=f"{corner}, sample {sample}: {value:.1f} dB at 1 MHz")
     axis.axhline(36, color="0.3", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("CMRR (dB)")
-    axis.set_title("CMRR, 10 MHz range, worst mismatch sample of each corner (dashed: limit)", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    dress(axis, "CMRR (dB)", "CMRR, 10 MHz range, worst mismatch sample of each corner (dashed: limit)")
     finish(figure, "datasheet_cmrr.png", label)
 
 
@@ -208,11 +213,7 @@ def noise_plot(run, label):
         irn = figures(path / "command.log").get("irn_uvrms", math.nan)
         axis.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, color=COLOURS[corner], linewidth=1,
                     label=f"{corner}: {irn:.1f} uVrms, 10 kHz to 10 MHz")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input-referred noise (nV/rtHz)")
-    axis.set_title("Input-referred noise density, 10 MHz range, best code (.noise)", fontsize=9)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    dress(axis, "input-referred noise (nV/rtHz)", "Input-referred noise density, 10 MHz range, best code (.noise)")
     finish(figure, "datasheet_noise.png", label)
 
 
@@ -239,7 +240,6 @@ def startup_plot(run, label):
 
 def spec_rows():
     """(name, about, bench) of every row, in the order of the configuration."""
-    import tomllib
     rows = []
     for name in ("nicaf.limits.toml", "nicaf.toml"):
         config = tomllib.loads(need(ROOT / "signoff" / name).read_text())

@@ -203,6 +203,8 @@ With bq1 drawn, the path benches ran again at the same seven crossings with bq1 
 
 A second draw of 30 samples at ff_cold and ss_cold (`signoff sim signoff/nicaf.toml cmrr --corner ff_cold,ss_cold --samples 30 --seed 7` at commit ff29f3c) gives 39.4 dB at 1 MHz and 39.7 dB at 10 MHz, both at ff_cold, against 42.6 and 41.9 dB over the fixed seeds of the whole run. The worst of a few dozen samples moves by about 3 dB from draw to draw, so the rejection rows keep about 3 dB over their 36 dB.
 
+The `model` bench ran at two of these crossings, ff, 1.14 V, 85 C and ss, 1.14 V, -20 C with bcs passives (`signoff sim` with the same kind of local configuration, both ranges, at commit 38e38de, bq1 extracted on the transistor side). The model's cutoff stays within -0.90 to +1.46 % of the transistors' at codes 0 and 15 and at the best code, against the row's 3 %. The largest difference is at code 0 of the fast hot crossing in the 5 MHz range (3.121 MHz against 3.076 MHz), at the smallest overdrive of that crossing.
+
 ## Runs for the design review
 
 These ran once on the schematic, outside CI, at commit 54ebf8b, on the first build's regulator.
