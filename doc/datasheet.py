@@ -34,15 +34,16 @@ SOURCES = {
     "idd": "transistors, bq1 extracted, rest schematic",
     "switch": "transistors, bq1 extracted, rest schematic",
     "startup": "transistors, bq1 extracted, rest schematic",
-    "buffer": "schematic (follower)",
+    "buffer": "schematic (follower, regulator and decoder)",
     "loop": "transistors, bq1 extracted, rest schematic",
     "model": "Verilog-A model against the transistor filter",
-    "model_fit": "schematic cells, fitted to the model",
+    "model_fit": "schematic cells with the regulator, fitted to the model",
     "logic": "RTL and the kit's gate netlist in Icarus",
     "flow": "decoder routed by the OpenROAD flow",
     "cm": "transistors, bq1 extracted, rest schematic",
     "gm": "schematic (unit cell)",
-    "gm_in": "schematic (input cell), extracted copy-node load",
+    "gm_in": "schematic (input cell), copy-node load from its layout",
+    "nicaf_bq1": "drawn layout of bq1",
     "cm_seeds": "transistors, bq1 extracted, rest schematic, mismatch",
 }
 
@@ -90,7 +91,7 @@ def dress(axis, ylabel, title):
 
 
 def finish(figure, name, label):
-    figure.text(0.01, 0.005, label, fontsize=6, color="0.35", ha="left", va="bottom")
+    figure.text(0.01, 0.005, f"made by doc/datasheet.py from {label}", fontsize=6, color="0.35", ha="left", va="bottom")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path = DOC / name
     figure.savefig(path, dpi=90)
@@ -104,13 +105,13 @@ def records_label(records):
     match = re.search(r"at commit (\S+);", first)
     if not match:
         raise SystemExit(f"datasheet: {records} does not say which run made it")
-    return f"model records: make model-records at commit {match[1]}"
+    return f"make model-records at commit {match[1]}"
 
 
 def cutoff_plot(run, records, label):
     table = [row for row in csv.reader(line for line in need(records).read_text().splitlines()
                                        if not line.startswith("#"))]
-    label = f"{records_label(records)}; circles: {label}"
+    label = f"{records_label(records)} (lines) and {label} (circles)"
     header, rows = table[0], table[1:]
     figure, axes = plt.subplots(1, 2, figsize=(8.4, 3.4), sharey=False)
     codes = numpy.arange(16)

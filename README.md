@@ -23,7 +23,7 @@ The response at tt in both ranges, from `make demo` at commit ac193da with bq1 e
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for an engineer who integrates the filter. It has the ports, the table of every row with its limit, worst figure, corner and source, the curves, the model's records and the layout picture. Its table and plots come from the whole sign-off run that it names, and doc/datasheet.py makes them from that run's folder.
 
-Every row of the specification is built. The CMRR stretch row (45 dB) is missed and stands in signoff/pending with its best figure, so the run ends SIGNOFF OPEN. Only SIGNOFF PASS is signed off. The four planted faults in tests/faults (the regulator's old bias loop, a missing via on bq1's node 1, the unit cell's copy diodes at full width, and a decoder tap off by one) are each caught by their row in CI's sign-off runs. Seven crossings of the supply, temperature and passive ranges that CI does not run are in doc/design_notes.md, section "Runs at the crossings".
+Every row of the specification is built. The whole sign-off run of `.ci/run` on a clean clone of commit 23d1380 ends SIGNOFF PASS for both configurations (signoff/nicaf.toml and signoff/nicaf_bq1.toml). The CMRR stretch row (45 dB) is missed at 42.6 dB (ff_cold, sample 17). A stretch row gates nothing, and this one stays in signoff/pending with its best figure until it is met. The four planted faults in tests/faults (the regulator's old bias loop, a missing via on bq1's node 1, the unit cell's copy diodes at full width, and a decoder tap off by one) are each caught by their row in CI's sign-off runs. Seven crossings of the supply, temperature and passive ranges that CI does not run are in doc/design_notes.md, section "Runs at the crossings".
 
 ## Layout
 
@@ -60,7 +60,7 @@ The tests of the measurement code:
 | `make datasheet LABEL="..."` | the datasheet's plots and tables from the last sign-off run, named by LABEL |
 | `make gmid` | the gm/ID tables that sized the cells, into build/gmid |
 
-`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. A whole sign-off run takes about 40 minutes, past CI's 30-minute aim, because the extracted bq1 has every finger as a device of its own.
+`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone at commit 23d1380 it took 42 minutes, past CI's 30-minute aim, because the extracted bq1 has every finger as a device of its own (the filter's rows alone took 37 minutes of it).
 
 ## Tools
 
