@@ -2,21 +2,13 @@
 """gm, gm_in: one transconductor cell alone at the corner's best code, with the real regulator and decoder."""
 import sys
 
-from nicaf_bench import (BenchError, Search, code_bits, corner_from_env, iref_mirror, main_guard, pin_source,
-                         printed_values, run_deck)
+from nicaf_bench import BenchError, Search, cell_bench_head, corner_from_env, main_guard, printed_values, run_deck
 import measure
 
 FIGURES = ["idd_cell_ua", "vreg_v", "gm_ms", "copy_error_pct", "f_yp_mhz", "cm_ratio_pct", "cm_ratio_10m_pct",
            "conversion_pct", "a0_db"]
 
 CELL = """\
-Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
-Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
-
-* trip point reference, a unit inverter tied in to out
-XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
-XMpr vm vm vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6
-
 * inputs and outputs held at the trip point
 Ecm cm 0 vm 0 1
 Vdp inp cm dc 0 ac 0.5
@@ -86,16 +78,7 @@ def gm_cell(cell):
         raise BenchError(f"no cell bench for {cell!r}, only for {', '.join(CELLS)}")
     corner = corner_from_env(band_mhz=10)
     code = Search(corner).best()
-    lines = [
-        f"* {cell} block bench, {corner.name}, code {code}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f"Vdd vdd 0 dc {corner.vdd:g}",
-    ]
-    lines += iref_mirror(corner.iref)
-    for bit, level in enumerate(code_bits(code)):
-        lines += pin_source(f"code{bit}", f"code{bit}", level * corner.vdd)
-    lines += pin_source("band", "band", 0.0)
+    lines = cell_bench_head(corner, f"* {cell} block bench, {corner.name}, code {code}", code)
     lines += CELL.format(cell=cell, copy_load=CELLS[cell]).splitlines()
     log = run_deck(corner, cell, lines, CONTROL.splitlines())
     values = printed_values(log, FIGURES, cell)

@@ -71,7 +71,7 @@ def two_tone():
     stimulus = Stimulus(code, corner.band, diff_ac=0.0,
                         wave_p=f"sin(0 {TONE_AMPLITUDE / 2:g} {f1:g})",
                         wave_n=f"sin(0 {-TONE_AMPLITUDE / 2:g} {f1:g})")
-    lines = fixture(model.model_corner(code), stimulus)
+    lines = fixture(model.corner_at(code), stimulus)
     second = {"Rsp sp inp": ("Rsp sp2 inp", f"Vsp2 sp2 sp sin(0 {TONE_AMPLITUDE / 2:g} {f2:g})"),
               "Rsn sn inn": ("Rsn sn2 inn", f"Vsn2 sn2 sn sin(0 {-TONE_AMPLITUDE / 2:g} {f2:g})")}
     edited = []

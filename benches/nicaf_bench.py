@@ -112,6 +112,26 @@ def iref_mirror(current):
     ]
 
 
+CELL_SUPPLY = """\
+Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
+Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
+
+* trip point reference, a unit inverter tied in to out
+XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+XMpr vm vm vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6
+"""
+
+
+def cell_bench_head(corner, title, code):
+    """Head of a one-cell block bench: the real decoder and regulator at a code, and a trip-point reference."""
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}", f"Vdd vdd 0 dc {corner.vdd:g}"]
+    lines += iref_mirror(corner.iref)
+    for bit, level in enumerate(code_bits(code)):
+        lines += pin_source(f"code{bit}", f"code{bit}", level * corner.vdd)
+    lines += pin_source("band", "band", 0.0)
+    return lines + CELL_SUPPLY.splitlines() + [""]
+
+
 def fixture(corner, stimulus, extra=()):
     """Deck lines around the top cell: supplies, references, pins, source and load."""
     vdd = corner.vdd
@@ -200,7 +220,7 @@ def operating_point(corner, name, lines, quantities):
     return printed_values(run_deck(corner, name, lines, control), list(quantities), name)
 
 
-def ac_response(corner, code, band, name):
+def ac_response(corner, code, band, name, osdi=()):
     """Differential response from the source EMF to the outputs, in dB."""
     control = [
         "op",
@@ -208,7 +228,7 @@ def ac_response(corner, code, band, name):
         "let h = db(abs(v(outp) - v(outn)))",
         f"wrdata {name}.txt h",
     ]
-    run_deck(corner, name, fixture(corner, Stimulus(code, band)), control)
+    run_deck(corner, name, fixture(corner, Stimulus(code, band)), control, osdi)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "h"])
     return data["frequency"], data["h"]
 
@@ -216,14 +236,21 @@ def ac_response(corner, code, band, name):
 class Search:
     """Bisection over the monotonic code for the cutoff nearest the range's nominal."""
 
+    deck_prefix = "ac"
+    osdi = ()
+
     def __init__(self, corner):
         self.corner = corner
         self.cache = {}
 
+    def corner_at(self, code):
+        return self.corner
+
     def response(self, code):
         if code not in self.cache:
             band = self.corner.band
-            freq, mag = ac_response(self.corner, code, band, f"ac_b{band}_c{code:02d}")
+            name = f"{self.deck_prefix}_b{band}_c{code:02d}"
+            freq, mag = ac_response(self.corner_at(code), code, band, name, self.osdi)
             self.cache[code] = (freq, mag, measure.cutoff_hz(freq, mag))
         return self.cache[code]
 

@@ -2,8 +2,7 @@
 import math
 from dataclasses import replace
 
-from nicaf_bench import (CODES, ROOT, SWEEP, BenchError, Search, Stimulus, code_bits, fixture, iref_mirror,
-                         pin_source, printed_values, run_deck)
+from nicaf_bench import CODES, ROOT, BenchError, Search, cell_bench_head, code_bits, printed_values, run_deck
 import measure
 
 OSDI = ROOT / "build" / "model" / "nicaf_gm.osdi"
@@ -20,13 +19,6 @@ SWEEP_V = 0.2            # differential half range of the third-order fit
 SWEEP_STEP = 0.02
 
 FIXTURE = """\
-Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
-Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
-
-* trip point reference, a unit inverter tied in to out
-XMnr vm vm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
-XMpr vm vm vreg vreg sg13_lv_pmos w=30u l=0.5u ng=6
-
 * inputs: common mode at the trip point, a differential source and a probe on each pin
 Ecm cm 0 vm 0 1
 Edp inpx cm vdiff 0 0.5
@@ -89,16 +81,7 @@ PRINTED = ["idd", "vm", "vreg", "gdiff", "alpha", "lag", "go", "cout", "cin"]
 def fit_deck(corner, cell, name):
     """Block bench of one cell with the real regulator and decoder, every code in one run."""
     ports = "inp inn outp outn yp yn vcell 0" if CELLS[cell] else "inp inn outp outn vcell 0"
-    lines = [
-        f"* {cell} model fit, {corner.name}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f"Vdd vdd 0 dc {corner.vdd:g}",
-    ]
-    lines += iref_mirror(corner.iref)
-    for bit in range(4):
-        lines += pin_source(f"code{bit}", f"code{bit}", 0.0)
-    lines += pin_source("band", "band", 0.0)
+    lines = cell_bench_head(corner, f"* {cell} model fit, {corner.name}", 0)
     lines += FIXTURE.splitlines()
     lines.append(f"Xdut {ports} {cell}")
 
@@ -252,25 +235,12 @@ def model_netlist(corner, fits, code):
 class ModelSearch(Search):
     """The code search and responses of the model filter."""
 
+    deck_prefix = "model"
+    osdi = (OSDI,)
+
     def __init__(self, corner, fits):
         super().__init__(corner)
         self.fits = fits
-        self.transistors = corner
 
-    def model_corner(self, code):
-        return replace(self.transistors, netlist=model_netlist(self.transistors, self.fits, code))
-
-    def response(self, code):
-        if code not in self.cache:
-            self.corner = self.model_corner(code)
-            band = self.corner.band
-            freq, mag = ac_model(self.corner, code, band, f"model_b{band}_c{code:02d}")
-            self.cache[code] = (freq, mag, measure.cutoff_hz(freq, mag))
-        return self.cache[code]
-
-
-def ac_model(corner, code, band, name):
-    control = ["op", f"ac {SWEEP}", "let h = db(abs(v(outp) - v(outn)))", f"wrdata {name}.txt h"]
-    run_deck(corner, name, fixture(corner, Stimulus(code, band)), control, osdi=[OSDI])
-    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "h"])
-    return data["frequency"], data["h"]
+    def corner_at(self, code):
+        return replace(self.corner, netlist=model_netlist(self.corner, self.fits, code))

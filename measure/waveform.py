@@ -31,6 +31,13 @@ def _cubic(time, signal, points):
     return result
 
 
+def _spectrum(time, signal, duration, samples):
+    """FFT magnitudes of the record's last stretch of the given duration, resampled evenly."""
+    step = duration / samples
+    grid = time[-1] - step * np.arange(samples - 1, -1, -1)
+    return np.abs(np.fft.rfft(_cubic(time, signal, grid)))
+
+
 def harmonic_dbc(time, signal, f0, harmonic=3, periods=None):
     """Level of a harmonic against the fundamental, over whole periods ending at the last sample."""
     time, signal = _waveform(time, signal)
@@ -53,10 +60,7 @@ def harmonic_dbc(time, signal, f0, harmonic=3, periods=None):
     # Resample with cubic rather than linear interpolation. On 50 uneven steps
     # a period, linear interpolation of a clean sine leaves a floor near
     # -95 dBc, cubic near -130 dBc.
-    samples = count * SAMPLES_PER_PERIOD
-    step = count / f0 / samples
-    grid = time[-1] - step * np.arange(samples - 1, -1, -1)
-    spectrum = np.abs(np.fft.rfft(_cubic(time, signal, grid)))
+    spectrum = _spectrum(time, signal, count / f0, count * SAMPLES_PER_PERIOD)
 
     # one-sided AC power, Nyquist bin once
     weights = np.full(spectrum.size, 2.0)
@@ -97,9 +101,7 @@ def two_tone_spectrum(time, signal, f1, f2, periods):
     while per_period < 8 * highest:
         per_period *= 2
     samples = count * per_period
-    step = count / spacing / samples
-    grid = time[-1] - step * np.arange(samples - 1, -1, -1)
-    spectrum = np.abs(np.fft.rfft(_cubic(time, signal, grid))) * 2 / samples
+    spectrum = _spectrum(time, signal, count / spacing, samples) * 2 / samples
     return np.arange(spectrum.size) * spacing / count, spectrum
 
 

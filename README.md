@@ -27,11 +27,11 @@ Every row of the specification is built. The whole sign-off run of `.ci/run` on 
 
 ## Layout
 
-nicaf_bq1 is drawn by a script, layout/nicaf_bq1.py, from the kit's PCells: a row of common-centroid transconductors, a channel of buses, and the capacitor arrays with the 5 MHz banks mirrored about the block's axis. It is 518.5 by 602.6 um, clean in the kit's DRC and matched in LVS (`signoff run signoff/nicaf_bq1.toml`, which also catches the planted missing via). The picture is made by `make layout-picture`.
+nicaf_bq1 is drawn by a script, layout/nicaf_bq1.py, from the kit's PCells: a row of common-centroid transconductors, a channel of buses, and the capacitor arrays with the 5 MHz banks mirrored about the block's axis. It is 518.5 by 602.6 um, clean in the kit's DRC and matched in LVS (`signoff run signoff/nicaf_bq1.toml` in the CI run at commit 23d1380, which also catches the planted missing via). The picture is made by `make layout-picture`, from the layout of commit ff29f3c.
 
 ![Layout of nicaf_bq1](doc/layout.png)
 
-The kit recommends at most 174,800 um2 of MIM on one chip, and the filter holds about 245,000 um2, so the chip's MIM budget must be agreed at integration.
+The kit recommends at most 174,800 um2 of MIM on one chip, and the filter holds about 245,000 um2 (design notes, section "Layout of bq1"), so the chip's MIM budget must be agreed at integration.
 
 ## Ports
 

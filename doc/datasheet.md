@@ -2,7 +2,7 @@
 
 NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive baseband of an SG13G2 Wi-Fi transceiver. It has a 10 MHz and a 5 MHz range, selected by one pin, and runs from a 1.2 V rail. Two Gm-C biquads (Q 0.54 and 1.31) are followed by a unity-gain follower that drives a 1 pF sampling load. Every transconductor is a pseudo-differential inverter cell with common-mode feedforward, so the filter has no tail source and no common-mode feedback loop.
 
-The cells run from a regulated rail, vreg, that sits a set overdrive above a replica of the cells' own threshold sum. A 4-bit code on pins picks that overdrive from a ladder that carries a current proportional to absolute temperature, so one code step moves the cutoff by about 5 % and the same code range trims the cutoff at every corner. The code is chosen outside the IP. In the sign-off benches the best code moves from 3 (fast and cold) to 12 (slow and hot).
+The cells run from a regulated rail, vreg, that sits a set overdrive above a replica of the cells' own threshold sum. A 4-bit code on pins picks that overdrive from a ladder that carries a current proportional to absolute temperature, so the code moves the cutoff in steps of nearly equal ratio and the same code range trims the cutoff at every corner. The code is chosen outside the IP. In the sign-off run named under Rows, the best code moves from 3 (ff_cold, 5 MHz range) to 12 (ss_hot).
 
 ## Ports
 
@@ -34,7 +34,7 @@ The inputs must be driven at the vcm pin's level, because the input common mode 
 
 ## Using the filter
 
-After power-up the filter settles within 10 us (start-up curve below). Set `band` for the range, then step the code until the cutoff is on target. Every code step moves the cutoff by 5 to 6 %, and the cutoff rises with the code at every corner (the curves and the model's records below). After a range switch the output is within 1 % of its final level 1 us later (the switch row).
+After power-up the filter settles within 10 us (start-up curve below). Set `band` for the range, then step the code until the cutoff is on target. Every code step moves the cutoff by 4.8 to 6.0 %, and the cutoff rises with the code at every corner (the model's records below, `make model-records` at commit 38e38de). After a range switch the output is within 1 % of its final level 1 us later (the switch row).
 
 ## Rows
 
@@ -138,13 +138,13 @@ From make model-records at commit 38e38de, on the model filter.
 
 ## Layout
 
-The first biquad, nicaf_bq1, is drawn by layout/nicaf_bq1.py from the kit's PCells. It is 518.5 by 602.6 um, with common-centroid transconductors in one row and the capacitor arrays, checkerboarded and mirrored about the block's axis, above a channel of buses. It is clean in the kit's KLayout DRC and matches in LVS (`signoff run signoff/nicaf_bq1.toml` in the same CI run). The second biquad, the follower and the regulator are not drawn yet.
+The first biquad, nicaf_bq1, is drawn by layout/nicaf_bq1.py from the kit's PCells. It is 518.5 by 602.6 um (the core_area row), with common-centroid transconductors in one row and the capacitor arrays, checkerboarded and mirrored about the block's axis, above a channel of buses. It is clean in the kit's KLayout DRC and matches in LVS (`signoff run signoff/nicaf_bq1.toml` in the same CI run). The second biquad, the follower and the regulator are not drawn yet.
 
 ![Layout of nicaf_bq1](layout.png)
 
 ## Integration notes
 
-- The filter holds about 245,000 um2 of MIM, above the kit's recommended 174,800 um2 for a whole chip, so the chip's MIM budget must be agreed at integration.
+- The filter holds about 245,000 um2 of MIM (the sum of the drawn bq1 and the schematic sizes of bq2 and the regulator, design notes, section "Layout of bq1"), above the kit's recommended 174,800 um2 for a whole chip, so the chip's MIM budget must be agreed at integration.
 - The tuning code comes from outside. An on-chip loop that sets it is later work.
 - The CMRR stretch row (45 dB) is missed. Nine of its 150 mismatch samples fall below 45 dB, the worst at 42.6 dB (ff_cold). The binding row (36 dB) is met.
 - The noise figure is a .noise estimate on the transistor netlist.

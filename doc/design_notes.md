@@ -109,6 +109,7 @@ The transconductor model (model/nicaf_gm.va) is fitted at every code from the un
 - **Copy error of the wrong sign.** "Copy gain of the full-size copy stage" above found alpha slightly above 1 at ss_cold at code 8. The fit over all sixteen codes and the three cells puts the copy error at -0.55 % (ss_cold, code 0) to +1.70 % (ff_hot), against the plan's budget of 0 to 2 % (`signoff sim` of `model_fit` at the five corners, at commit 257ba1b). Our own row `model_copy_error` holds it within -1 to +2 %. It is an own row, not the plan's budget, and the negative end stays outside the plan's budget by 0.55 %: a cell with alpha above 1 has a small common-mode gain of the wrong sign, which the common-mode loads swamp. The planted copy-diode fault (the unit's diodes at full width) gives 5.2 to 6.8 % at every corner and is caught by that row.
 - **Decoder bench that read X.** The first cut of the bench's behavioural model of the taps and banks used `always @*` blocks, whose outputs Icarus left at X until an input changed, so the first check after reset saw X. The model now uses continuous assignments.
 - **Decoder core set by the power grid.** The decoder's 43 cells take 401 um2, but the platform's power grid for ihp-sg13g2 refused a core smaller than about 54 um each way (PDN-0185), which its TopMetal straps need, so flow/config.mk sets a core of 56.16 by 60.48 um. The flow then meets its virtual 20 ns clock with 11.15 ns of setup slack and 0.18 ns of hold slack at the worse of the slow and fast corners, with no routing or antenna violation (`flow/run.sh` at commit 8190fe8).
+- **A tap error read as a missing unit.** `signoff sim` of `startup` at tt alone left the `startup_tap` row unjudged, because F sat only 0.016 mV from its tap and the command took so small a figure in mV for one printed without its prefix. The bench prints the figure in mV, so it is now listed in the bench's `as_printed`, and the row's 2 mV limit is unchanged.
 - **The kit's cell models in Icarus.** The kit's sg13g2_stdcell.v makes Icarus print "sorry: ifnone with an unconditional delay" and an implicit net in one cell. rtl/Makefile lets messages that point into the kit's cell models through and stops on any other compile message.
 
 ## Runs at the crossings
