@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl model logic flow layout layout-picture wiring gmid test signoff demo model-records datasheet clean
+.PHONY: all ctrl model logic flow layout layout-picture wiring gmid budget test signoff demo model-records datasheet clean
 
 all: ctrl model layout
 
@@ -45,6 +45,10 @@ wiring: layout
 # gm/ID tables of the kit's LV devices
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid
+
+# mismatch budget of the common-mode rejection, device by device, at the fast cold corner
+budget: ctrl
+	$(PYTHON) design/cm_budget.py --corner ff_cold --out build/budget
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -49,10 +49,14 @@ DEVICES = {
     "cml1_nb": _nmos("1.65u", "1"),
     "cml1_pa": _pmos("2.85u", "1"),
     "cml1_pb": _pmos("4.95u", "1"),
-    "gmin_n": _nmos("26.4u", "5"),
-    "gmin_nd": _nmos("26u", "5"),
-    "gmin_p": _pmos("30.5u", "6"),
-    "gmin_pd": _pmos("30.05u", "6"),
+    "gmin_nm": _nmos("36.96u", "7"),
+    "gmin_nc": _nmos("55.44u", "11"),
+    "gmin_nd": _nmos("38.7u", "8"),
+    "gmin_nx": _nmos("31.68u", "6"),
+    "gmin_pm": _pmos("45.75u", "9"),
+    "gmin_pc": _pmos("68.6u", "14"),
+    "gmin_pd": _pmos("44.7u", "9"),
+    "gmin_px": _pmos("30.5u", "6"),
     "gmin_ndummy": _nmos("5.28u", "1"),
     "gmin_pdummy": _pmos("5.08u", "1"),
 }
@@ -444,16 +448,16 @@ def _quads(devices, kind, function, segments, reverse):
 def _gm_in(builder, devices):
     # (size, outp side drain, outn side drain, outp side gate, outn side gate, node prefix)
     n_functions = {
-        "main": ("gmin_n", "outp", "outn", "inn", "inp", "n1"),
-        "copy": ("gmin_n", "yp", "yn", "inp", "inn", "n2"),
+        "main": ("gmin_nm", "outp", "outn", "inn", "inp", "n1"),
+        "copy": ("gmin_nc", "yp", "yn", "inp", "inn", "n2"),
         "diode": ("gmin_nd", "yp", "yn", "yp", "yn", "n3"),
-        "cross": ("gmin_n", "outp", "outn", "yp", "yn", "n4"),
+        "cross": ("gmin_nx", "outp", "outn", "yp", "yn", "n4"),
     }
     p_functions = {
-        "main": ("gmin_p", "outp", "outn", "inn", "inp", "p1"),
-        "copy": ("gmin_p", "yp", "yn", "inp", "inn", "p2"),
+        "main": ("gmin_pm", "outp", "outn", "inn", "inp", "p1"),
+        "copy": ("gmin_pc", "yp", "yn", "inp", "inn", "p2"),
         "diode": ("gmin_pd", "yp", "yn", "yp", "yn", "p3"),
-        "cross": ("gmin_p", "outp", "outn", "yp", "yn", "p4"),
+        "cross": ("gmin_px", "outp", "outn", "yp", "yn", "p4"),
     }
 
     # The outputs sit at the left end of every row and the copy nodes at the right.
@@ -472,10 +476,10 @@ def _gm_in(builder, devices):
         return Row(kind, members, nets[::-1] if flip else nets)
 
     diode = row("n", [("diode", True)], n_functions, 5, "gmin_ndummy", False)
-    cross = row("n", [("cross", False)], n_functions, 5, "gmin_ndummy", False)
-    main = row("n", [("main", False)], n_functions, 5, "gmin_ndummy", True)
-    copy = row("n", [("copy", True)], n_functions, 5, "gmin_ndummy", True)
-    p_in = row("p", [("main", False), ("copy", True)], p_functions, 2, "gmin_pdummy", False)
+    cross = row("n", [("cross", False)], n_functions, 6, "gmin_ndummy", False)
+    main = row("n", [("main", False)], n_functions, 7, "gmin_ndummy", True)
+    copy = row("n", [("copy", True)], n_functions, 7, "gmin_ndummy", True)
+    p_in = row("p", [("main", False), ("copy", True)], p_functions, 3, "gmin_pdummy", False)
     p_y = row("p", [("cross", False), ("diode", True)], p_functions, 2, "gmin_pdummy", True)
     width = max(r.length for r in (diode, cross, main, copy, p_in, p_y))
     half = width / 2
