@@ -58,6 +58,62 @@ Four changes mend it. C1 of bq1 is built as capacitors from each node to vss ins
 
 With those three, the fixed seeds gave 39.6 dB at 1 MHz and 39.7 dB at 10 MHz at worst (whole run at commit 08f8acd), but another draw of 150 samples (seed 7) found one at 35.0 dB at 10 MHz at ff_cold, below the project's own 36 dB row (`signoff sim` of `cmrr`, at commit 31e59f4). The rest of the lag current was still reaching node 1. The fourth change returns it. A 3 pF capacitor from each input to its node 1, about G/wp of the input cell (the copy node's own capacitance), injects s C v for a common-mode input, which cancels the -s G/wp v that the lagging copy leaves in each output. For the differential signal it is part of C1 (the grounded part shrank to 12.7 pF per side) and adds a zero near 100 MHz. At the same code the attenuation at twice the cutoff moved by less than 0.3 dB (`tune` at ff_cold and ss_hot, before and after). On that seed the 10 MHz figure rose from 35.0 to 43.8 dB (hand deck at the sample's code), and the same draw of 150 now gives 39.2 dB at 1 MHz and 38.5 dB at 10 MHz at worst (`cmrr`, seed 7, at commit 39c6330).
 
+## Mismatch budget of the rejection
+
+A draw of 60 samples that CI does not use put the worst CMRR at ff_cold only 0.8 dB over the 36 dB row, so we built a budget of the common-mode-to-differential gain instead of guessing. `make budget` (design/cm_budget.py) runs the filter at ff_cold without mismatch at its best code in the 10 MHz range, and then steps one kit mismatch parameter of one device at a time by its sigma (threshold, mobility factor, length and width of every MOS, area of every MIM unit), all inside one ngspice session. Each step's differential output is referred to the pins' common mode and to the differential gain, and the steps are summed in quadrature by device group. ngspice's `sens` analysis cannot run on the kit's OSDI devices, which is why we step instead. Note that each step starts from nodesets of the nominal operating point, since without them every step fell back to gmin stepping and the run took ten times as long.
+
+The budget of the input cell as it was (cells of commit 6e0cc23, schematic, code 4), in percent of the differential gain:
+
+| Group | 1 MHz | 10 MHz |
+|---|---|---|
+| input cell main, NMOS / PMOS | 0.192 / 0.130 | 0.196 / 0.133 |
+| input cell copy, NMOS / PMOS | 0.191 / 0.129 | 0.191 / 0.130 |
+| input cell diode, NMOS / PMOS | 0.194 / 0.127 | 0.192 / 0.126 |
+| input cell cross, NMOS / PMOS | 0.194 / 0.127 | 0.195 / 0.129 |
+| bq1 X2 | 0.001 | 0.067 |
+| bq1 Xq | 0.001 | 0.060 |
+| bq1 loads | 0.000 | 0.018 |
+| bq2 | 0.001 | 0.007 |
+| bq1 Xfb | 0.000 | 0.004 |
+| bq1 capacitors | 0.000 | 0.002 |
+| follower | 0.000 | 0.001 |
+| regulator with its vcm driver, band switches, bq2 capacitors | below 0.001 | below 0.001 |
+| quadrature sum | 0.463 | 0.475 |
+| Monte Carlo, rms of CI's 30 samples | 0.477 | 0.476 |
+
+The sum agrees with the Monte Carlo rms within 3 %, well inside the spread of 30 samples (`signoff sim signoff/nicaf.toml cmrr --corner ff_cold --schematic`, same cells, worst 39.9 dB at both frequencies). The input cell is 99 % of the variance, and its four functions weigh the same, because the common mode cancels only as well as the main inverter matches the cross inverter times the copy gain. Threshold steps make almost all of it. The mobility factor, length and width together are below a tenth. The Cff feedforward of the previous section already holds the 10 MHz figure to the 1 MHz one, and the node-1 cells (Xq, X2) add only 4 % at 10 MHz. The split of area between NMOS and PMOS is within a percent of the best one for a given area, so only more area helps, and the area that sits on the copy node is held by the copy-pole row (50 MHz, 54.7 MHz at ff_cold before the change).
+
+The change spends area where the copy pole does not see it and current where it does:
+
+| Function | NMOS | PMOS | Before (NMOS / PMOS) |
+|---|---|---|---|
+| main | 7 x 73.92 um | 3 x 91.5 um | 5 x 52.8 / 2 x 61 um |
+| copy | 7 x 110.88 um, 1.5 G | 3 x 137.2 um, 1.5 G | 5 x 52.8 / 2 x 61 um |
+| diode | 5 x 77.4 um, 1.5 G | 2 x 89.4 um, 1.5 G | 5 x 52 / 2 x 60.1 um |
+| cross | 6 x 63.36 um | 2 x 61 um | 5 x 52.8 / 2 x 61 um |
+
+The main inverter loads only the inputs and node 1, and the copy inverter's gate is on the input, so both can grow freely. The copy stage runs at 1.5 times the cell's G, which raises the diode's conductance on the copy node faster than its capacitance and cuts both copy devices' mismatch by 1/1.5. The pole gained that way went into a sixth segment of the cross NMOS. The diode is 2.3 % narrow in W/L, since the longer copy stack alone left the copy error at 1.3 to 1.9 %. The copy pole stays at 56.1 to 66.7 MHz and the copy error at 0.0 to 1.05 % over the five corners, and the cell's Gm moves by under 1 % (`signoff sim` of `gm_in`, schematic, on the working tree just before commit d0ca26d). The cell draws 311 uA at tt instead of 254 uA.
+
+Attempts on the way, each judged by the input cell's part of the budget at ff_cold (`design/cm_budget.py --within xdut.xbq1.xin`) and the `gm_in` bench, cells on the working tree at commit 6e0cc23:
+
+| Attempt | Input cell sum at 1 MHz | Why it was left |
+|---|---|---|
+| copy stage at 1.5 G, main at 7 and 3 segments | 0.395 % | only 1.4 dB, and 67.8 MHz of copy pole unused |
+| the same with the cross inverter as large as the main | 0.360 % | copy pole 45.2 MHz at ff_cold, under the 50 MHz row |
+| the change above with the old diode ratio | 0.357 % | copy error 1.93 % at ss_cold |
+
+After the change, on the schematic, on the working tree just before commit d0ca26d:
+
+| Run | Figure |
+|---|---|
+| `cmrr` at ff_cold, CI's 30 samples | 41.2 dB at 1 MHz, 40.3 dB at 10 MHz (sample 29), rms 0.366 and 0.376 % |
+| `idd` at tt | 2.554 mA |
+| `tune` at tt, ff_cold and ss_hot, both ranges | cutoff -1.48 to +2.17 %, attenuation at least 23.3 dB, DC gain -0.30 to +0.05 dB, passband at most 0.26 dB, code margin at least 3 |
+
+The rms fell by 2.3 dB at 1 MHz and 2.0 dB at 10 MHz, as the budget predicted (0.357 % for the input cell alone). That is short of the 3 dB that would hold 39 dB over two more draws of 60 with some confidence, and the 10 MHz figure keeps only 0.3 dB over 40 dB on CI's samples at ff_cold. The other corners and the draws with seeds 11 and 12 were not run for this change.
+
+The drawn input cell follows the schematic through layout/gm.py. It is 301.0 by 57.2 um, the row is 446.6 um wide under the 518.5 um array, and bq1 is 518.5 by 608.9 um, so the MIM area is unchanged. DRC and LVS of bq1 pass (`signoff run signoff/nicaf_bq1.toml --only drc,lvs` on the working tree just before commit d0ca26d).
+
 ## Widlar output on the servo node
 
 With a 240 um Widlar output device directly on the servo node y, the stack servo's phase margin fell to 45.1 degrees at ss_cold and the regulator's to 51.8 degrees, because the device's drain capacitance put a pole at y. The Widlar cell was halved (120 um output), which restored 57 to 59 degrees on the servo, and XRw was lengthened to 224 um because the smaller cell's higher current had cut the headroom at ss, -20 C with bcs passives to 119.2 mV (`loop`, commit 2477d2f).
