@@ -109,8 +109,11 @@ After the change, on the schematic, on the working tree just before commit d0ca2
 | `cmrr` at ff_cold, CI's 30 samples | 41.2 dB at 1 MHz, 40.3 dB at 10 MHz (sample 29), rms 0.366 and 0.376 % |
 | `idd` at tt | 2.554 mA |
 | `tune` at tt, ff_cold and ss_hot, both ranges | cutoff -1.48 to +2.17 %, attenuation at least 23.3 dB, DC gain -0.30 to +0.05 dB, passband at most 0.26 dB, code margin at least 3 |
+| `cmrr` at ss_cold, CI's 30 samples (commit d0ca26d) | 42.2 dB at 1 MHz, 41.9 dB at 10 MHz (sample 29) |
 
 The rms fell by 2.3 dB at 1 MHz and 2.0 dB at 10 MHz, as the budget predicted (0.357 % for the input cell alone). That is short of the 3 dB that would hold 39 dB over two more draws of 60 with some confidence, and the 10 MHz figure keeps only 0.3 dB over 40 dB on CI's samples at ff_cold. The other corners and the draws with seeds 11 and 12 were not run for this change.
+
+The change raises bq1's Q, so it cannot be signed off as it stands. `signoff run signoff/nicaf_bq1.toml` at commit d0ca26d gives Q from 0.544 (ss_hot, 5 MHz range) to 0.5746 (ff_cold, 10 MHz range), against 0.568 at most, and tt in the 10 MHz range is at 0.567. On the schematic the same row at ff_cold in the 10 MHz range moved from 0.545 to 0.569 (`signoff sim signoff/nicaf_bq1.toml bq1 --corner ff_cold --at band_mhz=10 --schematic`, cells of 6e0cc23 and d0ca26d), so the cell, not its layout, moved it. The node-1 wiring grew by only 50 fF per side. We suspect the longer main and copy stacks, whose inner nodes add phase to the input cell's transfer, which the bench's pole fit reads as Q. Either C1 and C2 are trimmed again as in "Q after extraction" below, or the stacks are shortened, and the rejection figures above must then be run again.
 
 The drawn input cell follows the schematic through layout/gm.py. It is 301.0 by 57.2 um, the row is 446.6 um wide under the 518.5 um array, and bq1 is 518.5 by 608.9 um, so the MIM area is unchanged. DRC and LVS of bq1 pass (`signoff run signoff/nicaf_bq1.toml --only drc,lvs` on the working tree just before commit d0ca26d).
 
