@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """bq1: the drawn first biquad alone, its rail set for the nominal pole, loaded by bq2's input cell."""
-from nicaf_bench import BenchError, SOURCE_OHMS, corner_from_env, main_guard, pin_source, run_deck
+from nicaf_bench import BenchError, SOURCE_OHMS, DeckSession, corner_from_env, main_guard, pin_source
 import measure
 
 # from far below the pole, so that the first point serves as DC
@@ -37,38 +37,42 @@ Eln ln 0 vm 0 1
 """
 
 
-def pole(corner, vreg, name):
+def block(corner):
     lines = [
-        f"* bq1 block bench, {corner.name}, {corner.band_mhz} MHz range, vreg {vreg:.4f} V",
+        f"* bq1 block bench, {corner.name}, {corner.band_mhz} MHz range",
         f".include {corner.header}",
         f".include {corner.netlist}",
     ]
     lines += pin_source("band", "band_en", corner.band * corner.vdd)
-    lines += FIXTURE.format(vreg=f"{vreg:.5f}", source=f"{SOURCE_OHMS:g}").splitlines()
-    control = ["op", f"ac {SWEEP}", "let h1 = v(outp) - v(outn)", f"wrdata {name}.txt h1"]
-    run_deck(corner, name, lines, control)
-    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "h1"])
+    lines += FIXTURE.format(vreg=f"{VREG_LOW:.5f}", source=f"{SOURCE_OHMS:g}").splitlines()
+    return DeckSession(corner, "bq1", lines)
+
+
+def pole(session, vreg, name):
+    session.alter("vreg", dc=round(vreg, 5))
+    data = session.ac(name, SWEEP, {"h1": "v(outp) - v(outn)"})
     return measure.biquad_pole(data["frequency"], data["h1"])
 
 
 def bq1():
     corner = corner_from_env()
+    session = block(corner)
     target = corner.nominal_hz
     low, high = VREG_LOW, min(VREG_HIGH, corner.vdd - 0.05)
-    f_low, _ = pole(corner, low, "bq1_low")
-    f_high, _ = pole(corner, high, "bq1_high")
+    f_low, _ = pole(session, low, "bq1_low")
+    f_high, _ = pole(session, high, "bq1_high")
     if not f_low < target < f_high:
         raise BenchError(f"the pole spans {f_low / 1e6:.3g} to {f_high / 1e6:.3g} MHz over vreg "
                          f"{low:.2f} to {high:.2f} V, which misses {target / 1e6:g} MHz")
     for step in range(STEPS):
         middle = (low + high) / 2
-        f0, _ = pole(corner, middle, f"bq1_step{step}")
+        f0, _ = pole(session, middle, f"bq1_step{step}")
         if f0 < target:
             low = middle
         else:
             high = middle
     vreg = (low + high) / 2
-    f0, q = pole(corner, vreg, "bq1_ac")
+    f0, q = pole(session, vreg, "bq1_ac")
 
     measure.print_figure("vreg_v", vreg)
     measure.print_figure("f0_mhz", f0 / 1e6)

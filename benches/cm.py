@@ -2,8 +2,7 @@
 """cm: common mode of every filter node pair, each biquad's common-mode loop gain, and a start from the rails."""
 import sys
 
-from nicaf_bench import (Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck,
-                         settling_time)
+from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, settling_time
 import measure
 
 PAIRS = {
@@ -19,26 +18,33 @@ RECOVERY_STOP = 10e-6
 TOLERANCE = 2e-3
 
 
-def offsets(corner, code):
+def offsets(session):
     quantities = {name: f"(v({plus}) + v({minus}))/2 - v(vcm)" for name, (plus, minus) in PAIRS.items()}
-    return operating_point(corner, "cm_op", fixture(corner, Stimulus(code, corner.band)), quantities)
+    return session.operating_point(quantities)
 
 
-def loop_gain(corner, code, biquad):
+def injections():
+    """Common-mode current sources on every node pair of the biquads, off until a loop gain needs one."""
+    lines = []
+    for node in (node for pair in BIQUADS.values() for node in pair):
+        plus, minus = PAIRS[node]
+        lines += [f"Iinj{node}p 0 {plus} dc 0 ac 0", f"Iinj{node}n 0 {minus} dc 0 ac 0"]
+    return lines
+
+
+def loop_gain(session, biquad):
     first, second = BIQUADS[biquad]
+    session.alter("vsp", acmag=0)
+    session.alter("vsn", acmag=0)
     columns = {}
     for source in (first, second):
-        plus, minus = PAIRS[source]
-        extra = [f"Iinjp 0 {plus} dc 0 ac 1u", f"Iinjn 0 {minus} dc 0 ac 1u"]
-        name = f"cm_{biquad}_{source}"
-        control = ["op", f"ac lin 1 {LOOP_HZ:g} {LOOP_HZ:g}"]
-        for node in (first, second):
-            p, m = PAIRS[node]
-            control.append(f"let {node}_cm = (v({p}) + v({m}))/2")
-        control.append(f"wrdata {name}.txt {first}_cm {second}_cm")
-        run_deck(corner, name, fixture(corner, Stimulus(code, corner.band, diff_ac=0.0)) + extra, control)
-        data = measure.read_wrdata(corner.workdir / f"{name}.txt", [f"{first}_cm", f"{second}_cm"])
+        for side in "pn":
+            session.alter(f"iinj{source}{side}", acmag=1e-6)
+        expressions = {f"{node}_cm": "(v({}) + v({}))/2".format(*PAIRS[node]) for node in (first, second)}
+        data = session.ac(f"cm_{biquad}_{source}", f"lin 1 {LOOP_HZ:g} {LOOP_HZ:g}", expressions)
         columns[source] = (complex(data[f"{first}_cm"][0]), complex(data[f"{second}_cm"][0]))
+        for side in "pn":
+            session.alter(f"iinj{source}{side}", acmag=0)
 
     # node 2 sees Gm_2's common-mode current, node 1 sees Gm_fb's: T is their product
     into_first, _ = columns[first]
@@ -47,12 +53,13 @@ def loop_gain(corner, code, biquad):
     return (forward * back).real
 
 
-def recovery(corner, code, level, name):
+HELD = [node for pair in PAIRS.values() for node in pair if node.startswith("xdut.")]
+
+
+def recovery(corner, code, target, level, name):
     """Time for every held filter node to return to its operating point at the same code."""
-    nodes = [node for pair in PAIRS.values() for node in pair if node.startswith("xdut.")]
+    nodes = HELD
     stimulus = Stimulus(code, corner.band, diff_ac=0.0)
-    target = operating_point(corner, f"{name}_op", fixture(corner, stimulus),
-                             {f"s{index}": f"v({node})" for index, node in enumerate(nodes)})
 
     held = " ".join(f"v({node})={level:g}" for node in nodes)
     control = [f"tran 10n {RECOVERY_STOP:g} 0 20n"]
@@ -67,18 +74,22 @@ def recovery(corner, code, level, name):
 
 def cm(offsets_only=False):
     corner = corner_from_env(band_mhz=10)
-    code = Search(corner).best()
+    search = Search(corner, extra=injections())
+    code = search.best()
+    session = search.session
+    session.set_pins(code, corner.band)
     measure.print_figure("code", code)
-    levels = offsets(corner, code)
+    levels = offsets(session)
     for name, value in levels.items():
         measure.print_figure(f"{name}_offset_mv", 1e3 * value)
     measure.print_figure("offset_mv", measure.worst([abs(value) for value in levels.values()], "max") * 1e3)
     if offsets_only:
         return
     for biquad in BIQUADS:
-        measure.print_figure(f"{biquad}_loop_gain", loop_gain(corner, code, biquad))
-    measure.print_figure("rail_low_recovery_us", recovery(corner, code, 0.0, "cm_rail_low") * 1e6)
-    measure.print_figure("rail_high_recovery_us", recovery(corner, code, corner.vdd, "cm_rail_high") * 1e6)
+        measure.print_figure(f"{biquad}_loop_gain", loop_gain(session, biquad))
+    target = session.operating_point({f"s{index}": f"v({node})" for index, node in enumerate(HELD)})
+    measure.print_figure("rail_low_recovery_us", recovery(corner, code, target, 0.0, "cm_rail_low") * 1e6)
+    measure.print_figure("rail_high_recovery_us", recovery(corner, code, target, corner.vdd, "cm_rail_high") * 1e6)
 
 
 if __name__ == "__main__":

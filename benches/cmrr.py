@@ -2,27 +2,21 @@
 """cmrr: differential over common-mode-to-differential gain at the input pins, best code, 10 MHz range."""
 import numpy
 
-from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
+from nicaf_bench import Search, corner_from_env, main_guard
 import measure
 
 POINTS_HZ = (1e6, 10e6)
 
 
-def gains_db(corner, code, diff, cm, name):
+def gains_db(session, diff, cm, name):
     """Differential output against the pins' own differential or common mode, and that pin level."""
     # The common-mode source sits behind the vcm pin's own driver and the pins'
     # gate capacitance, so the gain is referred to what actually reaches the pins.
     pins = "(v(inp) - v(inn))" if diff else "(v(inp) + v(inn))/2"
-    control = [
-        "op",
-        "ac dec 20 100k 20meg",
-        f"let g = abs(v(outp) - v(outn))/abs({pins})",
-        f"let pin = abs({pins})",
-        f"wrdata {name}.txt g pin",
-    ]
-    stimulus = Stimulus(code, corner.band, diff_ac=diff, cm_ac=cm)
-    run_deck(corner, name, fixture(corner, stimulus), control)
-    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["frequency", "g", "pin"])
+    session.alter("vsp", acmag=diff / 2)
+    session.alter("vsn", acmag=-diff / 2)
+    session.alter("vcm", acmag=cm)
+    data = session.ac(name, "dec 20 100k 20meg", {"g": f"abs(v(outp) - v(outn))/abs({pins})", "pin": f"abs({pins})"})
     gain = [measure.gain_at_db(data["frequency"], 20 * numpy.log10(data["g"]), f) for f in POINTS_HZ]
     pin = [measure.gain_at_db(data["frequency"], 20 * numpy.log10(data["pin"]), f) for f in POINTS_HZ]
     return gain, pin
@@ -30,9 +24,11 @@ def gains_db(corner, code, diff, cm, name):
 
 def cmrr():
     corner = corner_from_env(band_mhz=10)
-    code = Search(corner).best()
-    differential, _ = gains_db(corner, code, 1.0, 0.0, "cmrr_dd")
-    common, pin_cm = gains_db(corner, code, 0.0, 1.0, "cmrr_cd")
+    search = Search(corner)
+    code = search.best()
+    search.session.set_pins(code, corner.band)
+    differential, _ = gains_db(search.session, 1.0, 0.0, "cmrr_dd")
+    common, pin_cm = gains_db(search.session, 0.0, 1.0, "cmrr_cd")
     measure.print_figure("code", code)
     measure.print_figure("cmrr_db", differential[0] - common[0])
     measure.print_figure("cmrr_10mhz_db", differential[1] - common[1])

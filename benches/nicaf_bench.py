@@ -1,4 +1,5 @@
 """Testbench fixture for the whole filter: deck writing, ngspice runs and the code search."""
+import math
 import os
 import subprocess
 import sys
@@ -9,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
+from session import Session, SessionError, fatal_lines  # noqa: E402
 
 CODES = 16
 MID_CODE = 8
@@ -166,13 +168,17 @@ def fixture(corner, stimulus, extra=()):
     return lines
 
 
-def osdi_init(workdir, extra=()):
+def osdi_paths(extra=()):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     paths = [kit / name for name in ("psp103.osdi", "r3_cmc.osdi")] + [Path(path) for path in extra]
     for path in paths:
         if not path.is_file():
             raise BenchError(f"compiled model {path} does not exist")
-    (workdir / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in paths))
+    return paths
+
+
+def osdi_init(workdir, extra=()):
+    (workdir / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi_paths(extra)))
 
 
 def run_deck(corner, name, lines, control, osdi=()):
@@ -187,12 +193,7 @@ def run_deck(corner, name, lines, control, osdi=()):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
-    # A failed operating point falls back to a transient one, which can leave
-    # latches or loops in a state that no real power-up reaches.
-    fatal = [line for line in log.splitlines()
-             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line
-             or "simulation interrupted" in line.lower() or "doanalyses" in line.lower()
-             or "transient op started" in line.lower()]
+    fatal = fatal_lines(log.splitlines())
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else f"exit {result.returncode}"
         raise BenchError(f"ngspice failed in {deck}: {detail}")
@@ -221,9 +222,8 @@ def operating_point(corner, name, lines, quantities):
 
 
 def ac_response(corner, code, band, name, osdi=()):
-    """Differential response from the source EMF to the outputs, in dB."""
+    """Differential response from the source EMF to the outputs, in dB, from a deck of its own."""
     control = [
-        "op",
         f"ac {SWEEP}",
         "let h = db(abs(v(outp) - v(outn)))",
         f"wrdata {name}.txt h",
@@ -233,36 +233,118 @@ def ac_response(corner, code, band, name, osdi=()):
     return data["frequency"], data["h"]
 
 
+class DeckSession:
+    """A deck read once by ngspice, whose sources are then altered in place between analyses."""
+
+    def __init__(self, corner, name, lines):
+        self.corner = corner
+        corner.workdir.mkdir(parents=True, exist_ok=True)
+        deck = corner.workdir / f"{name}.sp"
+        deck.write_text("\n".join(list(lines) + [".end"]) + "\n")
+        try:
+            self.session = Session(corner.workdir, deck, osdi_paths(), corner.workdir / f"{name}.log")
+        except SessionError as error:
+            raise BenchError(str(error)) from None
+        # Straight to gmin stepping: from a cold start the plain Newton attempt on
+        # this circuit fails every time and costs about a third of each operating point.
+        self.run(["option noopiter"])
+
+    def run(self, control):
+        try:
+            self.session.commands(control)
+        except SessionError as error:
+            raise BenchError(str(error)) from None
+        return self.session.lines
+
+    def alter(self, device, **values):
+        self.run([f"alter {device} {name} = {value:g}" for name, value in values.items()])
+
+    def ac(self, name, sweep, expressions):
+        """An AC analysis written to NAME.txt: {column: expression}."""
+        control = [f"ac {sweep}"] + [f"let {column} = {expression}" for column, expression in expressions.items()]
+        self.run(control + [f"wrdata {name}.txt " + " ".join(expressions)])
+        return measure.read_wrdata(self.corner.workdir / f"{name}.txt", ["frequency"] + list(expressions))
+
+    def operating_point(self, quantities):
+        """Operating point, and each named expression's value."""
+        start = len(self.session.lines)
+        control = ["op"]
+        for quantity, expression in quantities.items():
+            control += [f"let {quantity} = {expression}", f"print {quantity}"]
+        lines = self.run(control)
+        return printed_values("\n".join(lines[start:]), list(quantities), "operating point")
+
+
+class FilterSession(DeckSession):
+    """The whole filter's fixture in one session, with its code and band pins set per analysis."""
+
+    def __init__(self, corner, name="filter", stimulus=None, extra=()):
+        stimulus = stimulus or Stimulus(MID_CODE, corner.band)
+        self.pins = {f"vcode{bit}": level * corner.vdd for bit, level in enumerate(code_bits(stimulus.code))}
+        self.pins["vband"] = stimulus.band * corner.vdd
+        super().__init__(corner, name, fixture(corner, stimulus, extra))
+
+    def set_pins(self, code, band):
+        levels = {f"vcode{bit}": level * self.corner.vdd for bit, level in enumerate(code_bits(code))}
+        levels["vband"] = band * self.corner.vdd
+        self.run([f"alter {pin} dc = {level:g}" for pin, level in levels.items() if self.pins[pin] != level])
+        self.pins = levels
+
+
 class Search:
-    """Bisection over the monotonic code for the cutoff nearest the range's nominal."""
+    """Bisection over the monotonic code for the cutoff nearest the range's nominal.
+
+    Every code is tried in one ngspice session, so a mismatch sample keeps its draw,
+    and the session stays open for the bench's own analyses at the code it finds.
+    """
 
     deck_prefix = "ac"
-    osdi = ()
 
-    def __init__(self, corner):
+    def __init__(self, corner, session=None, extra=()):
         self.corner = corner
         self.cache = {}
+        self._session = session
+        self.extra = extra
 
-    def corner_at(self, code):
-        return self.corner
+    @property
+    def session(self):
+        if self._session is None:
+            self._session = FilterSession(self.corner, "search", extra=self.extra)
+        return self._session
+
+    def sweep(self, code, name, sweep):
+        self.session.set_pins(code, self.corner.band)
+        data = self.session.ac(name, sweep, {"h": "db(abs(v(outp) - v(outn)))"})
+        return data["frequency"], data["h"]
 
     def response(self, code):
         if code not in self.cache:
-            band = self.corner.band
-            name = f"{self.deck_prefix}_b{band}_c{code:02d}"
-            freq, mag = ac_response(self.corner_at(code), code, band, name, self.osdi)
+            freq, mag = self.sweep(code, f"{self.deck_prefix}_b{self.corner.band}_c{code:02d}", SWEEP)
             self.cache[code] = (freq, mag, measure.cutoff_hz(freq, mag))
         return self.cache[code]
 
     def cutoff(self, code):
         return self.response(code)[2]
 
+    def below_target(self, code):
+        """Whether the cutoff at code lies below the nominal, from the gain there and at DC alone."""
+        if code in self.cache:
+            return self.cutoff(code) < self.corner.nominal_hz
+        # the first point of the search sweep serves as DC for the -3 dB level
+        low = float(SWEEP.split()[2].replace("k", "e3"))
+        name = f"{self.deck_prefix}_b{self.corner.band}_c{code:02d}_points"
+        # ngspice drops the end point of a two-point linear sweep, so it takes three
+        freq, mag = self.sweep(code, name, f"lin 3 {low:g} {self.corner.nominal_hz:g}")
+        if len(freq) != 3 or not math.isclose(freq[-1], self.corner.nominal_hz, rel_tol=1e-9):
+            raise BenchError(f"the three-point sweep of {name} gave {list(freq)}")
+        return mag[-1] < mag[0] - 3.0
+
     def best(self):
         target = self.corner.nominal_hz
         low, high = 0, CODES - 1
         while high - low > 1:
             middle = (low + high) // 2
-            if self.cutoff(middle) < target:
+            if self.below_target(middle):
                 low = middle
             else:
                 high = middle
@@ -270,8 +352,19 @@ class Search:
         return min(errors, key=errors.get)
 
 
-def best_code(corner):
-    return Search(corner).best()
+class DeckSearch(Search):
+    """The same bisection with a deck of its own for each code, for netlists that change with the code."""
+
+    osdi = ()
+
+    def corner_at(self, code):
+        return self.corner
+
+    def sweep(self, code, name, sweep):
+        return ac_response(self.corner_at(code), code, self.corner.band, name, self.osdi)
+
+    def below_target(self, code):
+        return self.cutoff(code) < self.corner.nominal_hz
 
 
 def main_guard(function):

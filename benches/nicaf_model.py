@@ -2,7 +2,7 @@
 import math
 from dataclasses import replace
 
-from nicaf_bench import CODES, ROOT, BenchError, Search, cell_bench_head, code_bits, printed_values, run_deck
+from nicaf_bench import CODES, ROOT, BenchError, DeckSearch, cell_bench_head, code_bits, printed_values, run_deck
 import measure
 
 OSDI = ROOT / "build" / "model" / "nicaf_gm.osdi"
@@ -232,7 +232,7 @@ def model_netlist(corner, fits, code):
     return path
 
 
-class ModelSearch(Search):
+class ModelSearch(DeckSearch):
     """The code search and responses of the model filter."""
 
     deck_prefix = "model"

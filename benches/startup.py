@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """startup: time from the start of the supply ramp until the regulator and every filter node settle."""
-from nicaf_bench import (Search, Stimulus, corner_from_env, fixture, main_guard, operating_point, run_deck,
-                         settling_time, supply_ramp)
+from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, settling_time, supply_ramp
 import measure
 
 STOP = 30e-6
@@ -10,18 +9,15 @@ NODES = ["xdut.vreg", "xdut.xreg.f", "xdut.xreg.vtap", "vcm", "xdut.xbq1.n1p", "
          "xdut.m1n", "xdut.xbq2.n1p", "xdut.xbq2.n1n", "xdut.m2p", "xdut.m2n", "outp", "outn"]
 
 
-def final_state(corner, code, names):
-    """Every node's operating point at the same code and corner, without a ramp."""
-    stimulus = Stimulus(code, corner.band, diff_ac=0.0)
-    quantities = {name: f"v({node})" for name, node in zip(names, NODES)}
-    return operating_point(corner, "startup_op", fixture(corner, stimulus), quantities)
-
-
 def startup():
     corner = corner_from_env(band_mhz=10)
-    code = Search(corner).best()
+    search = Search(corner)
+    code = search.best()
     names = [f"n{index}" for index in range(len(NODES))]
-    target = final_state(corner, code, names)
+
+    # every node's operating point at the same code and corner, without a ramp
+    search.session.set_pins(code, corner.band)
+    target = search.session.operating_point({name: f"v({node})" for name, node in zip(names, NODES)})
 
     stimulus = supply_ramp(corner, Stimulus(code, corner.band, diff_ac=0.0))
     control = ["tran 10n {:g} 0 20n".format(STOP)]

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """switch: range change both ways with a DC input, error 1 us after each switch against the final level."""
-from nicaf_bench import (CODES, RAMP, Search, Stimulus, code_bits, corner_from_env, fixture, main_guard,
-                         operating_point, pin_wave, run_deck, supply_ramp)
+from nicaf_bench import (CODES, RAMP, Search, Stimulus, code_bits, corner_from_env, fixture, main_guard, pin_wave,
+                         run_deck, supply_ramp)
 import measure
 
 INPUT_DC = 0.1            # differential DC input
@@ -10,9 +10,9 @@ WINDOW = 2e-6
 CHECK = 1e-6
 
 
-def final_level(corner, code, band, name):
-    stimulus = Stimulus(code, band, diff_ac=0.0, diff_dc=INPUT_DC)
-    return operating_point(corner, name, fixture(corner, stimulus), {"out": "v(outp) - v(outn)"})["out"]
+def final_level(session, code, band):
+    session.set_pins(code, band)
+    return session.operating_point({"out": "v(outp) - v(outn)"})["out"]
 
 
 def next_best(search, code):
@@ -25,16 +25,20 @@ def next_best(search, code):
 def switch():
     wide = corner_from_env(band_mhz=10)
     narrow = corner_from_env(band_mhz=5)
-    code_wide = Search(wide).best()
-    search_narrow = Search(narrow)
+    search_wide = Search(wide)
+    code_wide = search_wide.best()
+    search_narrow = Search(narrow, session=search_wide.session)
     code_narrow = search_narrow.best()
 
     # The two ranges often share their best code. The 5 MHz state then takes the
     # next nearest, so the code lines switch together with the band.
     if code_narrow == code_wide:
         code_narrow = next_best(search_narrow, code_wide)
-    level_wide = final_level(wide, code_wide, 0, "switch_op_10")
-    level_narrow = final_level(wide, code_narrow, 1, "switch_op_5")
+    session = search_wide.session
+    session.alter("vsp", dc=INPUT_DC / 2)
+    session.alter("vsn", dc=-INPUT_DC / 2)
+    level_wide = final_level(session, code_wide, 0)
+    level_narrow = final_level(session, code_narrow, 1)
 
     # power up in the 10 MHz range, then change band and code together, and back
     back = FIRST_SWITCH + WINDOW

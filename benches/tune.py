@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """tune: best code for the range, then cutoff, attenuation, DC gain and passband."""
-from nicaf_bench import CODES, MID_CODE, BenchError, Search, Stimulus, corner_from_env, fixture, main_guard, operating_point
+from nicaf_bench import CODES, MID_CODE, BenchError, Search, corner_from_env, main_guard
 import measure
 
 # bank switches by the plate node that each grounds, with that plate capacitance
@@ -36,14 +36,16 @@ def switch_instances(netlist, subckt, plate):
     return names
 
 
-def switch_resistance(corner, code):
+def switch_resistance(search, code):
     """On resistance of every bank switch in the 5 MHz range, from the operating point."""
+    corner = search.corner
     quantities = {}
     for name, (subckt, instance, plate, _) in SWITCHES.items():
         devices = switch_instances(corner.netlist, subckt, plate)
         conductance = " + ".join(f"@n.xdut.{instance}.{device}.nsg13_lv_nmos[gds]" for device in devices)
         quantities[name] = f"1/({conductance})"
-    return operating_point(corner, "tune_switches", fixture(corner, Stimulus(code, corner.band)), quantities)
+    search.session.set_pins(code, corner.band)
+    return search.session.operating_point(quantities)
 
 
 def tune():
@@ -72,7 +74,7 @@ def tune():
     measure.print_figure("span", search.cutoff(CODES - 1) / search.cutoff(0))
 
     if corner.band:
-        resistance = switch_resistance(corner, code)
+        resistance = switch_resistance(search, code)
         measure.print_figure("bank_ron_ohm", measure.worst(list(resistance.values()), "max"))
         measure.print_figure("bank_ronc_ns", measure.worst([resistance[name] * SWITCHES[name][3] for name in SWITCHES], "max") * 1e9)
 
