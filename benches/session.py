@@ -21,9 +21,11 @@ _RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_
 def fatal_lines(lines):
     """Lines of an ngspice log that void a run."""
     # A failed operating point falls back to a transient one, which can leave
-    # latches or loops in a state that no real power-up reaches.
+    # latches or loops in a state that no real power-up reaches. A line that the
+    # parser drops is only a warning to ngspice, and an empty circuit crashes it.
     return [line for line in lines
             if line.lower().startswith(("error", "fatal")) or "timestep too small" in line
+            or "is not a valid" in line
             or "simulation interrupted" in line.lower() or "doanalyses" in line.lower()
             or "transient op started" in line.lower()]
 
