@@ -57,11 +57,8 @@ def sweep():
     measure.print_figure("span", model.cutoff(CODES - 1) / model.cutoff(0))
 
 
-def two_tone():
-    """IM3 of the model filter at its best code, two tones near a third of the cutoff."""
-    corner = corner_from_env()
-    model = ModelSearch(corner, fit_all(corner))
-    code = model.best()
+def two_tone_run(corner, code, name, osdi=()):
+    """IM3 of the filter in corner's netlist at code, two tones near a third of the nominal cutoff."""
     nominal = corner.nominal_hz
     f1, f2 = (ratio * nominal for ratio in TONES)
     spacing = f2 - f1
@@ -71,7 +68,7 @@ def two_tone():
     stimulus = Stimulus(code, corner.band, diff_ac=0.0,
                         wave_p=f"sin(0 {TONE_AMPLITUDE / 2:g} {f1:g})",
                         wave_n=f"sin(0 {-TONE_AMPLITUDE / 2:g} {f1:g})")
-    lines = fixture(model.corner_at(code), stimulus)
+    lines = fixture(corner, stimulus)
     second = {"Rsp sp inp": ("Rsp sp2 inp", f"Vsp2 sp2 sp sin(0 {TONE_AMPLITUDE / 2:g} {f2:g})"),
               "Rsn sn inn": ("Rsn sn2 inn", f"Vsn2 sn2 sn sin(0 {-TONE_AMPLITUDE / 2:g} {f2:g})")}
     edited = []
@@ -84,23 +81,45 @@ def two_tone():
     if len(edited) != len(lines) + 2:
         raise BenchError("the fixture has no source resistors to put the second tone behind")
 
-    control = [f"tran {step:g} {stop:g} 0 {step:g}", "let out = v(outp) - v(outn)", "wrdata two_tone.txt out"]
-    run_deck(corner, "two_tone", edited, control, osdi=[OSDI])
-    data = measure.read_wrdata(corner.workdir / "two_tone.txt", ["time", "out"])
+    control = [f"tran {step:g} {stop:g} 0 {step:g}", "let out = v(outp) - v(outn)", f"wrdata {name}.txt out"]
+    run_deck(corner, name, edited, control, osdi=osdi)
+    data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["time", "out"])
     freq, spectrum = measure.two_tone_spectrum(data["time"], data["out"], f1, f2, RECORD_PERIODS)
     rows = "\n".join(f"{f:.6e} {20 * math.log10(max(a, 1e-12)):.3f}" for f, a in zip(freq, spectrum) if f <= 4 * f2)
-    (corner.workdir / "two_tone_spectrum.txt").write_text(f"frequency level_dbv\n{rows}\n")
+    (corner.workdir / f"{name}_spectrum.txt").write_text(f"frequency level_dbv\n{rows}\n")
+    return f1, f2, measure.intermod_dbc(data["time"], data["out"], f1, f2, RECORD_PERIODS)
+
+
+def two_tone():
+    """IM3 of the model filter at its best code."""
+    corner = corner_from_env()
+    model = ModelSearch(corner, fit_all(corner))
+    code = model.best()
+    f1, f2, im3 = two_tone_run(model.corner_at(code), code, "two_tone", osdi=[OSDI])
     measure.print_figure("code", code)
     measure.print_figure("f1_mhz", f1 / 1e6)
     measure.print_figure("f2_mhz", f2 / 1e6)
-    measure.print_figure("im3_dbc", measure.intermod_dbc(data["time"], data["out"], f1, f2, RECORD_PERIODS))
+    measure.print_figure("im3_dbc", im3)
+
+
+def intermod():
+    """The model's two-tone IM3 against the transistor filter's, at the model's best code."""
+    corner = corner_from_env()
+    model = ModelSearch(corner, fit_all(corner))
+    code = model.best()
+    _, _, model_im3 = two_tone_run(model.corner_at(code), code, "two_tone", osdi=[OSDI])
+    _, _, transistor_im3 = two_tone_run(corner, code, "two_tone_transistors")
+    measure.print_figure("code", code)
+    measure.print_figure("model_im3_dbc", model_im3)
+    measure.print_figure("transistor_im3_dbc", transistor_im3)
+    measure.print_figure("im3_delta_db", model_im3 - transistor_im3)
 
 
 def fit_only():
     print_fit(fit_all(corner_from_env(band_mhz=10)))
 
 
-MODES = {"agreement": agreement, "fit": fit_only, "sweep": sweep, "two_tone": two_tone}
+MODES = {"agreement": agreement, "fit": fit_only, "sweep": sweep, "two_tone": two_tone, "intermod": intermod}
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) == 2 else ""

@@ -10,13 +10,16 @@ BQ1_SCHEMATIC = ROOT / "cells" / "nicaf_bq1.sp"
 
 # cells that the model stands in for, and whether their copy nodes are ports
 CELLS = {"nicaf_gm": True, "nicaf_gm_in": True, "nicaf_gmh": False}
-PARAMETERS = ["gm", "k3", "vm", "alpha", "gd", "cy", "go", "cin", "cout", "idd"]
+PARAMETERS = ["gm", "k2", "k3", "k11", "k21", "k12", "go2", "go3", "vm", "alpha", "gd", "cy", "go", "cin", "cout", "idd", "vrail", "gv", "mv",
+              "gdd", "kx", "kv", "kxv"]
 
 LOW_HZ = 100e3
 HIGH_HZ = 10e6
 VSAT = 0.8               # the model's default input swing at which an inverter's current is bounded
-SWEEP_V = 0.2            # differential half range of the third-order fit
-SWEEP_STEP = 0.02
+SWEEP_V = 0.1            # differential half range of the third-order fit
+SWEEP_STEP = 0.01
+OUTPUT_V = 0.1           # differential output half range, about what the filter's nodes swing
+OUTPUT_STEP = 0.05
 
 FIXTURE = """\
 * inputs: common mode at the trip point, a differential source and a probe on each pin
@@ -27,10 +30,13 @@ Vdiff vdiff 0 dc 0 ac 0
 Vip inp inpx dc 0 ac 0
 Vin inn innx dc 0 ac 0
 
-* outputs held at the trip point
+* outputs at the trip point, or moved differentially by vout
 Eout om 0 vm 0 1
-Vop outp om dc 0 ac 0
-Von outn om dc 0 ac 0
+Eop outpx om vout 0 0.5
+Eon outnx om vout 0 -0.5
+Vout vout 0 dc 0
+Vop outp outpx dc 0 ac 0
+Von outn outnx dc 0 ac 0
 Vrail vreg vcell 0
 """
 
@@ -70,9 +76,11 @@ let c{code}_cin = -imag(i(vip)[2])/(2*pi*{high:g})
 print c{code}_cin
 alter vip ac = 0
 
-dc vdiff {start:g} {stop:g} {step:g}
+dc vdiff {start:g} {stop:g} {step:g} vout {out_start:g} {out_stop:g} {out_step:g}
 let idiff = (i(vop) - i(von))/2
-wrdata {name}_c{code:02d}.txt idiff
+let icm = (i(vop) + i(von))/2
+let isup = i(vrail)
+wrdata {name}_c{code:02d}.txt idiff icm isup
 """
 
 PRINTED = ["idd", "vm", "vreg", "gdiff", "alpha", "lag", "go", "cout", "cin"]
@@ -90,8 +98,18 @@ def fit_deck(corner, cell, name):
     for code in range(CODES):
         bits = {f"bit{bit}": level * corner.vdd for bit, level in enumerate(code_bits(code))}
         control += CODE_STEPS.format(code=code, copy=copy, name=name, low=LOW_HZ, high=HIGH_HZ,
-                                     start=-SWEEP_V, stop=SWEEP_V, step=SWEEP_STEP, **bits).splitlines()
+                                     start=-SWEEP_V, stop=SWEEP_V, step=SWEEP_STEP, out_start=-OUTPUT_V,
+                                     out_stop=OUTPUT_V, out_step=OUTPUT_STEP, **bits).splitlines()
     return lines, control
+
+
+def output_grid(points):
+    """The outer sweep's output level of every point of a nested DC sweep, in ngspice's order."""
+    levels = round(2 * OUTPUT_V / OUTPUT_STEP) + 1
+    inputs = round(2 * SWEEP_V / SWEEP_STEP) + 1
+    if points != levels * inputs:
+        raise BenchError(f"the nested sweep has {points} points, {levels} x {inputs} were asked for")
+    return [-OUTPUT_V + OUTPUT_STEP * (index // inputs) for index in range(points)]
 
 
 def fit_cell(corner, cell):
@@ -105,8 +123,11 @@ def fit_cell(corner, cell):
     fits = []
     for code in range(CODES):
         value = {item: printed[f"c{code}_{item}"] for item in PRINTED}
-        curve = measure.read_wrdata(corner.workdir / f"{name}_c{code:02d}.txt", ["v-sweep", "idiff"])
-        _, a3 = measure.odd_fit(curve["v-sweep"], curve["idiff"], SWEEP_V)
+        surface = measure.read_wrdata(corner.workdir / f"{name}_c{code:02d}.txt", ["v-sweep", "idiff", "icm", "isup"])
+        outputs = output_grid(len(surface["v-sweep"]))
+        terms = measure.cross_fit(surface["v-sweep"], outputs, surface["idiff"], SWEEP_V, OUTPUT_V)
+        even = measure.even_fit(surface["v-sweep"], outputs, surface["icm"], SWEEP_V, OUTPUT_V)
+        supply = measure.even_fit(surface["v-sweep"], outputs, surface["isup"], SWEEP_V, OUTPUT_V)
         alpha = value["alpha"]
         for item in ("gdiff", "alpha", "go", "cin", "cout", "idd"):
             if not value[item] > 0:
@@ -115,16 +136,30 @@ def fit_cell(corner, cell):
             raise BenchError(f"{cell} code {code}: copy lag of {value['lag']:g} rad at {HIGH_HZ:g} Hz")
 
         # Every inverter of the cell has the same size, so the copy inverter's gm is the
-        # main inverter's G, and the diode load then follows from alpha = G / gd.
+        # main inverter's G, and the diode load then follows from alpha = G / gd. The
+        # surface's terms are per inverter, whose input is x/2 (alpha x/2 for the cross
+        # one) and whose output is v/2, with the sign of a current that sinks.
         gm = 2 * value["gdiff"] / (1 + alpha)
-        k3 = 8 * a3 / (1 + alpha ** 3)
+        k2 = -4 * even["b20"] / (1 + alpha ** 2)
+        k3 = 8 * terms["a30"] / (1 + alpha ** 3)
+        k11 = 4 * even["b11"] / (1 + alpha)
+        k21 = -8 * terms["a21"] / (1 + alpha ** 2)
+        k12 = 8 * terms["a12"] / (1 + alpha)
+        go2 = -4 * even["b02"]
+        go3 = -8 * terms["a03"]
         if k3 < -gm / (3 * VSAT ** 2):
             raise BenchError(f"{cell} code {code}: k3 = {k3:g} A/V3 folds the model's bounded inverter curve")
         gd = gm / alpha
         pole_hz = HIGH_HZ / math.tan(value["lag"])
         fits.append({
             "gm": gm,
+            "k2": k2,
             "k3": k3,
+            "k11": k11,
+            "k21": k21,
+            "k12": k12,
+            "go2": go2,
+            "go3": go3,
             "vm": value["vm"],
             "alpha": alpha,
             "gd": gd,
@@ -133,10 +168,31 @@ def fit_cell(corner, cell):
             "cin": value["cin"],
             "cout": value["cout"],
             "idd": value["idd"],
-            "vreg": value["vreg"],
+            "vrail": value["vreg"],
+            "kx": 2 * supply["b20"],
+            "kv": 2 * supply["b02"],
+            "kxv": -2 * supply["b11"],
             "pole_hz": pole_hz,
         })
+    rail_slopes(cell, fits)
     return fits
+
+
+def rail_slopes(cell, fits):
+    """How gm, the trip point and the supply current move with the rail, from the neighbouring codes.
+
+    A code only moves the rail, so the fits at the codes on either side give the cell's
+    own response to a rail that ripples with the signal's even-order supply current.
+    """
+    for code, fit in enumerate(fits):
+        low, high = fits[max(code - 1, 0)], fits[min(code + 1, CODES - 1)]
+        step = high["vrail"] - low["vrail"]
+        if not step > 0:
+            raise BenchError(f"{cell} code {code}: the rail does not rise across codes "
+                             f"({low['vrail']:.4f} V to {high['vrail']:.4f} V)")
+        fit["gv"] = (high["gm"] - low["gm"]) / step / fit["gm"]
+        fit["mv"] = (high["vm"] - low["vm"]) / step
+        fit["gdd"] = (high["idd"] - low["idd"]) / step
 
 
 def fit_all(corner):

@@ -1,7 +1,7 @@
 """Measurements on ngspice results for the NICAF benches."""
 from .checks import MeasureError
 from .figures import print_figure, worst
-from .fit import odd_fit
+from .fit import cross_fit, even_fit
 from .netlist import net_capacitance
 from .noise import integrate_noise_vrms
 from .response import (attenuation_db, biquad_pole, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
@@ -27,7 +27,8 @@ __all__ = [
     "biquad_pole",
     "integrate_noise_vrms",
     "net_capacitance",
-    "odd_fit",
+    "cross_fit",
+    "even_fit",
     "worst",
     "print_figure",
 ]

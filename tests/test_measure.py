@@ -175,26 +175,44 @@ def test_intermod_needs_tones_on_the_grid_and_a_long_record():
 
 # Transfer curve fit
 
-def test_odd_fit_recovers_a_cubic():
-    volts = np.linspace(-0.3, 0.3, 61)
-    amps = 1e-3 * volts + 4e-3 * volts**3 + 2e-5 * volts**2
-    a1, a3 = measure.odd_fit(volts, amps, span=0.2)
-    assert a1 == pytest.approx(1e-3, rel=1e-9)
-    assert a3 == pytest.approx(4e-3, rel=1e-6)
-    a1, a3 = measure.odd_fit(volts, -amps, span=0.2)
-    assert (a1, a3) == (pytest.approx(-1e-3, rel=1e-9), pytest.approx(-4e-3, rel=1e-6))
+def test_cross_fit_recovers_every_term():
+    inputs, outputs = (axis.ravel() for axis in np.meshgrid(np.linspace(-0.2, 0.2, 21), np.linspace(-0.1, 0.1, 5)))
+    terms = {"a10": 1e-3, "a01": -3e-5, "a30": 9e-4, "a21": -2e-4, "a12": -6e-5, "a03": 1e-5}
+    amps = (terms["a10"] * inputs + terms["a01"] * outputs + terms["a30"] * inputs**3
+            + terms["a21"] * inputs**2 * outputs + terms["a12"] * inputs * outputs**2 + terms["a03"] * outputs**3
+            + 3e-5 * inputs**2)
+    fitted = measure.cross_fit(inputs, outputs, amps, 0.2, 0.1)
+    for name, value in terms.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-12)
+    swapped = measure.cross_fit(outputs, inputs, amps, 0.1, 0.2)
+    assert swapped["a21"] == pytest.approx(terms["a12"], rel=1e-6)
+    assert swapped["a12"] == pytest.approx(terms["a21"], rel=1e-6)
 
 
-def test_odd_fit_needs_the_whole_span():
-    volts = np.linspace(0.0, 0.3, 31)
-    with pytest.raises(MeasureError, match="does not cover"):
-        measure.odd_fit(volts, volts, span=0.2)
-    with pytest.raises(MeasureError, match="at least 5"):
-        measure.odd_fit(np.linspace(-0.2, 0.2, 3), np.zeros(3), span=0.2)
-    with pytest.raises(MeasureError, match="not strictly increasing"):
-        measure.odd_fit([0.1, -0.1, 0.0, 0.2, -0.2], np.zeros(5), span=0.2)
-    with pytest.raises(MeasureError):
-        measure.odd_fit(np.linspace(-0.2, 0.2, 9), [0.0, "x", 0, 0, 0, 0, 0, 0, 0], span=0.2)
+def test_even_fit_recovers_the_supply_surface():
+    inputs, outputs = (axis.ravel() for axis in np.meshgrid(np.linspace(-0.2, 0.2, 21), np.linspace(-0.1, 0.1, 5)))
+    amps = 2.6e-4 + 4e-4 * inputs**2 - 1e-4 * inputs * outputs + 5e-5 * outputs**2 + 1e-3 * inputs**3
+    fitted = measure.even_fit(inputs, outputs, amps, 0.2, 0.1)
+    assert fitted["b00"] == pytest.approx(2.6e-4, rel=1e-9)
+    assert fitted["b20"] == pytest.approx(4e-4, rel=1e-6)
+    assert fitted["b11"] == pytest.approx(-1e-4, rel=1e-6)
+    assert fitted["b02"] == pytest.approx(5e-5, rel=1e-6)
+    assert measure.even_fit(inputs, outputs, -amps, 0.2, 0.1)["b20"] == pytest.approx(-4e-4, rel=1e-6)
+
+
+def test_cross_fit_needs_both_spans_and_clean_input():
+    inputs, outputs = (axis.ravel() for axis in np.meshgrid(np.linspace(-0.2, 0.2, 21), np.linspace(0.0, 0.1, 5)))
+    with pytest.raises(MeasureError, match="output sweep does not cover"):
+        measure.cross_fit(inputs, outputs, inputs, 0.2, 0.1)
+    with pytest.raises(MeasureError, match="too few distinct"):
+        measure.cross_fit(inputs, np.zeros_like(inputs) + np.tile([-0.1, 0.1], inputs.size // 2 + 1)[:inputs.size],
+                          inputs, 0.2, 0.1)
+    with pytest.raises(MeasureError, match="one length"):
+        measure.cross_fit(inputs, outputs[:-1], inputs, 0.2, 0.1)
+    broken = inputs.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.cross_fit(broken, outputs, inputs, 0.2, 0.1)
 
 
 # Settling and stability
