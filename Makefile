@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nicaf.toml
 
-.PHONY: all ctrl model logic flow layout layout-picture wiring gmid test signoff demo model-records datasheet clean
+.PHONY: all ctrl model logic flow layout merged layout-picture wiring gmid test signoff demo model-records datasheet clean
 
-all: ctrl model layout
+all: ctrl model merged
 
 # decoder netlist on the kit's standard cells
 ctrl:
@@ -33,13 +33,21 @@ layout:
 	$(PYTHON) layout/gm.py
 	$(PYTHON) layout/rules.py build/gds/nicaf_bq1.gds --top nicaf_bq1
 
+# bq1 extracted by Magic, with the fingers of each schematic device merged, for the sign-off
+MAGIC_RUN := build/merged/magic/cells/nicaf_bq1
+merged: layout
+	$(SIGNOFF) extract signoff/nicaf_bq1.toml nicaf_bq1 -D merged= --out build/merged/magic
+	$(PYTHON) layout/merge.py nicaf_bq1 --netlist build/extracted/nicaf_bq1.spice \
+		--ext $(MAGIC_RUN)/flat.ext --magic $(MAGIC_RUN)/flat.spice \
+		--devices build/gds/nicaf_bq1.devices.json --schematic cells/nicaf_bq1.sp --out build/merged/nicaf_bq1.spice
+
 # picture of the drawn block for the documents
 layout-picture: layout
 	$(PYTHON) doc/plot_layout.py build/gds/nicaf_bq1.gds doc/layout.png
 
 # parasitic capacitance of the drawn filter nodes
 wiring: layout
-	$(SIGNOFF) extract signoff/nicaf_bq1.toml nicaf_bq1
+	$(SIGNOFF) extract signoff/nicaf_bq1.toml nicaf_bq1 -D merged=
 	$(PYTHON) layout/wiring.py build/extracted/nicaf_bq1.spice
 
 # gm/ID tables of the kit's LV devices
@@ -49,17 +57,17 @@ gmid:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl model layout
+signoff: ctrl model merged
 	$(SIGNOFF) run $(CONFIG)
 
 # the whole filter at tt in both ranges, with its response plot
-demo: ctrl model layout
+demo: ctrl model merged
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt --at band_mhz=5,10
 	$(PYTHON) doc/plot_response.py build/signoff/nicaf.sim.tune/spec/tune doc/response.png
 
 # the model's records: cutoff at every code in both ranges, and the two-tone IM3, at every corner
 RECORDS := model/records.toml
-model-records: ctrl model layout
+model-records: ctrl model merged
 	$(SIGNOFF) sim $(RECORDS) model_sweep --at band_mhz=5,10 --out build/records/sweep
 	$(SIGNOFF) sim $(RECORDS) model_two_tone --at band_mhz=5,10 --out build/records/two_tone
 	$(PYTHON) doc/records.py build/records doc/records

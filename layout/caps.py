@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pcells  # noqa: E402
-from layers import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TEXT, TOPMETAL1,  # noqa: E402
+from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TEXT, TOPMETAL1,  # noqa: E402
                     TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,9 @@ DEVICES = {
     "caps_r2": ("rppd", {"w": "0.5u", "l": "58u", "b": "0"}),
     "caps_tap": ("ptap1", {"w": "1u", "l": "5u"}),
 }
+
+# band switches by their schematic names, without the side
+SWITCHES = {"caps_s1": "XS1", "caps_s2": "XS2"}
 
 # layers by metal level, TopMetal1 as level 6
 METAL = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5, 6: TOPMETAL1}
@@ -382,7 +385,8 @@ def draw(devices):
     whole.stack(3, 5, band_pin[0] - 0.1, BAND_BUS[1] - 0.2, band_pin[2] + 0.1, BAND_BUS[3] + 0.6)
 
     cell = gdstk.Cell("bq1_caps")
-    for drawing in (half, half.mirror(), whole):
+    placed = []
+    for drawing, side in ((half, "p"), (half.mirror(), "n"), (whole, "")):
         for layer, x0, y0, x1, y1 in drawing.rects:
             cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
         for name, x, y, mirrored in drawing.refs:
@@ -390,6 +394,12 @@ def draw(devices):
                 cell.add(gdstk.Reference(devices[name], (snap(x), snap(y)), rotation=math.pi, x_reflection=True))
             else:
                 cell.add(gdstk.Reference(devices[name], (snap(x), snap(y))))
+            if name in SWITCHES:
+                # the mirrored reference turns x into -x
+                ax0, ay0, ax1, ay1 = active(devices[name])
+                box = (snap(x) - ax1, snap(y) + ay0, snap(x) - ax0, snap(y) + ay1) if mirrored else \
+                    (snap(x) + ax0, snap(y) + ay0, snap(x) + ax1, snap(y) + ay1)
+                placed.append((SWITCHES[name] + side, "n", box))
 
     def mirrored(box):
         return (WIDTH - box[2], box[1], WIDTH - box[0], box[3])
@@ -402,12 +412,19 @@ def draw(devices):
         "band_en": (band_pin[0], 0.0, band_pin[2], 5.0),
     }
     pins = {name: tuple(snap(value) for value in box) for name, box in pins.items()}
-    return cell, pins
+    return cell, pins, placed
+
+
+def active(device):
+    """The bounding box of a MOS PCell's largest Activ shape."""
+    shapes = [polygon for polygon in device.polygons if (polygon.layer, polygon.datatype) == ACTIV]
+    (x0, y0), (x1, y1) = max(shapes, key=lambda polygon: polygon.area()).bounding_box()
+    return x0, y0, x1, y1
 
 
 def main():
     devices = pcells.devices(DEVICES, "caps")
-    cell, pins = draw(devices)
+    cell, pins, _ = draw(devices)
     top = gdstk.Cell("nicaf_bq1_caps")
     top.add(gdstk.Reference(cell))
     for name, (x0, y0, x1, y1) in pins.items():

@@ -63,11 +63,12 @@ def snap(value):
 
 
 class Device:
-    """One PCell instance with the geometry that the wiring needs."""
+    """One PCell instance with the geometry that the wiring needs, and the schematic device it is part of."""
 
-    def __init__(self, master, source, drain, gate):
+    def __init__(self, master, source, drain, gate, name=None):
         self.master = master
         self.nets = (source, drain, gate)
+        self.name = name
         active = max((p for p in master.polygons if (p.layer, p.datatype) == ACTIV), key=lambda p: p.area())
         (self.ax0, self.ay0), (self.ax1, self.ay1) = active.bounding_box()
         strips = [p.bounding_box() for p in master.polygons if (p.layer, p.datatype) == METAL1]
@@ -129,6 +130,7 @@ class Builder:
         self.tracks = {}
         self.rails = []
         self.stubs = []
+        self.placed = []
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
@@ -155,6 +157,8 @@ class Builder:
             device.x = snap(x - device.ax0)
             device.y = snap(bar_edge - device.ay1) if direction > 0 else snap(bar_edge - device.ay0)
             self.cell.add(gdstk.Reference(device.master, (device.x, device.y)))
+            self.placed.append((device.name, row.kind, (device.x + device.ax0, device.y + device.ay0,
+                                                        device.x + device.ax1, device.y + device.ay1)))
 
         # drain tracks, away from the gate bars
         pitch = row.pitch()
@@ -263,7 +267,10 @@ class Builder:
     # pins
 
     def finish(self, pin_order):
-        """Shift to the origin, place the Metal3 pins near their nets and run the tracks to them."""
+        """Shift to the origin, place the Metal3 pins near their nets and run the tracks to them.
+
+        Returns the cell, its pins and its placed devices as (schematic name, n or p, active box).
+        """
         widths = {net: SUPPLY_PIN_WIDTH if net in ("vss", "vreg") else PIN_WIDTH for net in pin_order}
         least = sum(widths.values()) + PIN_SPACE * (len(pin_order) - 1) + 1.0
         (bx0, by0), (bx1, by1) = self.cell.bounding_box()
@@ -330,7 +337,8 @@ class Builder:
             for k in range(count):
                 self.box(VIA1, width / 2 + (k - (count - 1) / 2) * 0.5, y, VIA, VIA)
             self.landing(pins[net], y)
-        return self.cell, pins
+        placed = [(name, kind, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for name, kind, (x0, y0, x1, y1) in self.placed]
+        return self.cell, pins, placed
 
     def landing(self, pin, y):
         x0, _, x1, _ = pin
@@ -349,8 +357,8 @@ def partner(net):
 
 # cell recipes
 
-def _device(devices, name, source, drain, gate):
-    return Device(devices[name], source, drain, gate)
+def _device(devices, name, source, drain, gate, schematic):
+    return Device(devices[name], source, drain, gate, schematic)
 
 
 def _dummy(devices, name, rail):
@@ -358,26 +366,26 @@ def _dummy(devices, name, rail):
 
 
 def _gm(builder, devices):
-    # (NMOS, PMOS, outp side drain, outn side drain, outp side gate, outn side gate) for each function
+    # (NMOS, PMOS, outp side drain, outn side drain, outp side gate, outn side gate, schematic number)
     functions = [
-        ("gm_n", "gm_p", "outp", "outn", "inn", "inp"),
-        ("gm_n", "gm_p", "outp", "outn", "yp", "yn"),
-        ("gm_nd", "gm_pd", "yp", "yn", "yp", "yn"),
-        ("gm_n", "gm_p", "yp", "yn", "inp", "inn"),
+        ("gm_n", "gm_p", "outp", "outn", "inn", "inp", 1),
+        ("gm_n", "gm_p", "outp", "outn", "yp", "yn", 4),
+        ("gm_nd", "gm_pd", "yp", "yn", "yp", "yn", 3),
+        ("gm_n", "gm_p", "yp", "yn", "inp", "inn", 2),
     ]
 
     # NMOS halves p n n p in one row; PMOS halves p n over n p in two rows
     nmos = [_dummy(devices, "gm_n", "vss")]
     lower = [_dummy(devices, "gm_pdummy", "vreg")]
     upper = [_dummy(devices, "gm_pdummy", "vreg")]
-    for n_size, p_size, out_p, out_n, gate_p, gate_n in functions:
-        p_side = (out_p, gate_p)
-        n_side = (out_n, gate_n)
-        for drain, gate in (p_side, n_side, n_side, p_side):
-            nmos.append(_device(devices, n_size, "vss", drain, gate))
+    for n_size, p_size, out_p, out_n, gate_p, gate_n, number in functions:
+        p_side = ("p", out_p, gate_p)
+        n_side = ("n", out_n, gate_n)
+        for side, drain, gate in (p_side, n_side, n_side, p_side):
+            nmos.append(_device(devices, n_size, "vss", drain, gate, f"XMn{number}{side}"))
         for row, sides in ((lower, (p_side, n_side)), (upper, (n_side, p_side))):
-            for drain, gate in sides:
-                row.append(_device(devices, p_size, "vreg", drain, gate))
+            for side, drain, gate in sides:
+                row.append(_device(devices, p_size, "vreg", drain, gate, f"XMp{number}{side}"))
     nmos.append(_dummy(devices, "gm_n", "vss"))
     lower.append(_dummy(devices, "gm_pdummy", "vreg"))
     upper.append(_dummy(devices, "gm_pdummy", "vreg"))
@@ -411,7 +419,8 @@ def _load(builder, devices, prefix):
     rows = []
     for kind, rail in (("n", "vss"), ("p", "vreg")):
         members = [_dummy(devices, f"{prefix}{kind}a", rail)]
-        members += [_device(devices, f"{prefix}{kind}{size}", rail, drain, gate) for size, drain, gate in plan]
+        members += [_device(devices, f"{prefix}{kind}{size}", rail, drain, gate, f"XM{kind}{size}{drain[-1]}")
+                    for size, drain, gate in plan]
         members.append(_dummy(devices, f"{prefix}{kind}a", rail))
         rows.append(Row(kind, members, ["ap", "an"]))
     width = max(row.length for row in rows)
@@ -432,8 +441,10 @@ def _quads(devices, kind, function, segments, reverse):
             drain = out if index == 0 else f"{prefix}{side}{index}"
             source = rail if index == segments - 1 else f"{prefix}{side}{index + 1}"
             sides[side] = (source, drain, gate)
-        quad = [sides["p"], sides["n"], sides["n"], sides["p"]]
-        members.append([_device(devices, size, *nets) for nets in quad])
+        # the schematic names segments from a at the output to the rail (XMn1pa to XMn1pe)
+        quad = [("p", sides["p"]), ("n", sides["n"]), ("n", sides["n"]), ("p", sides["p"])]
+        members.append([_device(devices, size, *nets, f"XM{kind}{prefix[1]}{side}{chr(ord('a') + index)}")
+                        for side, nets in quad])
     if reverse:
         members.reverse()
     nodes_p = [f"{prefix}p{k}" for k in range(1, segments)]
@@ -512,7 +523,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     devices = pcells.devices(DEVICES, "gm")
     for name in sys.argv[1:] or list(RECIPES):
-        layout_cell, pins = draw(name, devices)
+        layout_cell, pins, _ = draw(name, devices)
         top = gdstk.Cell(name)
         top.add(gdstk.Reference(layout_cell))
         for net, (x0, y0, x1, y1) in pins.items():

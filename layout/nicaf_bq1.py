@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """nicaf_bq1 drawn: the transconductor row, the bus channel and the capacitor arrays."""
+import json
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from layers import METAL3, METAL4, METAL5, TEXT, VIA3, VIA4  # noqa: E402
 import pcells  # noqa: E402
 
 OUT = pcells.ROOT / "build" / "gds" / "nicaf_bq1.gds"
+DEVICES_OUT = OUT.with_suffix(".devices.json")
 
 PORTS = ("inp", "inn", "outp", "outn", "vreg", "vss", "band_en")
 
@@ -71,6 +73,25 @@ def check_names(*groups):
             seen[name] = cell
 
 
+def moved(devices, origin, instance=None):
+    """Placed devices shifted by origin, their names under the instance's."""
+    dx, dy = origin
+    return [(f"{instance}/{name}" if instance and name else name, kind, (x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+            for name, kind, (x0, y0, x1, y1) in devices]
+
+
+def write_devices(placed):
+    """Every MOS PCell's active box in the top cell, with the schematic device that it is a part of.
+
+    The finger merge reads this to tell apart the fingers of schematic devices that share their
+    nets. A dummy has no name.
+    """
+    records = [json.dumps({"device": name, "kind": kind, "box": [round(value, 4) for value in box]})
+               for name, kind, box in placed]
+    text = '{"cell": "nicaf_bq1", "unit": "um", "devices": [\n' + ",\n".join(records) + "\n]}\n"
+    DEVICES_OUT.write_text(text)
+
+
 def main():
     gm_devices = pcells.devices(gm.DEVICES, "gm")
     caps_devices = pcells.devices(caps.DEVICES, "caps")
@@ -83,15 +104,17 @@ def main():
     for _, schematic, _ in ROW:
         if schematic not in drawn:
             drawn[schematic] = gm.draw(schematic, gm_devices)
-    row_top = max(cell.bounding_box()[1][1] - cell.bounding_box()[0][1] for cell, _ in drawn.values())
+    row_top = max(cell.bounding_box()[1][1] - cell.bounding_box()[0][1] for cell, _, _ in drawn.values())
     stubs = {}
     centres = {}
+    placed = []
     x = 0.0
     for instance, schematic, nets in ROW:
-        cell, pins = drawn[schematic]
+        cell, pins, devices = drawn[schematic]
         (left, bottom), (right, top_edge) = cell.bounding_box()
         origin = (snap(x - left), snap(row_top - top_edge))
         top.add(gdstk.Reference(cell, origin))
+        placed += moved(devices, origin, instance)
         nets = dict(nets, vreg="vreg", vss="vss")
         for port, (x0, _, x1, y1) in pins.items():
             if port in nets:
@@ -109,10 +132,11 @@ def main():
     channel_top = y - BUS_SPACE + CHANNEL_MARGIN
 
     # capacitor arrays above, centred on the input cell
-    caps_cell, caps_pins = caps.draw(caps_devices)
+    caps_cell, caps_pins, caps_placed = caps.draw(caps_devices)
     (left, bottom), (right, _) = caps_cell.bounding_box()
     origin = (snap(centres["xin"] - (right + left) / 2), snap(channel_top - bottom))
     top.add(gdstk.Reference(caps_cell, origin))
+    placed += moved(caps_placed, origin)
     for net, (x0, y0, x1, _) in caps_pins.items():
         stubs.setdefault(net, []).append(("above", origin[0] + x0, origin[0] + x1, origin[1] + y0))
 
@@ -157,6 +181,7 @@ def main():
     library.add(top, *top.dependencies(True))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(OUT))
+    write_devices(placed)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"nicaf_bq1: {x1 - x0:.1f} x {y1 - y0:.1f} um, row {row_width:.1f} um wide, written to {OUT}")
 
