@@ -7,7 +7,7 @@ import re
 import shlex
 import sys
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
@@ -46,7 +46,6 @@ class Device:
     nets: dict
     width: float
     length: float
-    fingers: list = field(default_factory=list)
 
 
 def number(word, where):
@@ -68,16 +67,16 @@ def read(path):
 def cards(path):
     """(line number, words) of each card, continuations joined and comments dropped."""
     joined = []
-    for number_, line in enumerate(read(path).splitlines(), 1):
+    for index, line in enumerate(read(path).splitlines(), 1):
         line = line.split(";")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):
             if not joined:
-                raise MergeError(f"{path}:{number_}: a continuation with no card before it")
+                raise MergeError(f"{path}:{index}: a continuation with no card before it")
             joined[-1][1].extend(line[1:].split())
         else:
-            joined.append((number_, line.split()))
+            joined.append((index, line.split()))
     return joined
 
 
@@ -132,22 +131,21 @@ def schematic(path, cell):
     devices, others = {}, defaultdict(int)
 
     def walk(name, source, prefix, net_of, trail):
-        ports, elements, _ = subcircuit(name, source)
-        for one in elements:
+        for one in subcircuit(name, source)[1]:
             nets = [net_of.get(node, f"{trail}{node}") for node in one.nodes]
-            path_ = f"{prefix}{one.name}"
+            here = f"{prefix}{one.name}"
             if one.model in MOS:
                 if len(nets) != 4:
                     raise MergeError(f"{source}: {one.name} has {len(nets)} nodes, a MOS has four")
                 where = f"{source}: {one.name}"
                 width = number(one.params.get("w", ""), where)
                 length = number(one.params.get("l", ""), where)
-                devices[path_.lower()] = Device(path_, one.model, dict(zip("dgsb", nets)), width, length)
+                devices[here.lower()] = Device(here, one.model, dict(zip("dgsb", nets)), width, length)
             elif (folder / f"{one.model}.sp").is_file() or one.model in library:
                 inner = subcircuit(one.model, folder / f"{one.model}.sp")
                 if len(inner[0]) != len(nets):
                     raise MergeError(f"{source}: {one.name} has {len(nets)} nodes, {one.model} has {len(inner[0])} ports")
-                walk(one.model, folder / f"{one.model}.sp", f"{path_}/", dict(zip(inner[0], nets)),
+                walk(one.model, folder / f"{one.model}.sp", f"{here}/", dict(zip(inner[0], nets)),
                      f"{trail}{one.name.lower()}_")
             elif one.model in PASSIVES:
                 others[one.model] += 1
@@ -199,6 +197,7 @@ def ext_devices(path):
         if words[:1] == ["scale"]:
             if len(words) != 4:
                 raise MergeError(f"{where}: cannot read the scale")
+            # the length scale is in centimicrons per internal unit
             unit = number(words[3], where) * 0.01
         if words[:1] != ["device"]:
             continue
@@ -406,6 +405,9 @@ def merge(cell, netlist_path, ext_path, magic_path, devices_path, schematic_path
     lines += [one.line for one in named if one.model not in MOS]
     lines += rest
     lines += [f".ends {cell}", ""]
+    elements = [line.split()[0].lower() for line in lines[2:-2]]
+    if len(set(elements)) != len(elements):
+        raise MergeError("two elements of the merged netlist have the same name")
     capacitors = sum(1 for line in rest if line[0] in "Cc")
     summary = (f"{cell}: {len(fingers)} MOS fingers merged into {len(by_device)} devices, {dummies} dummies left out, "
                f"{len(named) - len(fingers)} other devices and {capacitors} wiring capacitors kept")

@@ -100,6 +100,43 @@ Problems met on the way:
 - **Trim margin after extraction.** The extra capacitance also slowed the filter, so ss_hot needed code 13 in the 10 MHz range and the own row `code_margin` stood at its limit of 2 (whole run at commit 541c38f). C1's and C2's units were then made about 2 % smaller in area (44.5 and 47.3 um). Q stays at 0.532 to 0.550 (`signoff run signoff/nicaf_bq1.toml` at commit ff29f3c), and the best codes run from 3 (ff_cold, 5 MHz) to 12 (ss_hot) with the cutoff within -2.12 to +1.77 % (`signoff sim` of `tune` at the five corners, same commit).
 - **Simulation time.** Magic extracts every finger as a device of its own, so bq1 has 934 MOS instances where the schematic had about 130, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range, on the working tree just after commit e6b4a0a: 35 s extracted, 12.7 s with `--schematic`). A whole sign-off run took 36 minutes on 8 cores at commit ff29f3c, against about 12 before, which puts CI past its 30-minute aim.
 
+## Merged extraction
+
+Magic extracts every finger as a device of its own, so the drawn bq1 came out as 872 MOS fingers (38 of them dummies) where the schematic has 124 MOS devices, and every path bench ran about three times slower than on the schematic. `make merged` now writes build/merged/nicaf_bq1.spice, which is Magic's netlist with the fingers of each schematic device merged into one device, and both sign-off configurations simulate it through the cell's `extracted` key. The sign-off still runs LVS on the GDS itself, and it checks the merged netlist against the schematic and against Magic's capacitance before any bench sees it.
+
+Fingers of different schematic devices can sit on the same nets (Xq's diode NMOS and nicaf_cml_in's on n1p and n1n). In this kit finger width moves the threshold and every instance draws its own mismatch, so we never merge by terminals. The merge goes by position instead. The layout scripts record every MOS PCell they place, with its active box in the top cell and the schematic device it is part of (build/gds/nicaf_bq1.devices.json, where a dummy has no name). layout/merge.py gives each finger of Magic's .ext to the PCell that holds its gate corner, finds the finger's line in signoff's extracted netlist, which carries the schematic's net names, and writes one device per schematic device. The widths are summed and ng is the number of fingers. Each finger's junction area and perimeter go to the terminal they sit on, whichever way the finger faces. Wiring capacitors, MIM units and rppd resistors are copied unchanged. A dummy has all four terminals on one rail, so it is left out, as LVS leaves it out.
+
+The script stops on a finger that lies in no recorded PCell or in two, on unequal finger widths within one device, on a finger whose nets are not its device's, on a schematic device without fingers, and on a merged width more than 1 % from the schematic's. `make merged` runs `signoff extract` with `-D merged=`, which empties the cell's `extracted` key so that Magic's own netlist is written. The same option runs any bench finger by finger, for example `signoff sim signoff/nicaf.toml tune --corner tt -D merged=`. The merged netlist holds the same 4127.6 fF of wiring, 1946.3 um2 of junction area and 4236.6 um of gate width as Magic's, and recording the placements left every cell of the GDS unchanged (shapes, references and labels compared before and after).
+
+Merging still changes two things, both through the kit's models:
+
+- **Gate fringe.** The kit's model card divides the outer fringe capacitance (cfrw) by ng, so single fingers carry about 5 % more gate capacitance than one device of the same width and several fingers. In a hand deck at tt, 10 um of NMOS had 38.8 fF as two one-finger devices and 36.8 fF as one device of two fingers, at 112.46 uA either way, and 30 um of PMOS had 105.1 fF as six one-finger devices and 100.1 fF as one device of six. The input cell's copy node sees it most. Its copy pole at tt is 62.1 MHz per finger and 67.0 MHz merged (60.2 MHz for the schematic cell with its 190 fF estimate), and with the higher pole bq1's Q comes out 0.6 to 1.2 % lower merged at tt, ss_hot and ff_cold. The drawn devices lie between the two netlists, because each is two PCell halves of one to six fingers.
+- **Mismatch.** The kit draws dW and dL once for each instance with no area scaling, and only the threshold and mobility draws shrink with area. A merged device of ten fingers therefore gets one dL draw where the fingers had ten to average, as the schematic's device does. Over 200 samples at tt the input cell's conversion came out about 30 % larger merged than per finger, with the schematic cell in between. The merged netlist thus carries the schematic's statistics, which every matching row was designed on, and it is the more pessimistic of the two. On CI's 30 samples at ff_cold the worst CMRR came out at 39.0 dB at 1 MHz and 38.4 dB at 10 MHz merged, against 42.6 and 41.9 dB per finger, so the 36 dB rows keep 2.4 dB where they kept 5.9 dB, and the 45 dB stretch row moves further off.
+
+The records below ran once, outside CI, on the netlists that commit 7216f6a builds, each as it stands and with `-D merged=`. The runs at tt had one core each with the two variants side by side, and the others two cores, one variant after the other. The attenuation moved by at most 0.11 dB (24.29 dB per finger and 24.18 dB merged in the 10 MHz range) and the passband error by less than 0.002 dB.
+
+| Figure | Range | Per finger | Merged | Command |
+|---|---|---|---|---|
+| bq1's Q | 5 MHz | 0.5404 | 0.5369 | `signoff sim signoff/nicaf_bq1.toml bq1 --corner tt --at band_mhz=5,10` |
+| bq1's Q | 10 MHz | 0.5443 | 0.5382 | the same run |
+| cutoff error at the best code (8) | 5 MHz | +1.77 % | +1.80 % | `signoff sim signoff/nicaf.toml tune --corner tt --at band_mhz=5` |
+| cutoff error at the best code (8) | 10 MHz | -0.17 % | -0.02 % | `signoff sim signoff/nicaf.toml tune --corner tt --at band_mhz=10` |
+| wall time of one `tune` run | 5 MHz | 48.9 s | 17.6 s | the 5 MHz run above |
+| wall time of one `tune` run | 10 MHz | 43.2 s | 15.4 s | the 10 MHz run above |
+| bq1's Q at ss_hot and ff_cold | both | 0.532 to 0.550 | 0.529 to 0.544 | `signoff sim signoff/nicaf_bq1.toml bq1 --corner ss_hot,ff_cold --at band_mhz=5,10 -j 2` |
+| worst CMRR of CI's 30 samples at ff_cold, 1 and 10 MHz | 10 MHz | 42.6 and 41.9 dB | 39.0 and 38.4 dB | `signoff sim signoff/nicaf.toml cmrr --corner ff_cold -j 2` |
+| wall time of that `cmrr` run | 10 MHz | 799 s | 309 s | the run above |
+
+For the conversion the input cell as drawn was cut out of each netlist into a nicaf_gm_in subcircuit, with every device on an xin_ net and every wiring capacitor that touches one (a far end outside the cell went to vss). A throwaway bench ran the `gm_in` bench's deck on it from a local configuration that includes signoff/nicaf.toml (`signoff sim LOCAL BENCH --corner tt --samples 200 -j 2`, the default seeds). It held the code at 8, the best code at tt, instead of searching a code for every sample, and it left out the 190 fF copy load because the cut-out cells carry their extracted wiring. The schematic cell ran the same deck with its 190 fF load. The conversion is a magnitude, so the table gives its RMS beside the sigma that the `input_cell_conversion` row computes.
+
+| Input cell | Conversion at 1 MHz, sigma | Conversion, RMS | Copy pole, mean | Copy error, sigma | Wall time, 200 samples |
+|---|---|---|---|---|---|
+| as drawn, per finger | 0.195 % | 0.316 % | 62.3 MHz | 0.37 % | 659 s |
+| as drawn, merged | 0.265 % | 0.413 % | 67.1 MHz | 0.45 % | 220 s |
+| schematic | 0.216 % | 0.354 % | 60.3 MHz | 0.45 % | 267 s |
+
+The three draws are independent (a sample's conversion correlates by less than 0.15 between them), so the RMS ratio of merged to per finger, 1.31, has a 95 % bootstrap range of 1.13 to 1.51, and that of merged to schematic, 1.17, a range of 1.01 to 1.35. The whole sign-off has not yet run on the merged netlist.
+
 ## Model, decoder and flow
 
 The transconductor model (model/nicaf_gm.va) is fitted at every code from the unit, input and half cells on their schematics with the real regulator and decoder (benches/nicaf_model.py). Problems met on the way:
