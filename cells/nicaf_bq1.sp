@@ -16,14 +16,14 @@ Xl2 outp outn vreg vss nicaf_cml1
 * 11.9 pF per side for the common mode. The input cell's common-mode current rises with
 * frequency past its copy pole, and without this capacitance the common-mode swing on node 1
 * reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
-XC1p1 n1p vss cap_cmim w=43.55u l=43.55u     ; 2.85 pF, with XCffp 14.4 pF per side: C1 = 7.2 pF at Gm 0.91 mS
-XC1p2 n1p vss cap_cmim w=43.55u l=43.55u
-XC1p3 n1p vss cap_cmim w=43.55u l=43.55u
-XC1p4 n1p vss cap_cmim w=43.55u l=43.55u
-XC1n1 n1n vss cap_cmim w=43.55u l=43.55u
-XC1n2 n1n vss cap_cmim w=43.55u l=43.55u
-XC1n3 n1n vss cap_cmim w=43.55u l=43.55u
-XC1n4 n1n vss cap_cmim w=43.55u l=43.55u
+XC1p1 n1p vss cap_cmim w=43.15u l=43.15u     ; 2.80 pF, with XCffp 14.2 pF per side: C1 = 7.1 pF at Gm 0.91 mS
+XC1p2 n1p vss cap_cmim w=43.15u l=43.15u
+XC1p3 n1p vss cap_cmim w=43.15u l=43.15u
+XC1p4 n1p vss cap_cmim w=43.15u l=43.15u
+XC1n1 n1n vss cap_cmim w=43.15u l=43.15u
+XC1n2 n1n vss cap_cmim w=43.15u l=43.15u
+XC1n3 n1n vss cap_cmim w=43.15u l=43.15u
+XC1n4 n1n vss cap_cmim w=43.15u l=43.15u
 
 * copy pole feedforward
 * The input cell's copy stage lags, so a common-mode input leaves a current of about
@@ -34,17 +34,17 @@ XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
 * second integrating capacitor, two antiparallel halves of four units
 * Four units make each half because one 13.4 pF MIM would pass the kit's largest single
-* capacitor (8 pF). C1/C2 is 0.259, below the 0.293 that gives Q 0.541 in an ideal loop,
+* capacitor (8 pF). C1/C2 is 0.252, below the 0.293 that gives Q 0.541 in an ideal loop,
 * because the input cell's phase lag at the pole and the drawn block's node-1 parasitics
-* raise the Q read from the response by 4 to 8 %.
-XC2a1 outp outn cap_cmim w=48.1u l=48.1u     ; C2 = 27.8 pF in eight units
-XC2a2 outp outn cap_cmim w=48.1u l=48.1u
-XC2a3 outp outn cap_cmim w=48.1u l=48.1u
-XC2a4 outp outn cap_cmim w=48.1u l=48.1u
-XC2b1 outn outp cap_cmim w=48.1u l=48.1u     ; second half, top plate on outn
-XC2b2 outn outp cap_cmim w=48.1u l=48.1u
-XC2b3 outn outp cap_cmim w=48.1u l=48.1u
-XC2b4 outn outp cap_cmim w=48.1u l=48.1u
+* raise the Q read from the response by 6 to 10 %.
+XC2a1 outp outn cap_cmim w=48.45u l=48.45u   ; C2 = 28.2 pF in eight units
+XC2a2 outp outn cap_cmim w=48.45u l=48.45u
+XC2a3 outp outn cap_cmim w=48.45u l=48.45u
+XC2a4 outp outn cap_cmim w=48.45u l=48.45u
+XC2b1 outn outp cap_cmim w=48.45u l=48.45u   ; second half, top plate on outn
+XC2b2 outn outp cap_cmim w=48.45u l=48.45u
+XC2b3 outn outp cap_cmim w=48.45u l=48.45u
+XC2b4 outn outp cap_cmim w=48.45u l=48.45u
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=51.1u l=51.1u       ; four halves make 2 C1 per side

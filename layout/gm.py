@@ -49,13 +49,13 @@ DEVICES = {
     "cml1_nb": _nmos("1.65u", "1"),
     "cml1_pa": _pmos("2.85u", "1"),
     "cml1_pb": _pmos("4.95u", "1"),
-    "gmin_nm": _nmos("36.96u", "7"),
-    "gmin_nc": _nmos("55.44u", "11"),
-    "gmin_nd": _nmos("38.7u", "8"),
-    "gmin_nx": _nmos("31.68u", "6"),
+    "gmin_nm": _nmos("47.52u", "9"),
+    "gmin_nc": _nmos("64.675u", "13"),
+    "gmin_nd": _nmos("44.955u", "9"),
+    "gmin_nx": _nmos("36.96u", "7"),
     "gmin_pm": _pmos("45.75u", "9"),
-    "gmin_pc": _pmos("68.6u", "14"),
-    "gmin_pd": _pmos("44.7u", "9"),
+    "gmin_pc": _pmos("80u", "16"),
+    "gmin_pd": _pmos("51.9u", "10"),
     "gmin_px": _pmos("30.5u", "6"),
     "gmin_ndummy": _nmos("5.28u", "1"),
     "gmin_pdummy": _pmos("5.08u", "1"),
@@ -487,8 +487,8 @@ def _gm_in(builder, devices):
         return Row(kind, members, nets[::-1] if flip else nets)
 
     diode = row("n", [("diode", True)], n_functions, 5, "gmin_ndummy", False)
-    cross = row("n", [("cross", False)], n_functions, 6, "gmin_ndummy", False)
-    main = row("n", [("main", False)], n_functions, 7, "gmin_ndummy", True)
+    cross = row("n", [("cross", False)], n_functions, 7, "gmin_ndummy", False)
+    main = row("n", [("main", False)], n_functions, 9, "gmin_ndummy", True)
     copy = row("n", [("copy", True)], n_functions, 7, "gmin_ndummy", True)
     p_in = row("p", [("main", False), ("copy", True)], p_functions, 3, "gmin_pdummy", False)
     p_y = row("p", [("cross", False), ("diode", True)], p_functions, 2, "gmin_pdummy", True)
