@@ -149,6 +149,19 @@ The transconductor model (model/nicaf_gm.va) is fitted at every code from the un
 - **A tap error read as a missing unit.** `signoff sim` of `startup` at tt alone left the `startup_tap` row unjudged, because F sat only 0.016 mV from its tap and the command took so small a figure in mV for one printed without its prefix. The bench prints the figure in mV, so it is now listed in the bench's `as_printed`, and the row's 2 mV limit is unchanged.
 - **The kit's cell models in Icarus.** The kit's sg13g2_stdcell.v makes Icarus print "sorry: ifnone with an unconditional delay" and an implicit net in one cell. rtl/Makefile lets messages that point into the kit's cell models through and stops on any other compile message.
 
+## The model's two-tone record
+
+The first model took each cell's third-order term from a DC sweep of its input with the outputs held at the trip point. Run on the transistor filter at the same code, the model's own two-tone test (tones at 0.32 and 0.34 of the cutoff, 100 mVpp differential each, 10 MHz range) gave -52.3 dBc at tt where the model's record said -55.3 dBc (`signoff sim` of the `model_im3` bench at tt, at commit 02d8e37 with bq1 per finger). The model was 3 dB too kind.
+
+Two things on the filter's nodes were missing from the fit:
+
+- **The rail.** Every cell draws a supply current with an even-order part, and vreg has only the regulator's 20 pF and the cells' own load above the loop's 0.45 MHz crossover, so vreg ripples at twice the signal and at the tones' spacing. The ripple moves every cell's gm and trip point, which mixes back into the band. A 10 uF capacitor on vreg in a copy of the transistor deck took the IM3 from -52.3 to -57.5 dBc at tt, and from -46.9 to -52.0 dBc at ff_cold.
+- **The output swing.** An inverter's current depends on its own output as well as its input (terms in x^2 v and x v^2), and in the filter each cell's output swings as much as its input.
+
+The fit deck (benches/nicaf_model.py) now sweeps the cell's differential input and output together (input to 0.1 V in 10 mV steps, output to 0.1 V in 50 mV steps, both differential) and least-squares the odd surface of the differential current, the even surface of the common-mode current and that of the supply current. The model (model/nicaf_gm.va) carries those terms for each inverter, and its gm and trip point follow the rail with slopes taken from the fits at the neighbouring codes, since a code moves nothing but the rail. In a throwaway deck that swept the unit cell and its model the same way (tt, code 8, with the first cut of this fit, over 0.2 V of input), the model reproduced the cell's input cube within 2.1 %, the two mixed terms within 1.1 % and the small output cube within 6 %. With all of it the model's IM3 lies 0.60 dB below the transistors' at tt, 1.71 dB below at ff_cold and 1.36 dB above at ss_hot (`model_im3` at the three corners, working tree just before commit 2b16fd6, bq1 per finger). The output terms alone moved the model the wrong way, to 6.4 dB below the transistors at tt, which is how we found that the rail mattered more.
+
+About 1 dB of what remains at ff_cold is in the static curves and the rest in the rail path. With vreg held by 10 uF, the model reads -53.1 dBc against the transistors' -52.0 dBc at ff_cold, and putting the model in place of bq2's unit cells or of the follower's half cells alone accounts for 0.25 and 0.42 dB of that. The own row `model_intermod` holds the difference within 2 dB at tt and ff_cold, so the record's IM3 carries that accuracy. The model's cutoff still agrees with the transistors' within -1.40 to -0.40 % (`model` at tt, ff_cold and ss_hot, both ranges, same working tree).
+
 ## Runs at the crossings
 
 Before the corners were called closed, every bench of the filter ran once on the schematic at the crossings of the specification's ranges that CI does not run (`signoff sim` with a local configuration that adds these corners, cells as at commit 39c6330). Passives are typical unless named. Rows with samples drew the 30 fixed seeds at each crossing, and the rest ran without mismatch. Every figure meets its row, and every best code is at least four codes inside the range.
