@@ -19,8 +19,11 @@ TOLERANCE = 2e-3
 
 
 def offsets(session):
+    """Common mode of every node pair against vcm, and the output's differential offset."""
     quantities = {name: f"(v({plus}) + v({minus}))/2 - v(vcm)" for name, (plus, minus) in PAIRS.items()}
-    return session.operating_point(quantities)
+    levels = session.operating_point(quantities | {"out_diff": "v(outp) - v(outn)"})
+    output = levels.pop("out_diff")
+    return levels, output
 
 
 def injections():
@@ -79,10 +82,11 @@ def cm(offsets_only=False):
     session = search.session
     session.set_pins(code, corner.band)
     measure.print_figure("code", code)
-    levels = offsets(session)
+    levels, output = offsets(session)
     for name, value in levels.items():
         measure.print_figure(f"{name}_offset_mv", 1e3 * value)
     measure.print_figure("offset_mv", measure.worst([abs(value) for value in levels.values()], "max") * 1e3)
+    measure.print_figure("out_diff_offset_mv", 1e3 * output)
     if offsets_only:
         return
     for biquad in BIQUADS:

@@ -1,12 +1,13 @@
 """Measurements on ngspice results for the NICAF benches."""
 from .checks import MeasureError
-from .figures import print_figure, worst
+from .figures import print_figure, span_within, worst
 from .fit import odd_fit
 from .netlist import net_capacitance
 from .noise import integrate_noise_vrms
 from .response import (attenuation_db, biquad_pole, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
                        passband_error_db, phase_margin_deg)
-from .waveform import harmonic_dbc, intermod_dbc, settle_error_pct, settle_time, two_tone_spectrum
+from .waveform import (harmonic_dbc, intercept_dbv, intermod_dbc, line_amplitudes, settle_error_pct,
+                       settle_time, two_tone_spectrum)
 from .wrdata import read_wrdata
 
 __all__ = [
@@ -21,6 +22,8 @@ __all__ = [
     "harmonic_dbc",
     "intermod_dbc",
     "two_tone_spectrum",
+    "line_amplitudes",
+    "intercept_dbv",
     "settle_error_pct",
     "settle_time",
     "phase_margin_deg",
@@ -29,5 +32,6 @@ __all__ = [
     "net_capacitance",
     "odd_fit",
     "worst",
+    "span_within",
     "print_figure",
 ]

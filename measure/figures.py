@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from .checks import MeasureError, number
+from .checks import MeasureError, axis, inside, number, paired
 
 NAME = re.compile(r"[A-Za-z_]\w*")
 
@@ -16,6 +16,37 @@ def worst(values, sense):
     if not items:
         raise MeasureError("no values to take the worst of")
     return min(items) if sense == "min" else max(items)
+
+
+def span_within(x, y, low, high, start):
+    """Edges of the stretch of x around start over which y stays within low to high.
+
+    An edge is interpolated linearly where y leaves the window, and is the end of the
+    sweep where y never does.
+    """
+    x = axis(x, "x")
+    y = paired(x, y, "x", "y")
+    low, high = number(low, "low"), number(high, "high")
+    if low >= high:
+        raise MeasureError(f"the window {low!r} to {high!r} is empty")
+    start = inside(x, number(start, "start"), "start", "sweep")
+    within = (y >= low) & (y <= high)
+    first = int(np.argmin(np.abs(x - start)))
+    if not within[first]:
+        raise MeasureError(f"y is {y[first]!r} at x = {x[first]!r}, already outside {low!r} to {high!r}")
+
+    def edge(step):
+        index = first
+        while 0 <= index + step < x.size and within[index + step]:
+            index += step
+        if not 0 <= index + step < x.size:
+            return float(x[index])
+        outside = index + step
+        bound = low if y[outside] < low else high
+        fraction = (bound - y[index]) / (y[outside] - y[index])
+        return float(x[index] + fraction * (x[outside] - x[index]))
+
+    return edge(-1), edge(1)
 
 
 def print_figure(name, value):

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from .checks import MeasureError, axis, inside, number, paired, positive, whole
+from .checks import MeasureError, axis, inside, number, paired, positive, values, whole
 
 SAMPLES_PER_PERIOD = 256
 
@@ -120,6 +120,49 @@ def intermod_dbc(time, signal, f1, f2, periods):
     lower = level(2 * f1 - f2) / tones[0]
     upper = level(2 * f2 - f1) / tones[1]
     return float(20 * np.log10(max(lower, upper)))
+
+
+def line_amplitudes(time, signal, frequencies, base, periods):
+    """Peak amplitude of each line, over whole periods of base ending at the last sample.
+
+    Every line must be a whole multiple of base, so that it falls on a bin,
+    which lets tones far apart (blockers and a product below them) share one record.
+    """
+    time, signal = _waveform(time, signal)
+    if time.size < 4:
+        raise MeasureError(f"the waveform has {time.size} points, at least 4 are needed")
+    base = positive(base, "base")
+    count = whole(periods, "periods", 1)
+    lines = values(frequencies, "line frequencies")
+    if lines.size == 0:
+        raise MeasureError("no line frequencies given")
+    harmonics = []
+    for f in lines:
+        f = positive(f, "line frequency")
+        if abs(f / base - round(f / base)) > 1e-6:
+            raise MeasureError(f"{f:.6g} Hz is not a whole multiple of the base {base:.6g} Hz")
+        harmonics.append(int(round(f / base)))
+    if count / base > (time[-1] - time[0]) * (1 + 1e-6):
+        raise MeasureError(f"{count} period(s) of the {base:.4g} Hz base asked for, "
+                           f"the waveform lasts only {time[-1] - time[0]:.4g} s")
+
+    per_period = SAMPLES_PER_PERIOD
+    while per_period < 8 * max(harmonics):
+        per_period *= 2
+    samples = count * per_period
+    spectrum = _spectrum(time, signal, count / base, samples) * 2 / samples
+    return np.array([spectrum[harmonic * count] for harmonic in harmonics])
+
+
+def intercept_dbv(tone, product):
+    """Third-order intercept in dBV from the peak amplitude of one tone and of its IM3 product.
+
+    Both must be referred to the same point. The product grows as the cube of the
+    tones, so the two lines meet 10 log10(tone / product) dB above the tone.
+    """
+    tone = positive(tone, "tone")
+    product = positive(product, "product")
+    return float(20 * np.log10(tone) + 10 * np.log10(tone / product))
 
 
 def settle_error_pct(time, signal, t_check, final, reference=None):

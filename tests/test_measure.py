@@ -173,6 +173,95 @@ def test_intermod_needs_tones_on_the_grid_and_a_long_record():
         measure.intermod_dbc(time[:3], signal[:3], 3.2e6, 3.4e6, periods=1)
 
 
+def blockers(seed, cubic=0.0, product=0.0, stop=3e-6, count=12000):
+    """Tones at 20 and 39 MHz, whose lower IM3 product falls at 1 MHz, on uneven steps ending at stop."""
+    steps = np.random.default_rng(seed).uniform(0.3, 1.7, count)
+    time = np.concatenate(([0.0], np.cumsum(steps) * stop / steps.sum()))
+    tones = 0.05 * (np.sin(2 * np.pi * 20e6 * time) + np.sin(2 * np.pi * 39e6 * time + 0.4))
+    signal = tones - cubic * tones**3 + product * np.sin(2 * np.pi * 1e6 * time + 1.1)
+    return time, 0.4 + signal
+
+
+def test_line_amplitudes_far_apart():
+    time, signal = blockers(seed=10, product=0.002)
+    levels = measure.line_amplitudes(time, signal, [1e6, 20e6, 39e6], 1e6, periods=2)
+    assert levels == pytest.approx([0.002, 0.05, 0.05], rel=2e-3)
+    assert measure.line_amplitudes(time, signal, [5e6], 1e6, periods=2)[0] < 1e-6
+
+
+def test_line_amplitudes_use_the_last_periods():
+    time, signal = blockers(seed=11)
+    early = np.where(time < 1e-6, 0.01 * np.sin(2 * np.pi * 1e6 * time), 0.0)
+    assert measure.line_amplitudes(time, signal + early, [1e6], 1e6, periods=2)[0] < 1e-6
+    assert measure.line_amplitudes(time, signal + early, [1e6], 1e6, periods=3)[0] > 1e-3
+
+
+def test_intercept_of_a_cubic():
+    # y = x - k x^3 on two tones of amplitude A: the product is 3/4 k A^3, the intercept sqrt(4 / (3 k))
+    time, signal = blockers(seed=12, cubic=2.0)
+    product, tone, _ = measure.line_amplitudes(time, signal, [1e6, 20e6, 39e6], 1e6, periods=2)
+    assert product == pytest.approx(0.75 * 2.0 * 0.05**3, rel=0.01)
+    assert measure.intercept_dbv(0.05, product) == pytest.approx(20 * math.log10(math.sqrt(4 / 6)), abs=0.1)
+    assert measure.intercept_dbv(0.1, 0.001) == pytest.approx(0.0, abs=1e-9)
+    assert measure.intercept_dbv(0.001, 0.1) == pytest.approx(-80.0, abs=1e-9)
+
+
+def test_line_amplitudes_and_intercept_refuse_bad_input():
+    time, signal = blockers(seed=13)
+    with pytest.raises(MeasureError, match="not a whole multiple"):
+        measure.line_amplitudes(time, signal, [1.5e6], 1e6, periods=2)
+    with pytest.raises(MeasureError, match="lasts only"):
+        measure.line_amplitudes(time, signal, [1e6], 1e6, periods=4)
+    with pytest.raises(MeasureError, match="no line"):
+        measure.line_amplitudes(time, signal, [], 1e6, periods=2)
+    with pytest.raises(MeasureError):
+        measure.line_amplitudes(time, signal, [-1e6], 1e6, periods=2)
+    broken = signal.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.line_amplitudes(time, broken, [1e6], 1e6, periods=2)
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        measure.line_amplitudes(time[::-1], signal, [1e6], 1e6, periods=2)
+    with pytest.raises(MeasureError):
+        measure.intercept_dbv(0.1, 0.0)
+    with pytest.raises(MeasureError):
+        measure.intercept_dbv(-0.1, 0.001)
+
+
+# Span within a window
+
+SHIFTS = np.arange(-100.0, 101.0, 10.0)
+
+
+def test_span_within_a_rising_gain():
+    # 1 dB per 100 mV from +0.2 dB: leaves +1 dB at 80 mV, stays above -1 dB to the sweep's end
+    assert measure.span_within(SHIFTS, 0.2 + 0.01 * SHIFTS, -1, 1, 0) == pytest.approx((-100.0, 80.0))
+    assert measure.span_within(SHIFTS, 0.2 - 0.01 * SHIFTS, -1, 1, 0) == pytest.approx((-80.0, 100.0))
+
+
+def test_span_within_stops_at_the_first_exit():
+    gain = 0.0004 * SHIFTS**2 - 0.5
+    gain[0] = 0.0
+    low, high = measure.span_within(SHIFTS, gain, -1, 1, 0)
+    assert high == pytest.approx(math.sqrt(1.5 / 0.0004), abs=2.0)
+    assert low == pytest.approx(-high, abs=2.0)
+
+
+def test_span_within_refuses_bad_input():
+    with pytest.raises(MeasureError, match="already outside"):
+        measure.span_within(SHIFTS, 2 + 0.01 * SHIFTS, -1, 1, 0)
+    with pytest.raises(MeasureError, match="empty"):
+        measure.span_within(SHIFTS, 0.01 * SHIFTS, 1, -1, 0)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.span_within(SHIFTS, 0.01 * SHIFTS, -1, 1, 200)
+    with pytest.raises(MeasureError):
+        measure.span_within(SHIFTS, (0.01 * SHIFTS)[:-1], -1, 1, 0)
+    gain = 0.01 * SHIFTS
+    gain[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.span_within(SHIFTS, gain, -1, 1, 0)
+
+
 # Transfer curve fit
 
 def test_odd_fit_recovers_a_cubic():
