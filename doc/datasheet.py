@@ -45,6 +45,9 @@ SOURCES = {
     "gm_in": "schematic (input cell), copy-node load from its layout",
     "nicaf_bq1": "drawn layout of bq1",
     "cm_seeds": "transistors, bq1 extracted, rest schematic, mismatch",
+    "psrr": "transistors, bq1 extracted, rest schematic, mismatch where sampled",
+    "iip3": "transistors, bq1 extracted, rest schematic",
+    "input_cm": "transistors, bq1 extracted, rest schematic",
 }
 
 
