@@ -113,6 +113,69 @@ Start-up from a supply ramp of 1 us, with vreg, the output common mode and vcm:
 
 ![Start-up](datasheet_startup.png)
 
+## Integration figures
+
+These figures are not in the specification. They were measured on the circuit of the sign-off run named under Rows (cells and layout unchanged up to commit a8d4b68), at the best code of the 10 MHz range unless a range is named, and they have their own rows, which the next whole sign-off run will add to the table above. Each names the `signoff sim signoff/nicaf.toml` run that made it.
+
+### Supply rejection
+
+Above the regulator's crossover (about 0.45 MHz) a ripple on vdd passes through to vreg, and the cells' trip points follow vreg, so the output common mode carries the ripple attenuated by only 8 to 12 dB. The differential output sees the supply only through mismatch. PSRR is the gain from the source to the differential output over the gain from vdd to it.
+
+| Corner | PSRR at 1 MHz | PSRR at 10 MHz | vdd to output common mode at 1 MHz | at 10 MHz |
+|---|---|---|---|---|
+| tt | 43.7 dB | 39.5 dB | -8.4 dB | -11.7 dB |
+| ff_cold | 43.0 dB | 37.5 dB | -8.6 dB | -12.2 dB |
+| ss_cold | | | -8.1 dB | -11.6 dB |
+| ff_hot | | | -8.8 dB | -11.7 dB |
+| ss_hot | | | -8.3 dB | -11.1 dB |
+
+PSRR is the worst of 30 mismatch samples (`psrr --corner tt,ff_cold --samples 30` at commit a8d4b68), and the common mode is taken without mismatch (the same bench at the other three corners with `--samples 0`, same commit). Our own stretch rows ask 40 dB of PSRR and 20 dB from vdd to the output common mode. At 10 MHz one sample of 30 misses 40 dB at tt and three at ff_cold, and the common mode misses its 20 dB at every corner. Until the regulator rejects above its crossover, the supply must be clean from 1 to 10 MHz, or the next stage must reject the common mode.
+
+### Output offset
+
+The differential output offset at the best code, from an operating point, has a sigma of 4.49 mV at tt and 4.47 mV at ff_cold over 30 mismatch samples, and the largest is -9.96 mV (tt). From `cm_seeds --corner tt,ff_cold --samples 30` at commit a8d4b68. The sign-off draws the same samples at every corner (row output_offset).
+
+### Out-of-band IIP3
+
+Two blockers at 20 and 39 MHz, 200 mVpp differential each at the source, put their third-order product at 1 MHz, inside the band. The product is referred to the input by the filter's gain at 1 MHz and given in dBc of one blocker, and IIP3 = 20 log10(A) - IM3 / 2, with A = 0.1 V the peak of one blocker.
+
+| Corner | Code | IM3 at 1 MHz | IIP3 |
+|---|---|---|---|
+| tt | 8 | -47.7 dBc | +3.9 dBVp |
+| ss_cold | 9 | -43.4 dBc | +1.7 dBVp |
+| ff_hot | 7 | -56.8 dBc | +8.4 dBVp |
+| ss_hot | 12 | -58.5 dBc | +9.2 dBVp |
+| ff_cold | 4 | -40.3 dBc | +0.2 dBVp |
+
+From `iip3` at tt and ff_cold at commit 4436d59 and at the other three corners at commit a8d4b68, without mismatch. The cold corners are worst, as for HD3, since the cells run at the least overdrive there.
+
+### Reference tolerance
+
+The code range covers iref 20 % off its 10 uA. At the slowest and the fastest corner the best code moves by one code at most, and at least two codes stay free at either end of the range.
+
+| Corner | Range | iref 8 uA | iref 10 uA | iref 12 uA |
+|---|---|---|---|---|
+| ss_hot | 10 MHz | code 13, margin 2, -2.26 % | code 12, margin 3, -2.12 % | code 12, margin 3, +2.62 % |
+| ss_hot | 5 MHz | code 13, margin 2, -1.26 % | code 12, margin 3, -1.12 % | code 11, margin 4, -2.14 % |
+| ff_cold | 10 MHz | code 5, margin 5, +1.55 % | code 4, margin 4, +1.49 % | code 3, margin 3, +0.43 % |
+| ff_cold | 5 MHz | code 4, margin 4, -0.51 % | code 3, margin 3, -0.60 % | code 2, margin 2, -1.67 % |
+
+Each cell gives the best code, the codes left to the nearer end of the range and the cutoff error at that code. From `tune --corner ss_hot,ff_cold --at iref=8e-6,1e-5,1.2e-5` at commit 4436d59, outside CI.
+
+### Input common-mode range
+
+The first biquad's input cell is biased by the input common mode, while the cells that close its loop sit at vcm, so the DC gain follows the common mode of the source. The cutoff hardly moves (by under 0.1 % over the sweep below).
+
+| Source common mode | DC gain at tt | DC gain at ff_cold |
+|---|---|---|
+| vcm - 100 mV | +0.21 dB | +0.82 dB |
+| vcm - 50 mV | -0.34 dB | -0.40 dB |
+| vcm | -0.10 dB | -0.23 dB |
+| vcm + 50 mV | +0.75 dB | +1.14 dB |
+| vcm + 100 mV | +2.00 dB | +3.15 dB |
+
+The DC gain stays within the dc_gain row's 1 dB from vcm - 100 mV, the end of the sweep, up to vcm + 61 mV at tt and vcm + 46 mV at ff_cold. From a sweep of 10 mV steps at tt and ff_cold with the `input_cm` bench's sweep mode (`python3 benches/input_cm.py sweep` as a bench of a local configuration, at commit 4436d59, outside CI). The driver must therefore hold its common mode within -100 mV and +45 mV of vcm. The own rows hold the DC gain and the cutoff at vcm plus and minus 25 mV at every corner, where the DC gain stays within -0.53 to +0.34 dB and the cutoff within -2.12 to +1.52 % (`input_cm` at the five corners, commits 4436d59 and a8d4b68).
+
 ## Transconductor model
 
 model/nicaf_gm.va describes one transconductor by its equations: the inverter's gm with a third-order term bounded by a tanh, the copy stage's gain alpha and its pole (so 1 - alpha is the common-mode gm left after the feedforward), the output conductance, and the input and output capacitance. The `model` bench fits these at every code from the unit, input and half cells with the real regulator, builds the filter from them with the kit's capacitors and the drawn first biquad's capacitors, and compares its cutoff with the transistor filter at code 0, code 15 and the best code. The model carries the records that are too long for the transistors in CI, made by `make model-records`: the cutoff at all sixteen codes in both ranges, and a two-tone test (tones at 0.32 and 0.34 of the nominal cutoff, 100 mVpp differential each, 200 mVpp in total) with its IM3. A failed corner is listed with its reason.

@@ -226,3 +226,15 @@ The steps meet the 7 % budget. The span is 1.85 to 2.01, short of the plan's 2.5
 **R4, regulator phase margin** (`signoff sim` of `loop` at ss_cold): 63.3 degrees at code 0 and 67.1 degrees at code 15, with the whole filter as the load. The stack's current servo has 76.0 and 80.4 degrees. At code 15 vreg is 1.0165 V, 123.5 mV below vdd, and the pass device is 6.5 mV above its saturation voltage. The crossover is near 1.2 MHz, not at half the lowest output pole as the plan asked. An amplifier within the 60 uA budget cannot reach the 45 MHz that would take, and the margin holds without it.
 
 **R5, banks at ss_cold** (`signoff sim` of `tune` at ss_cold, 5 MHz range): code 6, cutoff -1.43 %, passband error 0.30 dB. The largest switch on-resistance is 32.7 ohm (bq1's first bank, 20 um), and the largest Ron C is 0.62 ns against 0.8 ns. At ff_hot the switches are slightly weaker (33.3 ohm, 0.63 ns), because the mobility falls with temperature.
+
+## Supply, offset, blockers and input common mode
+
+The review asked for the figures that an integrator looks for and the specification leaves out. Four benches give them at the best code of the 10 MHz range: `psrr`, `iip3`, `input_cm`, and `cm_seeds`, which now also prints the differential output offset from the operating point it already takes. Their figures are in the datasheet, section "Integration figures". They are of the circuit of commit 23d1380 (cells and layout unchanged up to commit a8d4b68), and another change for rejection is under way, so they will move.
+
+**Supply.** The regulator's loop crosses over near 0.45 MHz, and above that the pass device hands a vdd ripple on to vreg. Every cell's trip point follows vreg, so the output common mode follows vdd at -8.1 to -8.8 dB at 1 MHz and -11.1 to -12.2 dB at 10 MHz over the five corners. The differential output sees the supply only through mismatch. Without mismatch the PSRR is near 107 dB, and the worst of 30 samples is 43.0 dB at 1 MHz and 37.5 dB at 10 MHz (ff_cold, `signoff sim` of `psrr` with 30 samples at tt and ff_cold, at commit a8d4b68). We chose the stretch limits as an integrator would: 40 dB of PSRR puts a 10 mV ripple at 100 uV at the input, about the filter's own noise, and 20 dB on the common mode keeps the ripple 16 dB under that after a next stage with 36 dB of CMRR. The common-mode rows are missed at every corner, and at 10 MHz four of the 60 samples miss 40 dB. Both need a regulator that rejects above its crossover.
+
+**Blockers.** The fixture's source takes one waveform, so the bench puts each blocker in as a current source across Rsp and Rsn, the Norton form of an EMF in series with them. At the output the 1 MHz product is small beside the 20 MHz blocker (0.39 mV against 6.2 mV at tt), and the time step decides how well it is read. In copies of the bench's transient deck at tt, a 1 ns step limit read the product 0.66 dB high against a 0.25 ns run and 0.5 ns came within 0.04 dB, and a window from 1 to 2 us gave the same product within 0.01 dB as one from 2 to 3 us. The bench therefore runs 2 us at 0.5 ns. It also fails when a blocker reaches the output more than 2 dB away from what the small-signal response predicts (both were within 0.4 dB at ff_cold), which catches a blocker of the wrong size or one put in as common mode.
+
+**Input common mode.** bq1's DC gain is set by its input cell's Gm against the cells that close its loop, and only the input cell is biased by the input common mode. In a sweep of the source's common mode from vcm - 100 mV to vcm + 100 mV the DC gain has a shallow minimum near vcm - 40 mV (-0.35 dB at tt, -0.51 dB at ff_cold) and rises on both sides, steeply above vcm (+2.0 and +3.15 dB at vcm + 100 mV), while the cutoff moves by under 0.1 %. The gain stays within 1 dB from vcm - 100 mV to vcm + 61 mV at tt and vcm + 46 mV at ff_cold (`input_cm.py sweep` in a local configuration, at commit 4436d59). The own rows at vcm plus and minus 25 mV keep half of that upper margin in hand at the worst corner.
+
+**Reference.** With iref 20 % low or high the best code moves by one at ss_hot and ff_cold in both ranges, the code margin stays at 2 or more, and the cutoff stays within -2.26 to +2.62 % (`signoff sim` of `tune --at iref=8e-6,1e-5,1.2e-5` at ss_hot and ff_cold, at commit 4436d59). No CI row holds this.
