@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""cmrr: differential over common-mode-to-differential gain at the input pins, best code, 10 MHz range."""
+"""cmrr: common-mode and supply rejection at the best code, 10 MHz range."""
 import numpy
 
-from nicaf_bench import Search, corner_from_env, main_guard
+from nicaf_bench import BenchError, Search, corner_from_env, main_guard
 import measure
 
 POINTS_HZ = (1e6, 10e6)
@@ -22,6 +22,19 @@ def gains_db(session, diff, cm, name):
     return gain, pin
 
 
+def supply_gains_db(session):
+    """Gain from vdd to the differential and to the common-mode output at each point."""
+    session.alter("vsp", acmag=0)
+    session.alter("vsn", acmag=0)
+    session.alter("vcm", acmag=0)
+    session.alter("vdd", acmag=1)
+    data = session.ac("psrr_supply", f"dec 1 {POINTS_HZ[0]:g} {POINTS_HZ[1]:g}",
+                      {"diff": "abs(v(outp) - v(outn))", "cm": "abs(v(outp) + v(outn))/2"})
+    if not numpy.allclose(data["frequency"], POINTS_HZ, rtol=1e-9):
+        raise BenchError(f"the supply sweep gave {list(data['frequency'])}, not {list(POINTS_HZ)}")
+    return 20 * numpy.log10(data["diff"]), 20 * numpy.log10(data["cm"])
+
+
 def cmrr():
     corner = corner_from_env(band_mhz=10)
     search = Search(corner)
@@ -34,6 +47,16 @@ def cmrr():
     measure.print_figure("cmrr_10mhz_db", differential[1] - common[1])
     measure.print_figure("pin_cm_1mhz_db", pin_cm[0])
     measure.print_figure("pin_cm_10mhz_db", pin_cm[1])
+
+    # Supply rejection in the same session, against the search's own response at the best
+    # code, which is the gain from the source's EMF.
+    freq, mag, _ = search.response(code)
+    signal = [measure.gain_at_db(freq, mag, f) for f in POINTS_HZ]
+    supply_diff, supply_cm = supply_gains_db(search.session)
+    measure.print_figure("psrr_db", signal[0] - supply_diff[0])
+    measure.print_figure("psrr_10mhz_db", signal[1] - supply_diff[1])
+    measure.print_figure("psrr_cm_db", -supply_cm[0])
+    measure.print_figure("psrr_cm_10mhz_db", -supply_cm[1])
 
 
 if __name__ == "__main__":
