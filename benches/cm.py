@@ -65,7 +65,7 @@ def recovery(corner, code, target, level, name):
     stimulus = Stimulus(code, corner.band, diff_ac=0.0)
 
     held = " ".join(f"v({node})={level:g}" for node in nodes)
-    control = [f"tran 10n {RECOVERY_STOP:g} 0 20n"]
+    control = ["save " + " ".join(nodes), f"tran 10n {RECOVERY_STOP:g} 0 20n"]
     control += [f"let s{index} = v({node})" for index, node in enumerate(nodes)]
     control.append(f"wrdata {name}.txt " + " ".join(f"s{index}" for index in range(len(nodes))))
     run_deck(corner, name, fixture(corner, stimulus) + [f".ic {held}"], control)

@@ -21,6 +21,7 @@ def hd3():
                         wave_p=f"sin(0 {AMPLITUDE / 2:g} {tone:g})",
                         wave_n=f"sin(0 {-AMPLITUDE / 2:g} {tone:g})")
     control = [
+        "save outp outn",
         f"tran {step:g} {stop:g} 0 {step:g}",
         "let out = v(outp) - v(outn)",
         "wrdata hd3_tran.txt out",

@@ -15,6 +15,7 @@ def idd():
     stimulus = Stimulus(code, corner.band, diff_ac=0.0)
     supply_ramp(corner, stimulus)
     control = [
+        "save i(vdd)",
         f"tran 10n {STOP:g} 0 10n",
         "let idd = -i(vdd)",
         "wrdata idd_tran.txt idd",

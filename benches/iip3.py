@@ -35,6 +35,7 @@ def iip3():
     stop = SETTLE + MEASURE_PERIODS / BASE_HZ
     stimulus = Stimulus(code, corner.band, diff_ac=0.0)
     control = [
+        "save outp outn",
         f"tran {STEP:g} {stop:g} 0 {STEP:g}",
         "let out = v(outp) - v(outn)",
         "wrdata iip3_tran.txt out",

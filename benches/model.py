@@ -81,7 +81,8 @@ def two_tone_run(corner, code, name, osdi=()):
     if len(edited) != len(lines) + 2:
         raise BenchError("the fixture has no source resistors to put the second tone behind")
 
-    control = [f"tran {step:g} {stop:g} 0 {step:g}", "let out = v(outp) - v(outn)", f"wrdata {name}.txt out"]
+    control = ["save outp outn", f"tran {step:g} {stop:g} 0 {step:g}", "let out = v(outp) - v(outn)",
+               f"wrdata {name}.txt out"]
     run_deck(corner, name, edited, control, osdi=osdi)
     data = measure.read_wrdata(corner.workdir / f"{name}.txt", ["time", "out"])
     freq, spectrum = measure.two_tone_spectrum(data["time"], data["out"], f1, f2, RECORD_PERIODS)

@@ -20,7 +20,7 @@ def startup():
     target = search.session.operating_point({name: f"v({node})" for name, node in zip(names, NODES)})
 
     stimulus = supply_ramp(corner, Stimulus(code, corner.band, diff_ac=0.0))
-    control = ["tran 10n {:g} 0 20n".format(STOP)]
+    control = ["save " + " ".join(NODES), "tran 10n {:g} 0 20n".format(STOP)]
     control += [f"let {name} = v({node})" for name, node in zip(names, NODES)]
     control += ["wrdata startup_tran.txt " + " ".join(names)]
     run_deck(corner, "startup_tran", fixture(corner, stimulus), control)

@@ -50,7 +50,7 @@ def switch():
         levels = [(time, band if pin == 4 else code_bits(code)[pin]) for time, code, band in states]
         stimulus.pins[name] = pin_wave(levels, wide.vdd, ramp=RAMP)
 
-    control = [f"tran 5n {stop:g} 0 10n", "let out = v(outp) - v(outn)", "wrdata switch_tran.txt out"]
+    control = ["save outp outn", f"tran 5n {stop:g} 0 10n", "let out = v(outp) - v(outn)", "wrdata switch_tran.txt out"]
     run_deck(wide, "switch_tran", fixture(wide, stimulus), control)
     data = measure.read_wrdata(wide.workdir / "switch_tran.txt", ["time", "out"])
 

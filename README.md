@@ -54,11 +54,13 @@ The tests of the measurement code:
 | `make logic` | runs the decoder's Icarus bench and the power-up test of its gate netlist |
 | `make flow` | places and routes the decoder with the kit's OpenROAD flow and prints its slack |
 | `make layout` | draws bq1 into build/gds and runs our own rule check on it |
+| `make merged` | bq1's extraction with the fingers of each schematic device merged, which every sign-off bench simulates |
 | `make wiring` | prints bq1's extracted node capacitance |
 | `make signoff` | the whole sign-off of the filter |
 | `make model-records` | the model's records (cutoff at every code, two-tone IM3) at every corner, into doc/records |
 | `make datasheet LABEL="..."` | the datasheet's plots and tables from the last sign-off run, named by LABEL |
 | `make gmid` | the gm/ID tables that sized the cells, into build/gmid |
+| `make budget` | the mismatch budget of the common-mode rejection at ff_cold, by device group |
 
 `.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone at commit 23d1380 it took 42 minutes, past CI's 30-minute aim, because the extracted bq1 has every finger as a device of its own (the filter's rows alone took 37 minutes of it).
 
@@ -67,7 +69,7 @@ The tests of the measurement code:
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off |
-| ngspice 45 | every simulation, with the kit's OSDI models and our transconductor model |
+| ngspice 45 | every simulation, with the kit's OSDI models and our transconductor model; the benches run their code searches through its shared library, libngspice |
 | OpenVAF | compiles the transconductor model |
 | Icarus Verilog | the decoder's bench and power-up test |
 | OpenROAD and the kit's flow scripts in $FLOW_HOME | placement and routing of the decoder |
