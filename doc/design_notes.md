@@ -137,6 +137,14 @@ For the conversion the input cell as drawn was cut out of each netlist into a ni
 
 The three draws are independent (a sample's conversion correlates by less than 0.15 between them), so the RMS ratio of merged to per finger, 1.31, has a 95 % bootstrap range of 1.13 to 1.51, and that of merged to schematic, 1.17, a range of 1.01 to 1.35. The whole sign-off has not yet run on the merged netlist.
 
+## Sign-off time
+
+The whole `.ci/run` took 47 minutes on 8 cores at commit 6e0cc23, three quarters of it in mismatch samples, and each sample searched its own code with one ngspice run for every code it tried. Every run read the kit's models again (about 2 s) and took two operating points, one before its AC sweep and one inside it. Two changes bring it back.
+
+The first is the merged extraction above. The second is the code search inside one ngspice session. benches/session.py drives ngspice through its shared library (libngspice): the filter's deck is read once, and the search then sets the code pins with `alter` and runs each analysis in turn. The kit draws a sample's mismatch when the deck is read, so every analysis of a run sees the same sample, and the bench goes on in the same session at the code it found (the common-mode, differential and supply sweeps of `cmrr`, the noise analysis, every operating point that a settling figure is judged against). A bisection step needs only the gain at the nominal cutoff against the gain at 10 kHz, so it runs a three-point sweep, and only the two codes left at the end get the whole sweep that the cutoff is read from. Transients that need other sources (tones, ramps, held nodes) are still decks of their own, and they save only the nodes their figures use. The figures did not move: `tune` at tt gave the same best codes and cutoffs to the last printed digit, and `cmrr` at ff_cold gave 45.2952 and 46.0614 dB on two samples before and after (bq1 per finger, at commit 02d8e37 against 6e0cc23).
+
+Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
+
 ## Model, decoder and flow
 
 The transconductor model (model/nicaf_gm.va) is fitted at every code from the unit, input and half cells on their schematics with the real regulator and decoder (benches/nicaf_model.py). Problems met on the way:
