@@ -19,8 +19,11 @@ TOLERANCE = 2e-3
 
 
 def offsets(session):
+    """Common mode of every node pair against vcm, and the output's differential offset."""
     quantities = {name: f"(v({plus}) + v({minus}))/2 - v(vcm)" for name, (plus, minus) in PAIRS.items()}
-    return session.operating_point(quantities)
+    levels = session.operating_point(quantities | {"out_diff": "v(outp) - v(outn)"})
+    output = levels.pop("out_diff")
+    return levels, output
 
 
 def injections():
@@ -62,7 +65,7 @@ def recovery(corner, code, target, level, name):
     stimulus = Stimulus(code, corner.band, diff_ac=0.0)
 
     held = " ".join(f"v({node})={level:g}" for node in nodes)
-    control = [f"tran 10n {RECOVERY_STOP:g} 0 20n"]
+    control = ["save " + " ".join(nodes), f"tran 10n {RECOVERY_STOP:g} 0 20n"]
     control += [f"let s{index} = v({node})" for index, node in enumerate(nodes)]
     control.append(f"wrdata {name}.txt " + " ".join(f"s{index}" for index in range(len(nodes))))
     run_deck(corner, name, fixture(corner, stimulus) + [f".ic {held}"], control)
@@ -79,10 +82,11 @@ def cm(offsets_only=False):
     session = search.session
     session.set_pins(code, corner.band)
     measure.print_figure("code", code)
-    levels = offsets(session)
+    levels, output = offsets(session)
     for name, value in levels.items():
         measure.print_figure(f"{name}_offset_mv", 1e3 * value)
     measure.print_figure("offset_mv", measure.worst([abs(value) for value in levels.values()], "max") * 1e3)
+    measure.print_figure("out_diff_offset_mv", 1e3 * output)
     if offsets_only:
         return
     for biquad in BIQUADS:

@@ -27,24 +27,27 @@ END = "<!-- end of {} -->"
 
 # Where each bench's figure comes from, for the table's last column.
 SOURCES = {
-    "tune": "transistors, bq1 extracted, rest schematic",
-    "cmrr": "transistors, bq1 extracted, rest schematic, mismatch",
-    "hd3": "transistors, bq1 extracted, rest schematic",
-    "noise": "transistors, bq1 extracted, rest schematic, .noise estimate",
-    "idd": "transistors, bq1 extracted, rest schematic",
-    "switch": "transistors, bq1 extracted, rest schematic",
-    "startup": "transistors, bq1 extracted, rest schematic",
+    "tune": "transistors, bq1 extracted and merged, rest schematic",
+    "cmrr": "transistors, bq1 extracted and merged, rest schematic, mismatch",
+    "hd3": "transistors, bq1 extracted and merged, rest schematic",
+    "noise": "transistors, bq1 extracted and merged, rest schematic, .noise estimate",
+    "idd": "transistors, bq1 extracted and merged, rest schematic",
+    "switch": "transistors, bq1 extracted and merged, rest schematic",
+    "startup": "transistors, bq1 extracted and merged, rest schematic",
     "buffer": "schematic (follower, regulator and decoder)",
-    "loop": "transistors, bq1 extracted, rest schematic",
+    "loop": "transistors, bq1 extracted and merged, rest schematic",
     "model": "Verilog-A model against the transistor filter",
     "model_fit": "schematic cells with the regulator, fitted to the model",
+    "model_im3": "Verilog-A model against the transistor filter, two tones",
     "logic": "RTL and the kit's gate netlist in Icarus",
     "flow": "decoder routed by the OpenROAD flow",
-    "cm": "transistors, bq1 extracted, rest schematic",
+    "cm": "transistors, bq1 extracted and merged, rest schematic",
     "gm": "schematic (unit cell)",
     "gm_in": "schematic (input cell), copy-node load from its layout",
     "nicaf_bq1": "drawn layout of bq1",
-    "cm_seeds": "transistors, bq1 extracted, rest schematic, mismatch",
+    "cm_seeds": "transistors, bq1 extracted and merged, rest schematic, mismatch",
+    "iip3": "transistors, bq1 extracted and merged, rest schematic",
+    "input_cm": "transistors, bq1 extracted and merged, rest schematic",
 }
 
 

@@ -196,6 +196,14 @@ For the conversion the input cell as drawn was cut out of each netlist into a ni
 
 The three draws are independent (a sample's conversion correlates by less than 0.15 between them), so the RMS ratio of merged to per finger, 1.31, has a 95 % bootstrap range of 1.13 to 1.51, and that of merged to schematic, 1.17, a range of 1.01 to 1.35. The whole sign-off has not yet run on the merged netlist.
 
+## Sign-off time
+
+The whole `.ci/run` took 47 minutes on 8 cores at commit 6e0cc23, three quarters of it in mismatch samples, and each sample searched its own code with one ngspice run for every code it tried. Every run read the kit's models again (about 2 s) and took two operating points, one before its AC sweep and one inside it. Two changes bring it back.
+
+The first is the merged extraction above. The second is the code search inside one ngspice session. benches/session.py drives ngspice through its shared library (libngspice): the filter's deck is read once, and the search then sets the code pins with `alter` and runs each analysis in turn. The kit draws a sample's mismatch when the deck is read, so every analysis of a run sees the same sample, and the bench goes on in the same session at the code it found (the common-mode, differential and supply sweeps of `cmrr`, the noise analysis, every operating point that a settling figure is judged against). A bisection step needs only the gain at the nominal cutoff against the gain at 10 kHz, so it runs a three-point sweep, and only the two codes left at the end get the whole sweep that the cutoff is read from. Transients that need other sources (tones, ramps, held nodes) are still decks of their own, and they save only the nodes their figures use. The figures did not move: `tune` at tt gave the same best codes and cutoffs to the last printed digit, and `cmrr` at ff_cold gave 45.2952 and 46.0614 dB on two samples before and after (bq1 per finger, at commit 02d8e37 against 6e0cc23).
+
+Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
+
 ## Model, decoder and flow
 
 The transconductor model (model/nicaf_gm.va) is fitted at every code from the unit, input and half cells on their schematics with the real regulator and decoder (benches/nicaf_model.py). Problems met on the way:
@@ -207,6 +215,19 @@ The transconductor model (model/nicaf_gm.va) is fitted at every code from the un
 - **Decoder core set by the power grid.** The decoder's 43 cells take 401 um2, but the platform's power grid for ihp-sg13g2 refused a core smaller than about 54 um each way (PDN-0185), which its TopMetal straps need, so flow/config.mk sets a core of 56.16 by 60.48 um. The flow then meets its virtual 20 ns clock with 11.15 ns of setup slack and 0.18 ns of hold slack at the worse of the slow and fast corners, with no routing or antenna violation (`flow/run.sh` at commit 8190fe8).
 - **A tap error read as a missing unit.** `signoff sim` of `startup` at tt alone left the `startup_tap` row unjudged, because F sat only 0.016 mV from its tap and the command took so small a figure in mV for one printed without its prefix. The bench prints the figure in mV, so it is now listed in the bench's `as_printed`, and the row's 2 mV limit is unchanged.
 - **The kit's cell models in Icarus.** The kit's sg13g2_stdcell.v makes Icarus print "sorry: ifnone with an unconditional delay" and an implicit net in one cell. rtl/Makefile lets messages that point into the kit's cell models through and stops on any other compile message.
+
+## The model's two-tone record
+
+The first model took each cell's third-order term from a DC sweep of its input with the outputs held at the trip point. Run on the transistor filter at the same code, the model's own two-tone test (tones at 0.32 and 0.34 of the cutoff, 100 mVpp differential each, 10 MHz range) gave -52.3 dBc at tt where the model's record said -55.3 dBc (`signoff sim` of the `model_im3` bench at tt, at commit 02d8e37 with bq1 per finger). The model was 3 dB too kind.
+
+Two things on the filter's nodes were missing from the fit:
+
+- **The rail.** Every cell draws a supply current with an even-order part, and vreg has only the regulator's 20 pF and the cells' own load above the loop's 0.45 MHz crossover, so vreg ripples at twice the signal and at the tones' spacing. The ripple moves every cell's gm and trip point, which mixes back into the band. A 10 uF capacitor on vreg in a copy of the transistor deck took the IM3 from -52.3 to -57.5 dBc at tt, and from -46.9 to -52.0 dBc at ff_cold.
+- **The output swing.** An inverter's current depends on its own output as well as its input (terms in x^2 v and x v^2), and in the filter each cell's output swings as much as its input.
+
+The fit deck (benches/nicaf_model.py) now sweeps the cell's differential input and output together (input to 0.1 V in 10 mV steps, output to 0.1 V in 50 mV steps, both differential) and least-squares the odd surface of the differential current, the even surface of the common-mode current and that of the supply current. The model (model/nicaf_gm.va) carries those terms for each inverter, and its gm and trip point follow the rail with slopes taken from the fits at the neighbouring codes, since a code moves nothing but the rail. In a throwaway deck that swept the unit cell and its model the same way (tt, code 8, with the first cut of this fit, over 0.2 V of input), the model reproduced the cell's input cube within 2.1 %, the two mixed terms within 1.1 % and the small output cube within 6 %. With all of it the model's IM3 lies 0.60 dB below the transistors' at tt, 1.71 dB below at ff_cold and 1.36 dB above at ss_hot (`model_im3` at the three corners, working tree just before commit 2b16fd6, bq1 per finger). The output terms alone moved the model the wrong way, to 6.4 dB below the transistors at tt, which is how we found that the rail mattered more.
+
+About 1 dB of what remains at ff_cold is in the static curves and the rest in the rail path. With vreg held by 10 uF, the model reads -53.1 dBc against the transistors' -52.0 dBc at ff_cold, and putting the model in place of bq2's unit cells or of the follower's half cells alone accounts for 0.25 and 0.42 dB of that. The own row `model_intermod` holds the difference within 2 dB at tt and ff_cold, so the record's IM3 carries that accuracy. The model's cutoff still agrees with the transistors' within -1.40 to -0.40 % (`model` at tt, ff_cold and ss_hot, both ranges, same working tree).
 
 ## Runs at the crossings
 
@@ -322,3 +343,15 @@ The steps meet the 7 % budget. The span is 1.85 to 2.01, short of the plan's 2.5
 **R4, regulator phase margin** (`signoff sim` of `loop` at ss_cold): 63.3 degrees at code 0 and 67.1 degrees at code 15, with the whole filter as the load. The stack's current servo has 76.0 and 80.4 degrees. At code 15 vreg is 1.0165 V, 123.5 mV below vdd, and the pass device is 6.5 mV above its saturation voltage. The crossover is near 1.2 MHz, not at half the lowest output pole as the plan asked. An amplifier within the 60 uA budget cannot reach the 45 MHz that would take, and the margin holds without it.
 
 **R5, banks at ss_cold** (`signoff sim` of `tune` at ss_cold, 5 MHz range): code 6, cutoff -1.43 %, passband error 0.30 dB. The largest switch on-resistance is 32.7 ohm (bq1's first bank, 20 um), and the largest Ron C is 0.62 ns against 0.8 ns. At ff_hot the switches are slightly weaker (33.3 ohm, 0.63 ns), because the mobility falls with temperature.
+
+## Supply, offset, blockers and input common mode
+
+The review asked for the figures that an integrator looks for and the specification leaves out. Four benches give them at the best code of the 10 MHz range: `psrr`, `iip3`, `input_cm`, and `cm_seeds`, which now also prints the differential output offset from the operating point it already takes. Their figures are in the datasheet, section "Integration figures". They are of the circuit of commit 23d1380 (cells and layout unchanged up to commit a8d4b68), and another change for rejection is under way, so they will move.
+
+**Supply.** The regulator's loop crosses over near 0.45 MHz, and above that the pass device hands a vdd ripple on to vreg. Every cell's trip point follows vreg, so the output common mode follows vdd at -8.1 to -8.8 dB at 1 MHz and -11.1 to -12.2 dB at 10 MHz over the five corners. The differential output sees the supply only through mismatch. Without mismatch the PSRR is near 107 dB, and the worst of 30 samples is 43.0 dB at 1 MHz and 37.5 dB at 10 MHz (ff_cold, `signoff sim` of `psrr` with 30 samples at tt and ff_cold, at commit a8d4b68). We chose the stretch limits as an integrator would: 40 dB of PSRR puts a 10 mV ripple at 100 uV at the input, about the filter's own noise, and 20 dB on the common mode keeps the ripple 16 dB under that after a next stage with 36 dB of CMRR. The common-mode rows are missed at every corner, and at 10 MHz four of the 60 samples miss 40 dB. Both need a regulator that rejects above its crossover.
+
+**Blockers.** The fixture's source takes one waveform, so the bench puts each blocker in as a current source across Rsp and Rsn, the Norton form of an EMF in series with them. At the output the 1 MHz product is small beside the 20 MHz blocker (0.39 mV against 6.2 mV at tt), and the time step decides how well it is read. In copies of the bench's transient deck at tt, a 1 ns step limit read the product 0.66 dB high against a 0.25 ns run and 0.5 ns came within 0.04 dB, and a window from 1 to 2 us gave the same product within 0.01 dB as one from 2 to 3 us. The bench therefore runs 2 us at 0.5 ns. It also fails when a blocker reaches the output more than 2 dB away from what the small-signal response predicts (both were within 0.4 dB at ff_cold), which catches a blocker of the wrong size or one put in as common mode.
+
+**Input common mode.** bq1's DC gain is set by its input cell's Gm against the cells that close its loop, and only the input cell is biased by the input common mode. In a sweep of the source's common mode from vcm - 100 mV to vcm + 100 mV the DC gain has a shallow minimum near vcm - 40 mV (-0.35 dB at tt, -0.51 dB at ff_cold) and rises on both sides, steeply above vcm (+2.0 and +3.15 dB at vcm + 100 mV), while the cutoff moves by under 0.1 %. The gain stays within 1 dB from vcm - 100 mV to vcm + 61 mV at tt and vcm + 46 mV at ff_cold (`input_cm.py sweep` in a local configuration, at commit 4436d59). The own rows at vcm plus and minus 25 mV keep half of that upper margin in hand at the worst corner.
+
+**Reference.** With iref 20 % low or high the best code moves by one at ss_hot and ff_cold in both ranges, the code margin stays at 2 or more, and the cutoff stays within -2.26 to +2.62 % (`signoff sim` of `tune --at iref=8e-6,1e-5,1.2e-5` at ss_hot and ff_cold, at commit 4436d59). No CI row holds this.
