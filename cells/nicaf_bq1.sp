@@ -13,17 +13,17 @@ Xl2 outp outn vreg vss nicaf_cml1
 
 * first integrating capacitor, 2 C1 from each node to vss
 * C1 is grounded rather than floating, at four times the MIM area, so that node 1 also has
-* 11.9 pF per side for the common mode. The input cell's common-mode current rises with
+* 10.5 pF per side for the common mode. The input cell's common-mode current rises with
 * frequency past its copy pole, and without this capacitance the common-mode swing on node 1
 * reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
-XC1p1 n1p vss cap_cmim w=43.15u l=43.15u     ; 2.80 pF, with XCffp 14.2 pF per side: C1 = 7.1 pF at Gm 0.91 mS
-XC1p2 n1p vss cap_cmim w=43.15u l=43.15u
-XC1p3 n1p vss cap_cmim w=43.15u l=43.15u
-XC1p4 n1p vss cap_cmim w=43.15u l=43.15u
-XC1n1 n1n vss cap_cmim w=43.15u l=43.15u
-XC1n2 n1n vss cap_cmim w=43.15u l=43.15u
-XC1n3 n1n vss cap_cmim w=43.15u l=43.15u
-XC1n4 n1n vss cap_cmim w=43.15u l=43.15u
+XC1p1 n1p vss cap_cmim w=41.83u l=41.83u     ; 2.63 pF, with XCffp 13.5 pF per side: C1 = 6.8 pF at Gm 0.91 mS
+XC1p2 n1p vss cap_cmim w=41.83u l=41.83u
+XC1p3 n1p vss cap_cmim w=41.83u l=41.83u
+XC1p4 n1p vss cap_cmim w=41.83u l=41.83u
+XC1n1 n1n vss cap_cmim w=41.83u l=41.83u
+XC1n2 n1n vss cap_cmim w=41.83u l=41.83u
+XC1n3 n1n vss cap_cmim w=41.83u l=41.83u
+XC1n4 n1n vss cap_cmim w=41.83u l=41.83u
 
 * copy pole feedforward
 * The input cell's copy stage lags, so a common-mode input leaves a current of about
@@ -34,17 +34,19 @@ XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
 * second integrating capacitor, two antiparallel halves of four units
 * Four units make each half because one 13.4 pF MIM would pass the kit's largest single
-* capacitor (8 pF). C1/C2 is 0.252, below the 0.293 that gives Q 0.541 in an ideal loop,
+* capacitor (8 pF). C1/C2 is 0.255, below the 0.293 that gives Q 0.541 in an ideal loop,
 * because the input cell's phase lag at the pole and the drawn block's node-1 parasitics
-* raise the Q read from the response by 6 to 10 %.
-XC2a1 outp outn cap_cmim w=48.45u l=48.45u   ; C2 = 28.2 pF in eight units
-XC2a2 outp outn cap_cmim w=48.45u l=48.45u
-XC2a3 outp outn cap_cmim w=48.45u l=48.45u
-XC2a4 outp outn cap_cmim w=48.45u l=48.45u
-XC2b1 outn outp cap_cmim w=48.45u l=48.45u   ; second half, top plate on outn
-XC2b2 outn outp cap_cmim w=48.45u l=48.45u
-XC2b3 outn outp cap_cmim w=48.45u l=48.45u
-XC2b4 outn outp cap_cmim w=48.45u l=48.45u
+* raise the Q read from the response by 6 to 10 %. C1 and C2 are both 6 % under their
+* ideal values, since the input cell's drains and overlaps on node 1 and the wiring add
+* capacitance that puts the cutoff 3 % low at code 8, tt, in the 10 MHz range.
+XC2a1 outp outn cap_cmim w=46.97u l=46.97u   ; C2 = 26.5 pF in eight units
+XC2a2 outp outn cap_cmim w=46.97u l=46.97u
+XC2a3 outp outn cap_cmim w=46.97u l=46.97u
+XC2a4 outp outn cap_cmim w=46.97u l=46.97u
+XC2b1 outn outp cap_cmim w=46.97u l=46.97u   ; second half, top plate on outn
+XC2b2 outn outp cap_cmim w=46.97u l=46.97u
+XC2b3 outn outp cap_cmim w=46.97u l=46.97u
+XC2b4 outn outp cap_cmim w=46.97u l=46.97u
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=51.1u l=51.1u       ; four halves make 2 C1 per side

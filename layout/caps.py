@@ -14,9 +14,9 @@ from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5
 ROOT = Path(__file__).resolve().parent.parent
 
 DEVICES = {
-    "caps_c1": ("cmim", {"w": "43.15u", "l": "43.15u"}),
+    "caps_c1": ("cmim", {"w": "41.83u", "l": "41.83u"}),
     "caps_cff": ("cmim", {"w": "44.67u", "l": "44.67u"}),
-    "caps_c2": ("cmim", {"w": "48.45u", "l": "48.45u"}),
+    "caps_c2": ("cmim", {"w": "46.97u", "l": "46.97u"}),
     "caps_b2": ("cmim", {"w": "47.2u", "l": "47.2u"}),
     "caps_b1": ("cmim", {"w": "51.1u", "l": "51.1u"}),
     "caps_s1": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
@@ -48,8 +48,8 @@ VSS_BUS = (1.0, 3.0, WIDTH - 1.0, 6.0)
 BAND_BUS = (20.0, 9.0, WIDTH - 20.0, 10.0)
 
 # unit sides (MIM) and their TopMetal1 inset, as the PCell draws them
-SIDE = {"caps_c1": 43.15, "caps_cff": 44.67, "caps_c2": 48.45, "caps_b1": 51.1, "caps_b2": 47.2}
-PLATE_INSET = {"caps_c1": 0.155, "caps_cff": 0.285, "caps_c2": 0.285, "caps_b1": 0.35, "caps_b2": 0.29}
+SIDE = {"caps_c1": 41.83, "caps_cff": 44.67, "caps_c2": 46.97, "caps_b1": 51.1, "caps_b2": 47.2}
+PLATE_INSET = {"caps_c1": 0.125, "caps_cff": 0.285, "caps_c2": 0.175, "caps_b1": 0.35, "caps_b2": 0.29}
 MIM_ENCLOSURE = 0.6
 
 GRID = 0.005
