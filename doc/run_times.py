@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Core-minutes of each bench in a sign-off run folder, for the design notes' table.
+
+Every run of a bench has a folder of its own under spec/BENCH/ (corner, range, sample in its
+name) and runs one ngspice thread at a time, so its time from the command file that starts it
+to its last written file is the core time it held. The table sums those times per bench. It is
+read from file times, so it is as good as the run folder is untouched since the run.
+"""
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+NAME = re.compile(r"^(?P<corner>.+?)(?:_band_mhz_(?P<band>\d+))?(?:_sample_(?P<sample>\d+))?$")
+
+
+def run_seconds(folder):
+    start = folder / "command.log.cmd"
+    if not start.exists():
+        raise SystemExit(f"{folder}: no command.log.cmd, so its start is unknown")
+    files = [p for p in folder.rglob("*") if p.is_file()]
+    return max(p.stat().st_mtime for p in files) - start.stat().st_mtime
+
+
+def bench_rows(spec):
+    rows = []
+    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+        corners, bands, samples, seconds, longest = set(), set(), set(), 0.0, 0.0
+        runs = [p for p in bench.iterdir() if p.is_dir()]
+        if not runs:
+            raise SystemExit(f"{bench}: no run folder")
+        for run in runs:
+            match = NAME.match(run.name)
+            if not match:
+                raise SystemExit(f"{run}: run folder name not understood")
+            corners.add(match["corner"])
+            if match["band"]:
+                bands.add(match["band"])
+            if match["sample"]:
+                samples.add(match["sample"])
+            t = run_seconds(run)
+            seconds += t
+            longest = max(longest, t)
+        rows.append((bench.name, len(corners), len(bands), len(samples), len(runs), seconds, longest))
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", help="sign-off run folders, such as build/signoff/nicaf")
+    args = parser.parse_args()
+    rows = []
+    for folder in args.folders:
+        spec = Path(folder) / "spec"
+        if not spec.is_dir():
+            raise SystemExit(f"{spec}: no such folder")
+        rows += [(Path(folder).name,) + row for row in bench_rows(spec)]
+    rows.sort(key=lambda r: -r[6])
+    print("| Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |")
+    print("|---|---|---|---|---|---|---|---|")
+    total = 0.0
+    for config, bench, corners, bands, samples, runs, seconds, longest in rows:
+        total += seconds
+        print(f"| {config} | {bench} | {corners} | {bands or '-'} | {samples or '-'} | {runs} | "
+              f"{seconds / 60:.1f} | {longest / 60:.1f} |")
+    print(f"| all | | | | | {sum(r[5] for r in rows)} | {total / 60:.1f} | |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -83,39 +83,63 @@ The budget of the input cell as it was (cells of commit 6e0cc23, schematic, code
 
 The sum agrees with the Monte Carlo rms within 3 %, well inside the spread of 30 samples (`signoff sim signoff/nicaf.toml cmrr --corner ff_cold --schematic`, same cells, worst 39.9 dB at both frequencies). The input cell is 99 % of the variance, and its four functions weigh the same, because the common mode cancels only as well as the main inverter matches the cross inverter times the copy gain. Threshold steps make almost all of it. The mobility factor, length and width together are below a tenth. The Cff feedforward of the previous section already holds the 10 MHz figure to the 1 MHz one, and the node-1 cells (Xq, X2) add only 4 % at 10 MHz. The split of area between NMOS and PMOS is within a percent of the best one for a given area, so only more area helps, and the area that sits on the copy node is held by the copy-pole row (50 MHz, 54.7 MHz at ff_cold before the change).
 
-The change spends area where the copy pole does not see it and current where it does:
+The change spends area where the copy pole does not see it and current where it does. It came in two steps, commit d0ca26d (copy stage at 1.5 G) and commit 83ce8ae, whose cell is the one in the sign-off. Each entry is the number of 0.5 um segments in series times the width of each:
 
-| Function | NMOS | PMOS | Before (NMOS / PMOS) |
+| Function | NMOS | PMOS | At commit 6e0cc23 (NMOS / PMOS) |
 |---|---|---|---|
-| main | 7 x 73.92 um | 3 x 91.5 um | 5 x 52.8 / 2 x 61 um |
-| copy | 7 x 110.88 um, 1.5 G | 3 x 137.2 um, 1.5 G | 5 x 52.8 / 2 x 61 um |
-| diode | 5 x 77.4 um, 1.5 G | 2 x 89.4 um, 1.5 G | 5 x 52 / 2 x 60.1 um |
-| cross | 6 x 63.36 um | 2 x 61 um | 5 x 52.8 / 2 x 61 um |
+| main | 9 x 95.04 um | 3 x 91.5 um | 5 x 52.8 / 2 x 61 um |
+| copy | 7 x 129.35 um, 1.75 G | 3 x 160 um, 1.75 G | 5 x 52.8 / 2 x 61 um |
+| diode | 5 x 89.91 um, 1.75 G | 2 x 103.8 um, 1.75 G | 5 x 52 / 2 x 60.1 um |
+| cross | 7 x 73.92 um | 2 x 61 um | 5 x 52.8 / 2 x 61 um |
 
-The main inverter loads only the inputs and node 1, and the copy inverter's gate is on the input, so both can grow freely. The copy stage runs at 1.5 times the cell's G, which raises the diode's conductance on the copy node faster than its capacitance and cuts both copy devices' mismatch by 1/1.5. The pole gained that way went into a sixth segment of the cross NMOS. The diode is 2.3 % narrow in W/L, since the longer copy stack alone left the copy error at 1.3 to 1.9 %. The copy pole stays at 56.1 to 66.7 MHz and the copy error at 0.0 to 1.05 % over the five corners, and the cell's Gm moves by under 1 % (`signoff sim` of `gm_in`, schematic, on the working tree just before commit d0ca26d). The cell draws 311 uA at tt instead of 254 uA.
+The main inverter loads only the inputs and node 1, and the copy inverter's gate is on the input, so both can grow freely. The copy stage runs at 1.75 times the cell's G, which raises the diode's conductance on the copy node faster than its capacitance and cuts both copy devices' mismatch, referred to the output, by 1/1.75. The pole gained that way went into a seventh segment of the cross NMOS. The diode is 2.7 % narrow in W/L, since the longer stacks alone left the copy error at 1.3 to 1.9 %.
 
-Attempts on the way, each judged by the input cell's part of the budget at ff_cold (`design/cm_budget.py --within xdut.xbq1.xin`) and the `gm_in` bench, cells on the working tree at commit 6e0cc23:
+The budget of the new cell (`design/cm_budget.py --corner ff_cold --within xdut.xbq1.xin`, schematic, code 4, cells of commit e8d1e7c), beside the old one, in percent of the differential gain:
+
+| Group | 1 MHz | 10 MHz | 1 MHz, cells of 6e0cc23 |
+|---|---|---|---|
+| diode, NMOS / PMOS | 0.149 / 0.104 | 0.149 / 0.103 | 0.194 / 0.127 |
+| cross, NMOS / PMOS | 0.141 / 0.128 | 0.144 / 0.130 | 0.194 / 0.127 |
+| main, NMOS / PMOS | 0.109 / 0.092 | 0.113 / 0.095 | 0.192 / 0.130 |
+| copy, NMOS / PMOS | 0.106 / 0.076 | 0.107 / 0.078 | 0.191 / 0.129 |
+| input cell, quadrature sum | 0.326 | 0.332 | 0.463 |
+
+That is 3.0 dB less at 1 MHz. The diode and the cross inverter now lead, and both sit on the copy node, whose pole (53.9 MHz at ff_cold against the 50 MHz row) holds their area. More copy current would free it, but the supply current at tt is at 2.584 mA of the 2.6 mA that this change was allowed.
+
+Attempts on the way, each judged by the input cell's part of the budget at ff_cold (the same command) and the `gm_in` bench:
 
 | Attempt | Input cell sum at 1 MHz | Why it was left |
 |---|---|---|
-| copy stage at 1.5 G, main at 7 and 3 segments | 0.395 % | only 1.4 dB, and 67.8 MHz of copy pole unused |
-| the same with the cross inverter as large as the main | 0.360 % | copy pole 45.2 MHz at ff_cold, under the 50 MHz row |
-| the change above with the old diode ratio | 0.357 % | copy error 1.93 % at ss_cold |
+| copy stage at 1.5 G, main at 7 and 3 segments (cells on the working tree at commit 6e0cc23) | 0.395 % | only 1.4 dB, and 67.8 MHz of copy pole unused |
+| the same with the cross inverter as large as the main (same) | 0.360 % | copy pole 45.2 MHz at ff_cold, under the 50 MHz row |
+| the cell of commit d0ca26d with the old diode ratio (same) | 0.357 % | copy error 1.93 % at ss_cold |
+| commit d0ca26d: copy at 1.5 G, main 7 and 3 segments, cross NMOS 6 | 0.357 % | CI's 30 samples at ff_cold fell only 2.3 dB in rms (41.2 dB at 1 MHz, 40.3 dB at 10 MHz on the schematic), short of the 3 dB that two more draws of 60 need, and bq1's Q rose past its row (below) |
 
-After the change, on the schematic, on the working tree just before commit d0ca26d:
+Two design failures came with the change.
 
-| Run | Figure |
-|---|---|
-| `cmrr` at ff_cold, CI's 30 samples | 41.2 dB at 1 MHz, 40.3 dB at 10 MHz (sample 29), rms 0.366 and 0.376 % |
-| `idd` at tt | 2.554 mA |
-| `tune` at tt, ff_cold and ss_hot, both ranges | cutoff -1.48 to +2.17 %, attenuation at least 23.3 dB, DC gain -0.30 to +0.05 dB, passband at most 0.26 dB, code margin at least 3 |
-| `cmrr` at ss_cold, CI's 30 samples (commit d0ca26d) | 42.2 dB at 1 MHz, 41.9 dB at 10 MHz (sample 29) |
+- **bq1's Q.** The cell of commit d0ca26d raised bq1's Q to 0.5746 at ff_cold in the 10 MHz range, against 0.568 at most (`signoff run signoff/nicaf_bq1.toml` at commit d0ca26d). On the schematic the same row moved from 0.545 to 0.569 (`signoff sim signoff/nicaf_bq1.toml bq1 --corner ff_cold --at band_mhz=10 --schematic`, cells of 6e0cc23 and d0ca26d), so the cell, not its layout, moved it. We take the cause to be the longer main and copy stacks, whose inner nodes add phase to the input cell's transfer at the pole, which the bench's pole fit reads as Q. This was not isolated further. Fix: C1/C2 from 0.277 to 0.252 at the same product (commits 5208b31 and 83ce8ae).
+- **The cutoff and the supply current.** Keeping the product of C1 and C2 left out the larger cell's own capacitance on node 1 (the drains and overlaps of its main and cross stacks), so at commit 83ce8ae the cutoff at tt came out 2.98 % low at code 8 in the 10 MHz range, the best code there became 9, and the supply current at tt 2.810 mA (`tune` and `idd` at tt, commit 83ce8ae). Fix: both C1 and C2 units 6 % smaller in area (commit e8d1e7c), which puts the cutoff at code 8 at +0.28 % in the 10 MHz range and +2.12 % in the 5 MHz range at tt, and the supply current at 2.584 mA (the same two benches at commit e8d1e7c). bq1's Q is 0.535 to 0.556 over tt, ss_hot and ff_cold in both ranges, and bq1 passes DRC, LVS and its row (`signoff run signoff/nicaf_bq1.toml`, SIGNOFF PASS, on a second work tree with the files of commit e8d1e7c).
 
-The rms fell by 2.3 dB at 1 MHz and 2.0 dB at 10 MHz, as the budget predicted (0.357 % for the input cell alone). That is short of the 3 dB that would hold 39 dB over two more draws of 60 with some confidence, and the 10 MHz figure keeps only 0.3 dB over 40 dB on CI's samples at ff_cold. The other corners and the draws with seeds 11 and 12 were not run for this change.
+The drawn input cell follows the schematic through layout/gm.py. It is 350.3 by 60.6 um, the row is 495.9 um wide, and bq1 is 531.2 by 612.3 um (`make layout` at commit e8d1e7c). The smaller C1 and C2 units take about 2,000 um2 less MIM.
 
-The change raises bq1's Q, so it cannot be signed off as it stands. `signoff run signoff/nicaf_bq1.toml` at commit d0ca26d gives Q from 0.544 (ss_hot, 5 MHz range) to 0.5746 (ff_cold, 10 MHz range), against 0.568 at most, and tt in the 10 MHz range is at 0.567. On the schematic the same row at ff_cold in the 10 MHz range moved from 0.545 to 0.569 (`signoff sim signoff/nicaf_bq1.toml bq1 --corner ff_cold --at band_mhz=10 --schematic`, cells of 6e0cc23 and d0ca26d), so the cell, not its layout, moved it. The node-1 wiring grew by only 50 fF per side. We suspect the longer main and copy stacks, whose inner nodes add phase to the input cell's transfer, which the bench's pole fit reads as Q. Either C1 and C2 are trimmed again as in "Q after extraction" below, or the stacks are shortened, and the rejection figures above must then be run again.
+After the change, at commit e8d1e7c with bq1 merged (`signoff sim signoff/nicaf.toml BENCH --corner C`, with `--samples 60 --seed S` for the two draws):
 
-The drawn input cell follows the schematic through layout/gm.py. It is 301.0 by 57.2 um, the row is 446.6 um wide under the 518.5 um array, and bq1 is 518.5 by 608.9 um, so the MIM area is unchanged. DRC and LVS of bq1 pass (`signoff run signoff/nicaf_bq1.toml --only drc,lvs` on the working tree just before commit d0ca26d).
+| Run | 1 MHz | 10 MHz |
+|---|---|---|
+| `cmrr` at ff_cold, CI's 30 samples | 40.93 dB (sample 6) | 42.00 dB (sample 6) |
+| `cmrr` at ss_cold, CI's 30 samples | 41.52 dB (sample 6) | 41.63 dB (sample 6) |
+| `cmrr` at tt, CI's 30 samples | 42.09 dB (sample 6) | 42.51 dB (sample 6) |
+| `cmrr` at ff_hot, CI's 30 samples | 42.59 dB (sample 6) | 43.29 dB (sample 6) |
+| `cmrr` at ss_hot, CI's 30 samples | 43.06 dB (sample 6) | 43.10 dB (sample 6) |
+| `cmrr` at ff_cold, 60 samples, seed 11 | 39.55 dB | 40.14 dB |
+| `cmrr` at ss_cold, 60 samples, seed 11 | 40.05 dB | 40.35 dB |
+| `cmrr` at ff_cold, 60 samples, seed 12 | 42.71 dB | 41.75 dB |
+| `cmrr` at ss_cold, 60 samples, seed 12 | 44.21 dB | 43.61 dB |
+| `cmrr` at four crossings that CI does not run, CI's 30 samples each (a local configuration that adds ss, 1.14 V, -20 C with bcs passives; ff, 1.14 V, -20 C; sf and fs at 1.20 V, -20 C) | 41.04 dB (ss, 1.14 V, -20 C, bcs, sample 6) | 41.68 dB (fs, -20 C, sample 6) |
+
+The rms of CI's 30 samples at ff_cold is 0.386 % at 1 MHz and 0.374 % at 10 MHz on the merged netlist, where the same samples gave 39.0 and 38.4 dB at worst before the change ("Merged extraction" below). The budget of the schematic cell gives 0.326 %, and the ratio, 1.18, is about what the merged netlist's statistics add to the schematic's (1.17 in that section). Both draws of 60 stay at 39 dB or more, the worst 0.55 dB over it, and CI's own samples keep 0.93 dB over the 40 dB rows. That is less than the spread between draws (about 3 dB), so another draw can miss 40 dB. More rejection needs more current in the copy stage or less capacitance on the copy node, and the supply current leaves no room for the first.
+
+The input cell itself, from `gm_in` at the three corners of its row: conversion sigma 0.166 % at tt, 0.185 % at ss_cold and 0.205 % at ff_cold over 30 samples (row at most 0.5 %), and copy pole 59.2, 61.7 and 53.9 MHz (row at least 50 MHz). At ff_cold the best code is 3 in the 5 MHz range and 4 in the 10 MHz range, with a code margin of 3 (`tune` at ff_cold).
 
 ## Widlar output on the servo node
 
@@ -157,7 +181,7 @@ Problems met on the way:
 - **A block row that used schematic cells.** bq1's own row first came from a bench of the whole filter, and the sign-off refused it in the drawn block's configuration, since the regulator and bq2 have no layout. The `bq1` bench now runs the drawn block alone, loaded by the drawn unit cell as bq2's input cell, and sets vreg by bisection so that the pole sits on the range's nominal.
 - **Q after extraction.** The drawn block's node-1 parasitics (about 0.3 pF per side more than the estimate) raised bq1's Q to 0.5645 at ff_cold in the 10 MHz range, 0.6 % from the own row's 0.568 (`signoff run signoff/nicaf_bq1.toml` on the working tree just before commit 92b1c31, with the old units). C1's units went from 45.95 to 45.05 um and C2's from 47.2 to 47.75 um, which keeps the product C1 C2 and brought Q to 0.532 to 0.550 over tt, ss_hot and ff_cold in both ranges (same command, commit 541c38f). The bank units are unchanged.
 - **Trim margin after extraction.** The extra capacitance also slowed the filter, so ss_hot needed code 13 in the 10 MHz range and the own row `code_margin` stood at its limit of 2 (whole run at commit 541c38f). C1's and C2's units were then made about 2 % smaller in area (44.5 and 47.3 um). Q stays at 0.532 to 0.550 (`signoff run signoff/nicaf_bq1.toml` at commit ff29f3c), and the best codes run from 3 (ff_cold, 5 MHz) to 12 (ss_hot) with the cutoff within -2.12 to +1.77 % (`signoff sim` of `tune` at the five corners, same commit).
-- **Simulation time.** Magic extracts every finger as a device of its own, so bq1 has 934 MOS instances where the schematic had about 130, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range, on the working tree just after commit e6b4a0a: 35 s extracted, 12.7 s with `--schematic`). A whole sign-off run took 36 minutes on 8 cores at commit ff29f3c, against about 12 before, which puts CI past its 30-minute aim.
+- **Simulation time.** Magic extracts every finger as a device of its own, so bq1 had 934 devices, 872 of them MOS fingers (38 dummies), where the schematic had 124 MOS devices, and a path bench takes almost three times as long (`tune` at tt, 10 MHz range, on the working tree just after commit e6b4a0a: 35 s extracted, 12.7 s with `--schematic`). A whole sign-off run took 36 minutes on 8 cores at commit ff29f3c, against about 12 before, which puts CI past its 30-minute aim.
 
 ## Merged extraction
 
