@@ -1,7 +1,7 @@
 Design review
 =============
 
-Four rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise.
+Six rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. The fifth read part two of the plan by hand (the document Design review of the plan, section "Review of the plan beyond the specification"); this table holds its cases that the build has settled so far, V5 and its second minor point, named V-m2 here, and the issues that build the 20 MHz range and the tuning loop add the rest. The sixth (W1 to W6) reviewed the signed-off build of commit 6e0cc23 with runs outside its CI. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise; those of V5, V-m2 and W1 to W6 come from the clean-clone run of ``.ci/run`` at commit f9acb72, with bq1 extracted and merged, and from the runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,43 @@ Four rounds of review worked failing cases through NICAF. The first (R1 to R9) r
      - serious
      - Followers of 3.5 um by 4 um lift both inputs by about 80 mV, which leaves the tail at least 41 mV at code 0 and XMin at least 45 mV at code 15 over five corners and seven crossings.
      - ``loop`` fails when the tail leaves saturation at any code
+   * - V5
+     - The sign-off run took 47 minutes on 8 cores (333 CPU-minutes) at commit 6e0cc23, past the specification's 30-minute aim, and part two adds a third range to the filter's benches and a transistor calibration.
+     - serious
+     - bq1 is simulated from its extraction with the fingers of each schematic device merged, every code search runs inside one ngspice session through its shared library with three-point bisection steps, and transients save only the nodes their figures use. The clean-clone run at commit f9acb72 took 18 minutes 19 seconds on 8 cores, 101 CPU-minutes, which leaves 139 core-minutes of the 240, of which a third range and a calibration bench would take about 88 by our estimate.
+     - README (wall time of each configuration); design notes, section "Sign-off time" (CPU table)
+   * - V-m2
+     - Merging fingers by their terminals would join different schematic devices on the same nets (Xq's diode NMOS and nicaf_cml_in's on node 1), whose finger widths differ, and would hide that the kit draws dW and dL once for each instance.
+     - minor
+     - layout/merge.py merges by position, only the fingers of one schematic device and only of equal width, and refuses anything else. Over 200 samples at tt the input cell's conversion sigma is 0.195 % per finger, 0.265 % merged and 0.216 % on the schematic, so the merged netlist keeps the schematic's statistics and is the more pessimistic. bq1's Q and the cutoff at tt move by under 1.2 % and 0.15 %.
+     - tests/test_merge.py; design notes, section "Merged extraction"
+   * - W1
+     - On a draw of 60 samples that CI does not use, the worst CMRR at ff_cold was 36.8 dB at 1 MHz and 38.0 dB at 10 MHz, under 1 dB over the 36 dB limit, where CI's own samples gave 42.6 and 41.9 dB.
+     - serious
+     - A mismatch budget at ff_cold (design/cm_budget.py) put 99 % of the conversion in the input cell, with its four functions alike. The input cell was rebuilt (copy stage at 1.75 G, main and cross stacks longer, the diode 2.7 % narrow) and bq1's C1 and C2 retrimmed, which cut the input cell's budget from 0.463 % to 0.326 %. CI's samples give 40.9 dB at 1 MHz and 41.6 dB at 10 MHz at worst, and two draws of 60 at ff_cold and ss_cold (seeds 11 and 12) give 39.55 dB at worst. The supply current at tt is 2.584 mA.
+     - own rows ``cmrr_margin`` and ``cmrr_at_cutoff`` (40 dB, every corner), ``input_cell_conversion`` at tt, ss_cold and ff_cold; the draws in the design notes, section "Mismatch budget of the rejection"
+   * - W2
+     - The same case as V5, measured: three quarters of the 333 CPU-minutes were mismatch samples, each searching its own code on a bq1 extracted finger by finger.
+     - serious
+     - As V5.
+     - As V5
+   * - W3
+     - Not in the specification: above the regulator's crossover vdd reaches the output common mode attenuated by only 8 to 12 dB, and the differential output through mismatch.
+     - minor
+     - Measured in the ``cmrr`` bench on its own samples and published as own stretch rows: 40 dB of PSRR and 20 dB to the output common mode. PSRR at 1 MHz is met (43.8 dB at worst). PSRR at 10 MHz at ff_cold and the common-mode rows are missed and stand in signoff/pending until the regulator rejects above its crossover.
+     - own stretch rows ``supply_rejection``, ``supply_rejection_at_cutoff``, ``supply_common_mode``, ``supply_common_mode_at_cutoff``
+   * - W4
+     - The datasheet lacked the output offset, the reference tolerance and the out-of-band IIP3, and the ``gm`` bench was configured but no row used it.
+     - minor
+     - ``cm_seeds`` prints the differential output offset from the operating point that it already takes, the ``iip3`` bench puts blockers at 20 and 39 MHz, iref 20 % low and high was run on ``tune`` at ss_hot and ff_cold, and the ``gm`` bench holds the unit cell's copy pole at ten times a 20 MHz cutoff.
+     - own rows ``output_offset`` and ``out_of_band_iip3`` (reported), ``unit_cell_copy_pole``; the iref runs in the design notes, section "Supply, offset, blockers and input common mode"
+   * - W5
+     - The input cell is biased by the input common mode, and 50 mV above vcm the DC gain rose past its 1 dB row at ff_cold.
+     - minor
+     - The datasheet gives the input common-mode range that keeps the DC gain within 1 dB, and own rows hold the DC gain and the cutoff with the source's common mode 25 mV above and below vcm at every corner.
+     - own rows ``input_cm_low_dc_gain``, ``input_cm_high_dc_gain``, ``input_cm_low_cutoff``, ``input_cm_high_cutoff``
+   * - W6
+     - The model's two-tone IM3 was 2.7 to 4.7 dB better than the transistor filter's at the same code, since its third-order terms were fitted from the cells alone.
+     - minor
+     - The fit sweeps each cell's input and output together and carries the even-order supply current, and the model's gm and trip point follow the rail. The model's IM3 now lies within 1.76 dB of the transistors'.
+     - own row ``model_intermod`` at tt and ff_cold

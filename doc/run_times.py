@@ -2,8 +2,8 @@
 """Core-minutes of each bench in a sign-off run folder, for the design notes' table.
 
 Every run of a bench has a folder of its own under spec/BENCH/ (corner, range, sample in its
-name) and runs one ngspice thread at a time, so its time from the command file that starts it
-to its last written file is the core time it held. The table sums those times per bench. It is
+name) and runs one ngspice thread at a time, so its time from its first written file (the
+netlist that signoff writes before it starts the command) to its last is the core time it held. The table sums those times per bench. It is
 read from file times, so it is as good as the run folder is untouched since the run.
 """
 import argparse
@@ -16,11 +16,10 @@ NAME = re.compile(r"^(?P<corner>.+?)(?:_band_mhz_(?P<band>\d+))?(?:_sample_(?P<s
 
 
 def run_seconds(folder):
-    start = folder / "command.log.cmd"
-    if not start.exists():
-        raise SystemExit(f"{folder}: no command.log.cmd, so its start is unknown")
-    files = [p for p in folder.rglob("*") if p.is_file()]
-    return max(p.stat().st_mtime for p in files) - start.stat().st_mtime
+    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
+    if len(times) < 2:
+        raise SystemExit(f"{folder}: fewer than two files, so the run's time is unknown")
+    return max(times) - min(times)
 
 
 def bench_rows(spec):
@@ -48,21 +47,26 @@ def bench_rows(spec):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folders", nargs="+", help="sign-off run folders, such as build/signoff/nicaf")
+    parser.add_argument("folders", nargs="+",
+                        help="sign-off run folders, such as build/signoff/nicaf or build/signoff/nicaf/faults/NAME/run")
     args = parser.parse_args()
     rows = []
     for folder in args.folders:
         spec = Path(folder) / "spec"
         if not spec.is_dir():
             raise SystemExit(f"{spec}: no such folder")
-        rows += [(Path(folder).name,) + row for row in bench_rows(spec)]
+        path = Path(folder)
+        # a planted fault's run lies in CONFIG/faults/FAULT/run
+        name = f"{path.parents[2].name}, fault {path.parent.name}" if path.name == "run" else path.name
+        rows += [(name,) + row for row in bench_rows(spec)]
     rows.sort(key=lambda r: -r[6])
     print("| Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |")
     print("|---|---|---|---|---|---|---|---|")
     total = 0.0
     for config, bench, corners, bands, samples, runs, seconds, longest in rows:
         total += seconds
-        print(f"| {config} | {bench} | {corners} | {bands or '-'} | {samples or '-'} | {runs} | "
+        # a run folder without a range in its name runs the one range that its bench sets
+        print(f"| {config} | {bench} | {corners} | {bands or 1} | {samples} | {runs} | "
               f"{seconds / 60:.1f} | {longest / 60:.1f} |")
     print(f"| all | | | | | {sum(r[5] for r in rows)} | {total / 60:.1f} | |")
     return 0

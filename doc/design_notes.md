@@ -218,7 +218,7 @@ For the conversion the input cell as drawn was cut out of each netlist into a ni
 | as drawn, merged | 0.265 % | 0.413 % | 67.1 MHz | 0.45 % | 220 s |
 | schematic | 0.216 % | 0.354 % | 60.3 MHz | 0.45 % | 267 s |
 
-The three draws are independent (a sample's conversion correlates by less than 0.15 between them), so the RMS ratio of merged to per finger, 1.31, has a 95 % bootstrap range of 1.13 to 1.51, and that of merged to schematic, 1.17, a range of 1.01 to 1.35. The whole sign-off has not yet run on the merged netlist.
+The three draws are independent (a sample's conversion correlates by less than 0.15 between them), so the RMS ratio of merged to per finger, 1.31, has a 95 % bootstrap range of 1.13 to 1.51, and that of merged to schematic, 1.17, a range of 1.01 to 1.35. The whole sign-off ran on the merged netlist in the clean-clone run at commit f9acb72 (section "Sign-off time" below).
 
 ## Sign-off time
 
@@ -227,6 +227,47 @@ The whole `.ci/run` took 47 minutes on 8 cores at commit 6e0cc23, three quarters
 The first is the merged extraction above. The second is the code search inside one ngspice session. benches/session.py drives ngspice through its shared library (libngspice): the filter's deck is read once, and the search then sets the code pins with `alter` and runs each analysis in turn. The kit draws a sample's mismatch when the deck is read, so every analysis of a run sees the same sample, and the bench goes on in the same session at the code it found (the common-mode, differential and supply sweeps of `cmrr`, the noise analysis, every operating point that a settling figure is judged against). A bisection step needs only the gain at the nominal cutoff against the gain at 10 kHz, so it runs a three-point sweep, and only the two codes left at the end get the whole sweep that the cutoff is read from. Transients that need other sources (tones, ramps, held nodes) are still decks of their own, and they save only the nodes their figures use. The figures did not move: `tune` at tt gave the same best codes and cutoffs to the last printed digit, and `cmrr` at ff_cold gave 45.2952 and 46.0614 dB on two samples before and after (bq1 per finger, at commit 02d8e37 against 6e0cc23).
 
 Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
+
+The clean-clone run of `.ci/run` at commit f9acb72 took 18 minutes 19 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23 (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A range of 1 means that the bench's folders name no range: the bench runs the one range that it sets itself (the 10 MHz range for the filter's benches) or none (the cell, fit, regulator and decoder benches). A bench with samples also has one run without mismatch at each corner.
+
+| Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |
+|---|---|---|---|---|---|---|---|
+| nicaf | cmrr | 5 | 1 | 30 | 155 | 18.1 | 0.2 |
+| nicaf | model | 5 | 2 | 0 | 10 | 16.4 | 1.9 |
+| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 15.2 | 0.2 |
+| nicaf | gm_in | 5 | 1 | 30 | 95 | 12.4 | 0.2 |
+| nicaf | model_fit | 5 | 1 | 0 | 5 | 8.1 | 1.8 |
+| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 7.7 | 1.7 |
+| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.3 | 2.7 |
+| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.7 | 0.6 |
+| nicaf | hd3 | 5 | 1 | 0 | 5 | 2.7 | 0.6 |
+| nicaf | loop | 5 | 1 | 0 | 5 | 2.5 | 0.6 |
+| nicaf | cm | 5 | 1 | 0 | 5 | 1.9 | 0.4 |
+| nicaf | switch | 5 | 1 | 0 | 5 | 1.6 | 0.4 |
+| nicaf | tune | 5 | 2 | 0 | 10 | 1.6 | 0.3 |
+| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.3 | 0.4 |
+| nicaf | startup | 5 | 1 | 0 | 5 | 1.1 | 0.3 |
+| nicaf | flow | 1 | 1 | 0 | 1 | 0.6 | 0.6 |
+| nicaf | gm | 5 | 1 | 0 | 5 | 0.6 | 0.2 |
+| nicaf | input_cm | 5 | 1 | 0 | 5 | 0.5 | 0.1 |
+| nicaf | noise | 5 | 1 | 0 | 5 | 0.4 | 0.1 |
+| nicaf_bq1 | bq1 | 3 | 2 | 0 | 6 | 0.2 | 0.0 |
+| nicaf | idd | 1 | 1 | 0 | 1 | 0.2 | 0.2 |
+| nicaf | buffer | 5 | 1 | 0 | 5 | 0.1 | 0.0 |
+| nicaf, fault logic_tap_off_by_one | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
+| nicaf | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
+| all | | | | | 497 | 101.1 | |
+
+That is 101 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.7 minutes, against 15. Part two's room, as we estimate it from these figures:
+
+| Addition | Core-minutes |
+|---|---|
+| a third range: half again of every filter bench above (all of it but the decoder's logic and flow) | about 50 |
+| a calibration bench: one transistor calibration at each of five corners, each about 30 start-up runs' worth (a 20 us transient of a 25 ns clock through the kit's cells), 7 to 8 minutes each | about 38 |
+| today's run | 101 |
+| sum, against 240 | about 189 |
+
+That leaves about 50 core-minutes, and the calibration run stays under the 15-minute limit of one run. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 46 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 32 core-minutes).
 
 ## Model, decoder and flow
 
@@ -370,7 +411,7 @@ The steps meet the 7 % budget. The span is 1.85 to 2.01, short of the plan's 2.5
 
 ## Supply, offset, blockers and input common mode
 
-The review asked for the figures that an integrator looks for and the specification leaves out. Four benches give them at the best code of the 10 MHz range: `psrr`, `iip3`, `input_cm`, and `cm_seeds`, which now also prints the differential output offset from the operating point it already takes. Their figures are in the datasheet, section "Integration figures". They are of the circuit of commit 23d1380 (cells and layout unchanged up to commit a8d4b68), and another change for rejection is under way, so they will move.
+The review asked for the figures that an integrator looks for and the specification leaves out. Four benches give them at the best code of the 10 MHz range: `cmrr`, whose session also sweeps vdd for the supply rejection on the same samples (it was a `psrr` bench of its own until commit ce2432d), `iip3`, `input_cm`, and `cm_seeds`, which also prints the differential output offset from the operating point it already takes. Their figures, from the clean-clone run at commit f9acb72, are in the datasheet, section "Integration figures". The paragraphs below give the figures as first measured, on the circuit of commit 23d1380 (cells and layout unchanged up to commit a8d4b68), before the input cell and bq1's capacitors changed for rejection.
 
 **Supply.** The regulator's loop crosses over near 0.45 MHz, and above that the pass device hands a vdd ripple on to vreg. Every cell's trip point follows vreg, so the output common mode follows vdd at -8.1 to -8.8 dB at 1 MHz and -11.1 to -12.2 dB at 10 MHz over the five corners. The differential output sees the supply only through mismatch. Without mismatch the PSRR is near 107 dB, and the worst of 30 samples is 43.0 dB at 1 MHz and 37.5 dB at 10 MHz (ff_cold, `signoff sim` of `psrr` with 30 samples at tt and ff_cold, at commit a8d4b68). We chose the stretch limits as an integrator would: 40 dB of PSRR puts a 10 mV ripple at 100 uV at the input, about the filter's own noise, and 20 dB on the common mode keeps the ripple 16 dB under that after a next stage with 36 dB of CMRR. The common-mode rows are missed at every corner, and at 10 MHz four of the 60 samples miss 40 dB. Both need a regulator that rejects above its crossover.
 
@@ -378,4 +419,4 @@ The review asked for the figures that an integrator looks for and the specificat
 
 **Input common mode.** bq1's DC gain is set by its input cell's Gm against the cells that close its loop, and only the input cell is biased by the input common mode. In a sweep of the source's common mode from vcm - 100 mV to vcm + 100 mV the DC gain has a shallow minimum near vcm - 40 mV (-0.35 dB at tt, -0.51 dB at ff_cold) and rises on both sides, steeply above vcm (+2.0 and +3.15 dB at vcm + 100 mV), while the cutoff moves by under 0.1 %. The gain stays within 1 dB from vcm - 100 mV to vcm + 61 mV at tt and vcm + 46 mV at ff_cold (`input_cm.py sweep` in a local configuration, at commit 4436d59). The own rows at vcm plus and minus 25 mV keep half of that upper margin in hand at the worst corner.
 
-**Reference.** With iref 20 % low or high the best code moves by one at ss_hot and ff_cold in both ranges, the code margin stays at 2 or more, and the cutoff stays within -2.26 to +2.62 % (`signoff sim` of `tune --at iref=8e-6,1e-5,1.2e-5` at ss_hot and ff_cold, at commit 4436d59). No CI row holds this.
+**Reference.** With iref 20 % low or high the best code moves by one at ss_hot and ff_cold in both ranges, the code margin stays at 2 or more, and the cutoff stays within -2.26 to +2.62 % (`signoff sim` of `tune --at iref=8e-6,1e-5,1.2e-5` at ss_hot and ff_cold, at commit 4436d59). The same run at commit f9acb72 moves the best code by one at most, keeps the code margin at 2 or more, and gives a cutoff within -2.67 to +1.96 %. No CI row holds this.
