@@ -92,7 +92,7 @@ The change spends area where the copy pole does not see it and current where it 
 | diode | 5 x 89.91 um, 1.75 G | 2 x 103.8 um, 1.75 G | 5 x 52 / 2 x 60.1 um |
 | cross | 7 x 73.92 um | 2 x 61 um | 5 x 52.8 / 2 x 61 um |
 
-The main inverter loads only the inputs and node 1, and the copy inverter's gate is on the input, so both can grow freely. The copy stage runs at 1.75 times the cell's G, which raises the diode's conductance on the copy node faster than its capacitance and cuts both copy devices' mismatch, referred to the output, by 1/1.75. The pole gained that way went into a seventh segment of the cross NMOS. The diode is 2.7 % narrow in W/L, since the longer stacks alone left the copy error at 1.3 to 1.9 %.
+The main inverter loads only the inputs and node 1, and the copy inverter's gate is on the input, so both can grow freely. The copy stage runs at 1.75 times the cell's G, which raises the diode's conductance on the copy node faster than its capacitance and cuts both copy devices' mismatch, referred to the output, by 1/1.75. The pole gained that way went into a seventh segment of the cross NMOS. The diode is 2.7 % narrow in W/L for the copy error of the longer stacks, which reached 1.93 % at ss_cold with the old ratio (attempts below). The copy error is now -0.07 to +1.27 % over the five corners and the copy pole 53.9 to 64.1 MHz, and the cell draws 342 uA at tt, against 254 uA before (`gm_in` in the clean-clone run at commit f9acb72).
 
 The budget of the new cell (`design/cm_budget.py --corner ff_cold --within xdut.xbq1.xin`, schematic, code 4, cells of commit e8d1e7c), beside the old one, in percent of the differential gain:
 
