@@ -117,7 +117,7 @@ Attempts on the way, each judged by the input cell's part of the budget at ff_co
 
 Two design failures came with the change.
 
-- **bq1's Q.** The cell of commit d0ca26d raised bq1's Q to 0.5746 at ff_cold in the 10 MHz range, against 0.568 at most (`signoff run signoff/nicaf_bq1.toml` at commit d0ca26d). On the schematic the same row moved from 0.545 to 0.569 (`signoff sim signoff/nicaf_bq1.toml bq1 --corner ff_cold --at band_mhz=10 --schematic`, cells of 6e0cc23 and d0ca26d), so the cell, not its layout, moved it. We take the cause to be the longer main and copy stacks, whose inner nodes add phase to the input cell's transfer at the pole, which the bench's pole fit reads as Q. This was not isolated further. Fix: C1/C2 from 0.277 to 0.252 at the same product (commits 5208b31 and 83ce8ae).
+- **bq1's Q.** The cell of commit d0ca26d raised bq1's Q to 0.5746 at ff_cold in the 10 MHz range, against 0.568 at most (`signoff run signoff/nicaf_bq1.toml` at commit d0ca26d). On the schematic the same row moved from 0.545 to 0.569 (`signoff sim signoff/nicaf_bq1.toml bq1 --corner ff_cold --at band_mhz=10 --schematic`, cells of 6e0cc23 and d0ca26d), so the cell, not its layout, moved it. We take the cause to be the longer main and copy stacks, whose inner nodes add phase to the input cell's transfer at the pole, which the bench's pole fit reads as Q. This was not isolated further. Fix: C1/C2 from 0.277 to 0.252 at the same product (commits 5208b31 and 83ce8ae), and 0.255 after the next fix, since the feedforward capacitors in C1 kept their size.
 - **The cutoff and the supply current.** Keeping the product of C1 and C2 left out the larger cell's own capacitance on node 1 (the drains and overlaps of its main and cross stacks), so at commit 83ce8ae the cutoff at tt came out 2.98 % low at code 8 in the 10 MHz range, the best code there became 9, and the supply current at tt 2.810 mA (`tune` and `idd` at tt, commit 83ce8ae). Fix: both C1 and C2 units 6 % smaller in area (commit e8d1e7c), which puts the cutoff at code 8 at +0.28 % in the 10 MHz range and +2.12 % in the 5 MHz range at tt, and the supply current at 2.584 mA (the same two benches at commit e8d1e7c). bq1's Q is 0.535 to 0.556 over tt, ss_hot and ff_cold in both ranges, and bq1 passes DRC, LVS and its row (`signoff run signoff/nicaf_bq1.toml`, SIGNOFF PASS, on a second work tree with the files of commit e8d1e7c).
 
 The drawn input cell follows the schematic through layout/gm.py. It is 350.3 by 60.6 um, the row is 495.9 um wide, and bq1 is 531.2 by 612.3 um (`make layout` at commit e8d1e7c). The smaller C1 and C2 units take about 2,000 um2 less MIM.
