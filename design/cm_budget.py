@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from nicaf_bench import Corner, Search, Stimulus, fixture, osdi_init, run_deck  # noqa: E402
+import measure  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
@@ -63,39 +64,21 @@ class Device:
 
 def spice_value(text):
     """A SPICE number with an engineering suffix."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
-    if not match:
-        raise BudgetError(f"not a number: {text!r}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    suffix = match.group(2)
-    for unit in ("meg", "f", "p", "n", "u", "m", "k", "g", ""):
-        if suffix.startswith(unit):
-            return float(match.group(1)) * scale[unit]
-    raise BudgetError(f"unknown suffix in {text!r}")
+    try:
+        return measure.spice_number(text)
+    except measure.MeasureError as error:
+        raise BudgetError(str(error)) from None
 
 
 def read_subcircuits(texts):
-    """Subcircuit bodies by name, as lists of instance lines without comments."""
+    """Subcircuit bodies by name, as the word lists of their instance lines."""
     subcircuits = {}
-    current = None
     for text in texts:
-        lines = []
-        for raw in text.splitlines():
-            line = raw.split(";")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-        for line in lines:
-            words = line.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1].lower()
-                subcircuits[current] = []
-            elif head == ".ends":
-                current = None
-            elif current is not None and head.startswith("x"):
-                subcircuits[current].append(words)
+        try:
+            found = measure.subcircuits(text, "cells")
+        except measure.MeasureError as error:
+            raise BudgetError(str(error)) from None
+        subcircuits.update({name: [words for _, words in xs] for name, (_, xs, _) in found.items()})
     return subcircuits
 
 

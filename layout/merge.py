@@ -10,10 +10,11 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
+
 MOS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 PASSIVES = {"cap_cmim", "cap_rfcmim", "rppd", "rhigh", "rsil"}
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-          "a": 1e-18}
 
 # a finger's gate corner sits on its PCell's active edge
 EDGE_TOLERANCE = 0.01
@@ -49,10 +50,10 @@ class Device:
 
 
 def number(word, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
-    if not match:
-        raise MergeError(f"{where}: {word!r} is not a number")
-    return float(match[1]) * SCALES.get(match[2] or "", 1.0)
+    try:
+        return measure.spice_number(word)
+    except measure.MeasureError as error:
+        raise MergeError(f"{where}: {error}") from None
 
 
 def read(path):
@@ -63,22 +64,6 @@ def read(path):
 
 
 # SPICE
-
-def cards(path):
-    """(line number, words) of each card, continuations joined and comments dropped."""
-    joined = []
-    for index, line in enumerate(read(path).splitlines(), 1):
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise MergeError(f"{path}:{index}: a continuation with no card before it")
-            joined[-1][1].extend(line[1:].split())
-        else:
-            joined.append((index, line.split()))
-    return joined
-
 
 def element(words, where):
     """An X card: nodes, model and parameters."""
@@ -92,28 +77,12 @@ def element(words, where):
 
 def subcircuits(path):
     """{name: (ports, elements, other cards)} of one SPICE file."""
-    found, current = {}, None
-    for line, words in cards(path):
-        where = f"{path}:{line}"
-        head = words[0].lower()
-        if head == ".subckt":
-            if current or len(words) < 2:
-                raise MergeError(f"{where}: a .subckt inside another, or with no name")
-            current = (words[1].lower(), [port.lower() for port in words[2:] if "=" not in port], [], [])
-        elif head == ".ends":
-            if not current:
-                raise MergeError(f"{where}: .ends with no .subckt")
-            found[current[0]] = current[1:]
-            current = None
-        elif current is None:
-            continue
-        elif head[0] == "x":
-            current[2].append(element(words, where))
-        else:
-            current[3].append(" ".join(words))
-    if current:
-        raise MergeError(f"{path}: .subckt {current[0]} has no .ends")
-    return found
+    try:
+        found = measure.subcircuits(read(path), str(path))
+    except measure.MeasureError as error:
+        raise MergeError(str(error)) from None
+    return {name: (ports, [element(words, f"{path}:{line}") for line, words in xs], others)
+            for name, (ports, xs, others) in found.items()}
 
 
 def schematic(path, cell):
@@ -409,7 +378,7 @@ def merge(cell, netlist_path, ext_path, magic_path, devices_path, schematic_path
     if len(set(elements)) != len(elements):
         raise MergeError("two elements of the merged netlist have the same name")
     capacitors = sum(1 for line in rest if line[0] in "Cc")
-    summary = (f"{cell}: {len(fingers)} MOS fingers merged into {len(by_device)} devices, {dummies} dummies left out, "
+    summary = (f"{cell}: {len(fingers) - dummies} MOS fingers merged into {len(by_device)} devices, {dummies} dummies left out, "
                f"{len(named) - len(fingers)} other devices and {capacitors} wiring capacitors kept")
     return "\n".join(lines), summary
 

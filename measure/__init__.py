@@ -2,7 +2,7 @@
 from .checks import MeasureError
 from .figures import print_figure, span_within, worst
 from .fit import cross_fit, even_fit
-from .netlist import net_capacitance
+from .netlist import net_capacitance, spice_number, subcircuits
 from .noise import integrate_noise_vrms
 from .response import (attenuation_db, biquad_pole, butterworth_db, cutoff_hz, dc_gain_db, gain_at_db,
                        passband_error_db, phase_margin_deg)
@@ -30,6 +30,8 @@ __all__ = [
     "biquad_pole",
     "integrate_noise_vrms",
     "net_capacitance",
+    "spice_number",
+    "subcircuits",
     "cross_fit",
     "even_fit",
     "worst",

@@ -542,3 +542,22 @@ def test_net_capacitance_refuses_a_missing_net_or_file(tmp_path):
     garbled.write_text("Cw0 a b three\n")
     with pytest.raises(MeasureError, match="cannot read"):
         measure.net_capacitance(garbled, ["a"])
+
+
+def test_spice_numbers_with_scale_and_unit():
+    assert measure.spice_number("52.8u") == pytest.approx(52.8e-6)
+    assert measure.spice_number("2MEG") == pytest.approx(2e6)
+    assert measure.spice_number("1mA") == pytest.approx(1e-3)
+    assert measure.spice_number("3.0e-15") == pytest.approx(3e-15)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.spice_number("wide")
+
+
+def test_subcircuits_join_continuations_and_refuse_an_open_one():
+    text = "* a cell\n.subckt one a B\nXm a b vss vss sg13_lv_nmos w=1u ; note\n+ l=0.5u\nC1 a 0 1f\n.ends one\n"
+    ports, xs, others = measure.subcircuits(text)["one"]
+    assert ports == ["a", "b"]
+    assert xs == [(3, ["Xm", "a", "b", "vss", "vss", "sg13_lv_nmos", "w=1u", "l=0.5u"])]
+    assert others == ["C1 a 0 1f"]
+    with pytest.raises(MeasureError, match="has no .ends"):
+        measure.subcircuits(".subckt two a\n", "open.sp")

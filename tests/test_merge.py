@@ -52,7 +52,7 @@ def test_fingers_of_each_device_merge_into_one(case):
     assert params["ng"] == 2
     assert params["ad"] == pytest.approx(1.8e-12)
     assert params["ps"] == pytest.approx(7.2e-6)
-    assert "11 MOS fingers merged into 5 devices, 1 dummies left out" in summary
+    assert "10 MOS fingers merged into 5 devices, 1 dummies left out" in summary
 
 
 def test_fingers_facing_both_ways_add_their_junctions_to_the_right_terminal(case):
