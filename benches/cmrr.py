@@ -39,6 +39,9 @@ def cmrr():
     corner = corner_from_env(band_mhz=10)
     search = Search(corner)
     code = search.best()
+    # the gain from the source's EMF at the best code, taken before the sources below change
+    freq, mag, _ = search.response(code)
+    signal = [measure.gain_at_db(freq, mag, f) for f in POINTS_HZ]
     search.session.set_pins(code, corner.band)
     differential, _ = gains_db(search.session, 1.0, 0.0, "cmrr_dd")
     common, pin_cm = gains_db(search.session, 0.0, 1.0, "cmrr_cd")
@@ -48,10 +51,7 @@ def cmrr():
     measure.print_figure("pin_cm_1mhz_db", pin_cm[0])
     measure.print_figure("pin_cm_10mhz_db", pin_cm[1])
 
-    # Supply rejection in the same session, against the search's own response at the best
-    # code, which is the gain from the source's EMF.
-    freq, mag, _ = search.response(code)
-    signal = [measure.gain_at_db(freq, mag, f) for f in POINTS_HZ]
+    # supply rejection in the same session, against the gain from the source's EMF
     supply_diff, supply_cm = supply_gains_db(search.session)
     measure.print_figure("psrr_db", signal[0] - supply_diff[0])
     measure.print_figure("psrr_10mhz_db", signal[1] - supply_diff[1])
