@@ -331,7 +331,7 @@ class Search:
         if code in self.cache:
             return self.cutoff(code) < self.corner.nominal_hz
         # the first point of the search sweep serves as DC for the -3 dB level
-        low = float(SWEEP.split()[2].replace("k", "e3"))
+        low = measure.spice_number(SWEEP.split()[2])
         name = f"{self.deck_prefix}_b{self.corner.band}_c{code:02d}_points"
         # ngspice drops the end point of a two-point linear sweep, so it takes three
         freq, mag = self.sweep(code, name, f"lin 3 {low:g} {self.corner.nominal_hz:g}")
