@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pcells  # noqa: E402
-from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TEXT, TOPMETAL1,  # noqa: E402
+from layers import (ACTIV, CONT, GATPOLY, METAL1, MIM, METAL2, METAL3, METAL4, METAL5, TEXT, TOPMETAL1,  # noqa: E402
                     TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,10 +47,6 @@ CENTER = WIDTH / 2
 VSS_BUS = (1.0, 3.0, WIDTH - 1.0, 6.0)
 BAND_BUS = (20.0, 9.0, WIDTH - 20.0, 10.0)
 
-# unit sides (MIM) and their TopMetal1 inset, as the PCell draws them
-SIDE = {"caps_c1": 41.83, "caps_cff": 44.67, "caps_c2": 46.97, "caps_b1": 51.1, "caps_b2": 47.2}
-PLATE_INSET = {"caps_c1": 0.125, "caps_cff": 0.285, "caps_c2": 0.175, "caps_b1": 0.35, "caps_b2": 0.29}
-MIM_ENCLOSURE = 0.6
 
 GRID = 0.005
 
@@ -113,15 +109,32 @@ def slot(column, row):
     return x0, y0, x0 + PITCH, y0 + PITCH
 
 
+def plates(pcell):
+    """Half sides of a cmim PCell's MIM, bottom plate (Metal5) and top plate (TopMetal1), as the PCell draws them."""
+    halves, centres = [], set()
+    for layer in (MIM, METAL5, TOPMETAL1):
+        shapes = [polygon for polygon in pcell.polygons if (polygon.layer, polygon.datatype) == layer]
+        if not shapes:
+            raise SystemExit(f"caps: PCell {pcell.name} has no shape on layer {layer}")
+        (x0, y0), (x1, y1) = shapes[0].bounding_box()
+        for polygon in shapes[1:]:
+            (a0, b0), (a1, b1) = polygon.bounding_box()
+            x0, y0, x1, y1 = min(x0, a0), min(y0, b0), max(x1, a1), max(y1, b1)
+        if abs((x1 - x0) - (y1 - y0)) > GRID / 2:
+            raise SystemExit(f"caps: PCell {pcell.name} is not square on layer {layer}")
+        halves.append((x1 - x0) / 2)
+        centres.add((round((x0 + x1) / 2 / GRID), round((y0 + y1) / 2 / GRID)))
+    if len(centres) != 1:
+        raise SystemExit(f"caps: PCell {pcell.name} does not centre its plates on its MIM")
+    return tuple(halves)
+
+
 class Unit:
-    def __init__(self, device, column, row):
+    def __init__(self, device, column, row, pcell):
         self.device, self.column, self.row = device, column, row
         x0, y0, x1, y1 = slot(column, row)
         self.cx, self.cy = (x0 + x1) / 2, (y0 + y1) / 2
-        side = SIDE[device]
-        self.half_mim = side / 2
-        self.half_plate = side / 2 + MIM_ENCLOSURE
-        self.half_top = side / 2 - PLATE_INSET[device]
+        self.half_mim, self.half_plate, self.half_top = plates(pcell)
 
     def box(self, half):
         return (self.cx - half, self.cy - half, self.cx + half, self.cy + half)
@@ -261,20 +274,21 @@ def draw(devices):
     c1 = {}
     for row, pattern in c1_pattern.items():
         for i, side in enumerate(pattern):
-            c1[(2 + i, row)] = (Unit("caps_c1", 2 + i, row), side)
+            c1[(2 + i, row)] = (Unit("caps_c1", 2 + i, row, devices["caps_c1"]), side)
     for unit, _ in c1.values():
         unit.place(whole)
 
     # C2: a halves have their top plate on outp, b halves on outn
-    c2 = {(column, row): Unit("caps_c2", column, row) for column in range(2, 6) for row in (3, 4)}
+    c2 = {(column, row): Unit("caps_c2", column, row, devices["caps_c2"])
+          for column in range(2, 6) for row in (3, 4)}
     for unit in c2.values():
         unit.place(whole)
 
     # banks, p side (mirrored below)
-    b1 = [Unit("caps_b1", column, row) for row in (1, 2) for column in (0, 1)]
+    b1 = [Unit("caps_b1", column, row, devices["caps_b1"]) for row in (1, 2) for column in (0, 1)]
     b2_slots = [(column, row) for row in (3, 4) for column in (0, 1)]
     b2_slots += [(column, row) for row in (5, 6, 7) for column in range(4)]
-    b2 = [Unit("caps_b2", column, row) for column, row in b2_slots]
+    b2 = [Unit("caps_b2", column, row, devices["caps_b2"]) for column, row in b2_slots]
     for unit in b1 + b2:
         unit.place(half)
     sheet(half, b1)
@@ -339,7 +353,7 @@ def draw(devices):
         whole.rect(M4, x - 3, edge(low, low.half_plate, "top") - 4, x + 3, bus_y + PITCH / 2 - low.half_plate + 4)
 
     # feedforward capacitor and its pins
-    cff = Unit("caps_cff", 2, 0)
+    cff = Unit("caps_cff", 2, 0, devices["caps_cff"])
     cff.place(half)
     half.rect(M5, n1_riser[2] - 0.5, cff.cy - 2.0, edge(cff, cff.half_plate, "left") + 1, cff.cy + 2.0)
     in_pin = (cff.cx - 1.5, 0.0, cff.cx + 1.5, 5.0)
