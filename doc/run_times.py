@@ -3,16 +3,16 @@
 
 Every run of a bench has a folder of its own under spec/BENCH/ (corner, range, sample in its
 name) and runs one ngspice thread at a time, so its time from its first written file (the
-netlist that signoff writes before it starts the command) to its last is the core time it held. The table sums those times per bench. It is
-read from file times, so it is as good as the run folder is untouched since the run.
+netlist that signoff writes before it starts the command) to its last is the core time it
+held. The table sums those times per bench. It is read from file times, so it is as good
+as the run folder is untouched since the run.
 """
 import argparse
-import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
-NAME = re.compile(r"^(?P<corner>.+?)(?:_band_mhz_(?P<band>\d+))?(?:_sample_(?P<sample>\d+))?$")
+from records import RUN_FOLDER
+
 
 
 def run_seconds(folder):
@@ -30,7 +30,7 @@ def bench_rows(spec):
         if not runs:
             raise SystemExit(f"{bench}: no run folder")
         for run in runs:
-            match = NAME.match(run.name)
+            match = RUN_FOLDER.match(run.name)
             if not match:
                 raise SystemExit(f"{run}: run folder name not understood")
             corners.add(match["corner"])
