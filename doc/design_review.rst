@@ -1,7 +1,7 @@
 Design review
 =============
 
-Six rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. The fifth read part two of the plan by hand (the document Design review of the plan, section "Review of the plan beyond the specification"); this table holds its cases that the build has settled so far, V5 and its second minor point, named V-m2 here, and the issues that build the 20 MHz range and the tuning loop add the rest. The sixth (W1 to W6) reviewed the signed-off build of commit 6e0cc23 with runs outside its CI. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise; those of V5, V-m2 and W1 to W6 come from the clean-clone run of ``.ci/run`` at commit f9acb72, with bq1 extracted and merged, and from the runs that the design notes name.
+Six rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. The fifth read part two of the plan by hand (the document Design review of the plan, section "Review of the plan beyond the specification"); this table holds its cases that the build has settled so far, V5 and its second minor point, named V-m2 here, and the issues that build the 20 MHz range and the tuning loop add the rest. The sixth (W1 to W6) reviewed the signed-off build of commit 6e0cc23 with runs outside its CI. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise; those of V5, V-m2 and W1 to W6 come from the clean-clone runs of ``.ci/run`` at commits f9acb72 and af1d177 (the same figures), with bq1 extracted and merged, and from the runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Six rounds of review worked failing cases through NICAF. The first (R1 to R9) re
    * - V5
      - The sign-off run took 47 minutes on 8 cores (333 CPU-minutes) at commit 6e0cc23, past the specification's 30-minute aim, and part two adds a third range to the filter's benches and a transistor calibration.
      - serious
-     - bq1 is simulated from its extraction with the fingers of each schematic device merged, every code search runs inside one ngspice session through its shared library with three-point bisection steps, and transients save only the nodes their figures use. The clean-clone run at commit f9acb72 took 18 minutes 19 seconds on 8 cores, 101 CPU-minutes, which leaves 139 core-minutes of the 240, of which a third range and a calibration bench would take about 88 by our estimate.
+     - bq1 is simulated from its extraction with the fingers of each schematic device merged, every code search runs inside one ngspice session through its shared library with three-point bisection steps, and transients save only the nodes their figures use. The clean-clone run at commit af1d177 took 17 minutes 30 seconds on 8 cores, 97 CPU-minutes, which leaves 143 core-minutes of the 240, of which a third range and a calibration bench would take about 88 by our estimate.
      - README (wall time of each configuration); design notes, section "Sign-off time" (CPU table)
    * - V-m2
      - Merging fingers by their terminals would join different schematic devices on the same nets (Xq's diode NMOS and nicaf_cml_in's on node 1), whose finger widths differ, and would hide that the kit draws dW and dL once for each instance.

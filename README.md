@@ -23,11 +23,11 @@ The response at tt in both ranges, from `make demo` at commit f9acb72 with bq1 e
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for an engineer who integrates the filter. It has the ports, the table of every row with its limit, worst figure, corner and source, the curves, the model's records and the layout picture. Its table and plots come from the whole sign-off run that it names, and doc/datasheet.py makes them from that run's folder.
 
-Every row of the specification is built. The whole sign-off run of `.ci/run` on a clean clone of commit f9acb72 ends SIGNOFF PASS for both configurations (signoff/nicaf.toml and signoff/nicaf_bq1.toml). The project's own rejection rows ask 40 dB of CMRR at 1 and 10 MHz on every corner's 30 mismatch samples, 4 dB over the specification, and the worst is 40.9 dB (ff_cold, sample 6); two more draws of 60 samples at ff_cold and ss_cold, outside CI, stay at 39.5 dB or more (design notes, section "Mismatch budget of the rejection"). Four stretch rows are missed: CMRR 45 dB (40.9 dB), PSRR 40 dB at 10 MHz (39.1 dB at ff_cold) and 20 dB from vdd to the output common mode at 1 and 10 MHz (8.2 and 11.1 dB). A stretch row gates nothing, and each stays in signoff/pending with its best figure until it is met. The four planted faults in tests/faults (the regulator's old bias loop, a missing via on bq1's node 1, the unit cell's copy diodes at full width, and a decoder tap off by one) are each caught by their row in CI's sign-off runs. Crossings of the supply, temperature and passive ranges that CI does not run are in the design notes, sections "Runs at the crossings" and "Mismatch budget of the rejection".
+Every row of the specification is built. The whole sign-off run of `.ci/run` on a clean clone of commit af1d177 ends SIGNOFF PASS for both configurations (signoff/nicaf.toml and signoff/nicaf_bq1.toml). The project's own rejection rows ask 40 dB of CMRR at 1 and 10 MHz on every corner's 30 mismatch samples, 4 dB over the specification, and the worst is 40.9 dB (ff_cold, sample 6); two more draws of 60 samples at ff_cold and ss_cold, outside CI, stay at 39.5 dB or more (design notes, section "Mismatch budget of the rejection"). Four stretch rows are missed: CMRR 45 dB (40.9 dB), PSRR 40 dB at 10 MHz (39.1 dB at ff_cold) and 20 dB from vdd to the output common mode at 1 and 10 MHz (8.2 and 11.1 dB). A stretch row gates nothing, and each stays in signoff/pending with its best figure until it is met. The four planted faults in tests/faults (the regulator's old bias loop, a missing via on bq1's node 1, the unit cell's copy diodes at full width, and a decoder tap off by one) are each caught by their row in CI's sign-off runs. Crossings of the supply, temperature and passive ranges that CI does not run are in the design notes, sections "Runs at the crossings" and "Mismatch budget of the rejection".
 
 ## Layout
 
-nicaf_bq1 is drawn by a script, layout/nicaf_bq1.py, from the kit's PCells: a row of common-centroid transconductors, a channel of buses, and the capacitor arrays with the 5 MHz banks mirrored about the block's axis. It is 531.2 by 612.3 um, clean in the kit's DRC and matched in LVS (`signoff run signoff/nicaf_bq1.toml` in the CI run at commit f9acb72, which also catches the planted missing via). The picture is made by `make layout-picture`, from the layout of commit f9acb72.
+nicaf_bq1 is drawn by a script, layout/nicaf_bq1.py, from the kit's PCells: a row of common-centroid transconductors, a channel of buses, and the capacitor arrays with the 5 MHz banks mirrored about the block's axis. It is 531.2 by 612.3 um, clean in the kit's DRC and matched in LVS (`signoff run signoff/nicaf_bq1.toml` in the CI run at commit af1d177, which also catches the planted missing via). The picture is made by `make layout-picture`, from the layout of commit f9acb72, which commit af1d177 draws the same shape for shape.
 
 ![Layout of nicaf_bq1](doc/layout.png)
 
@@ -62,13 +62,13 @@ The tests of the measurement code:
 | `make gmid` | the gm/ID tables that sized the cells, into build/gmid |
 | `make budget` | the mismatch budget of the common-mode rejection at ff_cold, by device group |
 
-`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone of commit f9acb72 with an empty HOME it took 18 minutes 19 seconds on 8 cores:
+`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone of commit af1d177 with an empty HOME it took 17 minutes 30 seconds on 8 cores:
 
 | Part | Wall time |
 |---|---|
-| packages, build (decoder, model, bq1's layout and merged extraction) and tests | 45 s |
-| `signoff run signoff/nicaf.toml` (rows 12 min 22 s, planted faults 4 min 44 s) | 17 min 5 s |
-| `signoff run signoff/nicaf_bq1.toml` (DRC, LVS, extraction, bq1's row, planted fault) | 28 s |
+| packages, build (decoder, model, bq1's layout and merged extraction) and tests | 40 s |
+| `signoff run signoff/nicaf.toml` (rows 11 min 49 s, planted faults 4 min 29 s) | 16 min 18 s |
+| `signoff run signoff/nicaf_bq1.toml` (DRC, LVS, extraction, bq1's row, planted fault) | 31 s |
 
 The CPU time of each bench is in the design notes, section "Sign-off time".
 

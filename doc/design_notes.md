@@ -228,27 +228,27 @@ The first is the merged extraction above. The second is the code search inside o
 
 Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
 
-The clean-clone run of `.ci/run` at commit f9acb72 took 18 minutes 19 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23 (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A range of 1 means that the bench's folders name no range: the bench runs the one range that it sets itself (the 10 MHz range for the filter's benches) or none (the cell, fit, regulator and decoder benches). A bench with samples also has one run without mismatch at each corner.
+The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23 (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A range of 1 means that the bench's folders name no range: the bench runs the one range that it sets itself (the 10 MHz range for the filter's benches) or none (the cell, fit, regulator and decoder benches). A bench with samples also has one run without mismatch at each corner.
 
 | Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|---|---|---|---|
-| nicaf | cmrr | 5 | 1 | 30 | 155 | 18.1 | 0.2 |
-| nicaf | model | 5 | 2 | 0 | 10 | 16.4 | 1.9 |
-| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 15.2 | 0.2 |
-| nicaf | gm_in | 5 | 1 | 30 | 95 | 12.4 | 0.2 |
-| nicaf | model_fit | 5 | 1 | 0 | 5 | 8.1 | 1.8 |
-| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 7.7 | 1.7 |
-| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.3 | 2.7 |
-| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.7 | 0.6 |
-| nicaf | hd3 | 5 | 1 | 0 | 5 | 2.7 | 0.6 |
-| nicaf | loop | 5 | 1 | 0 | 5 | 2.5 | 0.6 |
-| nicaf | cm | 5 | 1 | 0 | 5 | 1.9 | 0.4 |
-| nicaf | switch | 5 | 1 | 0 | 5 | 1.6 | 0.4 |
-| nicaf | tune | 5 | 2 | 0 | 10 | 1.6 | 0.3 |
-| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.3 | 0.4 |
+| nicaf | cmrr | 5 | 1 | 30 | 155 | 17.9 | 0.2 |
+| nicaf | model | 5 | 2 | 0 | 10 | 16.6 | 1.8 |
+| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 13.4 | 0.2 |
+| nicaf | gm_in | 5 | 1 | 30 | 95 | 11.6 | 0.2 |
+| nicaf | model_fit | 5 | 1 | 0 | 5 | 7.7 | 1.7 |
+| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 7.2 | 1.8 |
+| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.1 | 2.6 |
+| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.6 | 0.6 |
+| nicaf | loop | 5 | 1 | 0 | 5 | 2.6 | 0.6 |
+| nicaf | hd3 | 5 | 1 | 0 | 5 | 2.6 | 0.6 |
+| nicaf | switch | 5 | 1 | 0 | 5 | 1.7 | 0.4 |
+| nicaf | cm | 5 | 1 | 0 | 5 | 1.5 | 0.4 |
+| nicaf | tune | 5 | 2 | 0 | 10 | 1.5 | 0.2 |
+| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.2 | 0.4 |
 | nicaf | startup | 5 | 1 | 0 | 5 | 1.1 | 0.3 |
-| nicaf | flow | 1 | 1 | 0 | 1 | 0.6 | 0.6 |
-| nicaf | gm | 5 | 1 | 0 | 5 | 0.6 | 0.2 |
+| nicaf | flow | 1 | 1 | 0 | 1 | 0.7 | 0.7 |
+| nicaf | gm | 5 | 1 | 0 | 5 | 0.5 | 0.1 |
 | nicaf | input_cm | 5 | 1 | 0 | 5 | 0.5 | 0.1 |
 | nicaf | noise | 5 | 1 | 0 | 5 | 0.4 | 0.1 |
 | nicaf_bq1 | bq1 | 3 | 2 | 0 | 6 | 0.2 | 0.0 |
@@ -256,18 +256,18 @@ The clean-clone run of `.ci/run` at commit f9acb72 took 18 minutes 19 seconds on
 | nicaf | buffer | 5 | 1 | 0 | 5 | 0.1 | 0.0 |
 | nicaf, fault logic_tap_off_by_one | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
 | nicaf | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
-| all | | | | | 497 | 101.1 | |
+| all | | | | | 497 | 97.0 | |
 
-That is 101 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.7 minutes, against 15. Part two's room, as we estimate it from these figures:
+That is 97 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.6 minutes, against 15. Part two's room, as we estimate it from these figures:
 
 | Addition | Core-minutes |
 |---|---|
 | a third range: half again of every filter bench above (all of it but the decoder's logic and flow) | about 50 |
 | a calibration bench: one transistor calibration at each of five corners, each about 30 start-up runs' worth (a 20 us transient of a 25 ns clock through the kit's cells), 7 to 8 minutes each | about 38 |
-| today's run | 101 |
-| sum, against 240 | about 189 |
+| today's run | 97 |
+| sum, against 240 | about 185 |
 
-That leaves about 50 core-minutes, and the calibration run stays under the 15-minute limit of one run. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 46 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 32 core-minutes).
+That leaves about 55 core-minutes, and the calibration run stays under the 15-minute limit of one run. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 43 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 32 core-minutes).
 
 ## Model, decoder and flow
 
