@@ -24,7 +24,7 @@ Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac -0.5
 Rsp sp inp {source}
 Rsn sn inn {source}
-Xdut inp inn outp outn vreg 0 band_en nicaf_bq1
+Xdut inp inn outp outn vreg 0 bank_a_en band_en nicaf_bq1
 
 * load: bq2's input cell behind the wiring between the biquads, its outputs held at the trip point
 XCwp outp 0 cparasitic c=40f
@@ -43,7 +43,8 @@ def block(corner):
         f".include {corner.header}",
         f".include {corner.netlist}",
     ]
-    lines += pin_source("band", "band_en", corner.band * corner.vdd)
+    lines += pin_source("bank_a", "bank_a_en", (corner.band_mhz != 20) * corner.vdd)
+    lines += pin_source("bank_b", "band_en", (corner.band_mhz == 5) * corner.vdd)
     lines += FIXTURE.format(vreg=f"{VREG_LOW:.5f}", source=f"{SOURCE_OHMS:g}").splitlines()
     return DeckSession(corner, "bq1", lines)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""hd3: third harmonic of a 200 mVpp differential tone at a third of the cutoff, 10 MHz range."""
+"""hd3: third harmonic of a 200 mVpp differential tone at a third of the cutoff."""
 from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck
 import measure
 
@@ -10,7 +10,7 @@ POINTS_PER_PERIOD = 256
 
 
 def hd3():
-    corner = corner_from_env(band_mhz=10)
+    corner = corner_from_env()
     code = Search(corner).best()
     tone = corner.nominal_hz / 3
     period = 1 / tone

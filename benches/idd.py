@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""idd: supply current at the best code, 10 MHz range, averaged over a transient after power-up."""
+"""idd: supply current at the best code, averaged over a transient after power-up."""
 import numpy
 
 from nicaf_bench import Search, Stimulus, corner_from_env, fixture, main_guard, run_deck, supply_ramp
@@ -10,7 +10,7 @@ WINDOW = (8e-6, 12e-6)
 
 
 def idd():
-    corner = corner_from_env(band_mhz=10)
+    corner = corner_from_env()
     code = Search(corner).best()
     stimulus = Stimulus(code, corner.band, diff_ac=0.0)
     supply_ramp(corner, stimulus)

@@ -16,9 +16,12 @@ CODES = 16
 MID_CODE = 8
 SOURCE_OHMS = 50.0          # each side of the 100 ohm differential source
 LOAD_FARADS = 1e-12         # ADC sampling load on each output
-PIN_OHMS = 1e3              # CMOS driver behind each code and band pin
+PIN_OHMS = 1e3              # CMOS driver behind each code and range pin
 EDGE = 1e-9                 # pin edges in transients
 SWEEP = "dec 40 10k 100meg"
+
+# band0 and band1 for each range
+RANGE_PINS = {10: (0, 0), 5: (1, 0), 20: (0, 1)}
 
 
 class BenchError(RuntimeError):
@@ -37,7 +40,7 @@ class Corner:
 
     @property
     def band(self):
-        return 1 if self.band_mhz == 5 else 0
+        return RANGE_PINS[self.band_mhz]
 
     @property
     def nominal_hz(self):
@@ -59,8 +62,8 @@ def corner_from_env(band_mhz=None):
             raise BenchError(f"{path} does not exist")
     if band_mhz is None:
         band_mhz = int(float(os.environ.get("SIGNOFF_BAND_MHZ", "10")))
-    if band_mhz not in (5, 10):
-        raise BenchError(f"band_mhz must be 5 or 10, got {band_mhz}")
+    if band_mhz not in RANGE_PINS:
+        raise BenchError(f"band_mhz must be one of {sorted(RANGE_PINS)}, got {band_mhz}")
     return Corner(header, netlist, workdir, vdd, iref, band_mhz,
                   os.environ.get("SIGNOFF_CORNER", "tt"))
 
@@ -73,9 +76,9 @@ def code_bits(code):
 
 @dataclass
 class Stimulus:
-    """What drives the filter: code, band, input, supply."""
+    """What drives the filter: code, range pins, input, supply."""
     code: int
-    band: int
+    band: tuple
     diff_ac: float = 1.0
     cm_ac: float = 0.0
     diff_dc: float = 0.0
@@ -115,7 +118,8 @@ def iref_mirror(current):
 
 
 CELL_SUPPLY = """\
-Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
+Xctrl code0 code1 code2 code3 band0 band1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en fast_en
++ bank_a_en vdd 0 nicaf_ctrl
 Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * trip point reference, a unit inverter tied in to out
@@ -130,7 +134,7 @@ def cell_bench_head(corner, title, code):
     lines += iref_mirror(corner.iref)
     for bit, level in enumerate(code_bits(code)):
         lines += pin_source(f"code{bit}", f"code{bit}", level * corner.vdd)
-    lines += pin_source("band", "band", 0.0)
+    lines += pin_source("band0", "band0", 0.0) + pin_source("band1", "band1", 0.0)
     return lines + CELL_SUPPLY.splitlines() + [""]
 
 
@@ -150,7 +154,8 @@ def fixture(corner, stimulus, extra=()):
     for bit in range(4):
         wave = stimulus.pins.get(f"code{bit}", "")
         lines += pin_source(f"code{bit}", f"code{bit}", bits[bit] * vdd, wave)
-    lines += pin_source("band", "band", stimulus.band * vdd, stimulus.pins.get("band", ""))
+    for bit, level in enumerate(stimulus.band):
+        lines += pin_source(f"band{bit}", f"band{bit}", level * vdd, stimulus.pins.get(f"band{bit}", ""))
 
     # 100 ohm differential source, common mode from the vcm pin
     half_dc = stimulus.diff_dc / 2
@@ -160,7 +165,7 @@ def fixture(corner, stimulus, extra=()):
         f"Vcm vcmx vcm dc 0 ac {stimulus.cm_ac:g}",
         f"Rsp sp inp {SOURCE_OHMS:g}",
         f"Rsn sn inn {SOURCE_OHMS:g}",
-        "Xdut inp inn outp outn vcm iref code0 code1 code2 code3 band vdd 0 nicaf",
+        "Xdut inp inn outp outn vcm iref code0 code1 code2 code3 band0 band1 vdd 0 nicaf",
         f"Clp outp 0 {LOAD_FARADS:g}",
         f"Cln outn 0 {LOAD_FARADS:g}",
     ]
@@ -281,12 +286,12 @@ class FilterSession(DeckSession):
     def __init__(self, corner, name="filter", stimulus=None, extra=()):
         stimulus = stimulus or Stimulus(MID_CODE, corner.band)
         self.pins = {f"vcode{bit}": level * corner.vdd for bit, level in enumerate(code_bits(stimulus.code))}
-        self.pins["vband"] = stimulus.band * corner.vdd
+        self.pins.update({f"vband{bit}": level * corner.vdd for bit, level in enumerate(stimulus.band)})
         super().__init__(corner, name, fixture(corner, stimulus, extra))
 
     def set_pins(self, code, band):
         levels = {f"vcode{bit}": level * self.corner.vdd for bit, level in enumerate(code_bits(code))}
-        levels["vband"] = band * self.corner.vdd
+        levels.update({f"vband{bit}": level * self.corner.vdd for bit, level in enumerate(band)})
         self.run([f"alter {pin} dc = {level:g}" for pin, level in levels.items() if self.pins[pin] != level])
         self.pins = levels
 
@@ -319,7 +324,7 @@ class Search:
 
     def response(self, code):
         if code not in self.cache:
-            freq, mag = self.sweep(code, f"{self.deck_prefix}_b{self.corner.band}_c{code:02d}", SWEEP)
+            freq, mag = self.sweep(code, f"{self.deck_prefix}_r{self.corner.band_mhz}_c{code:02d}", SWEEP)
             self.cache[code] = (freq, mag, measure.cutoff_hz(freq, mag))
         return self.cache[code]
 
@@ -332,7 +337,7 @@ class Search:
             return self.cutoff(code) < self.corner.nominal_hz
         # the first point of the search sweep serves as DC for the -3 dB level
         low = measure.spice_number(SWEEP.split()[2])
-        name = f"{self.deck_prefix}_b{self.corner.band}_c{code:02d}_points"
+        name = f"{self.deck_prefix}_r{self.corner.band_mhz}_c{code:02d}_points"
         # ngspice drops the end point of a two-point linear sweep, so it takes three
         freq, mag = self.sweep(code, name, f"lin 3 {low:g} {self.corner.nominal_hz:g}")
         if len(freq) != 3 or not math.isclose(freq[-1], self.corner.nominal_hz, rel_tol=1e-9):
@@ -398,8 +403,8 @@ def supply_ramp(corner, stimulus, ramp=RAMP):
     """Power up from 0 V: the supply and every CMOS pin ramp together."""
     vdd = corner.vdd
     stimulus.supply = f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"
-    bits = code_bits(stimulus.code) + [stimulus.band]
-    names = [f"code{bit}" for bit in range(4)] + ["band"]
+    bits = code_bits(stimulus.code) + list(stimulus.band)
+    names = [f"code{bit}" for bit in range(4)] + ["band0", "band1"]
     for name, bit in zip(names, bits):
         if name not in stimulus.pins:
             stimulus.pins[name] = f"pwl(0 0 {ramp:g} {bit * vdd:g})"

@@ -3,17 +3,23 @@
 from nicaf_bench import CODES, MID_CODE, BenchError, Search, corner_from_env, main_guard
 import measure
 
-# bank switches by the plate node that each grounds, with that plate capacitance
-SWITCHES = {
-    "bq1_s1": ("nicaf_bq1", "xbq1", "b1p", 15.7e-12),
-    "bq1_s2": ("nicaf_bq1", "xbq1", "b2p", 53.5e-12),
-    "bq2_s1": ("nicaf_bq2", "xbq2", "b1p", 37.9e-12),
-    "bq2_s2": ("nicaf_bq2", "xbq2", "b2p", 22.2e-12),
+# bank switches by the plate node that each switches, with their gate and that plate capacitance
+BANK_B = {
+    "bq1_s1": ("nicaf_bq1", "xbq1", "b1p", "band_en", 15.7e-12),
+    "bq1_s2": ("nicaf_bq1", "xbq1", "b2p", "band_en", 53.5e-12),
+    "bq2_s1": ("nicaf_bq2", "xbq2", "b1p", "band_en", 37.9e-12),
+    "bq2_s2": ("nicaf_bq2", "xbq2", "b2p", "band_en", 22.2e-12),
+}
+BANK_A = {
+    "bq1_a1": ("nicaf_bq1", "xbq1", "a1p", "bank_a_en", 7.2e-12),
+    "bq1_a2": ("nicaf_bq1", "xbq1", "a2a", "bank_a_en", 7.0e-12),
+    "bq2_a1": ("nicaf_bq2", "xbq2", "a1a", "bank_a_en", 5.0e-12),
+    "bq2_a2": ("nicaf_bq2", "xbq2", "a2a", "bank_a_en", 2.9e-12),
 }
 
 
-def switch_instances(netlist, subckt, plate):
-    """NMOS instances of a subcircuit with a drain or source on the plate node and the gate on band_en.
+def switch_instances(netlist, subckt, plate, gate_net):
+    """NMOS instances of a subcircuit with a drain or source on the plate node and the gate on gate_net.
 
     An extracted block has its devices renumbered and may split a switch into
     several, so they are found by their nodes rather than by name.
@@ -29,23 +35,24 @@ def switch_instances(netlist, subckt, plate):
             inside = False
         elif inside and words[0][0] in "xX" and "sg13_lv_nmos" in words[1:7]:
             drain, gate, source = words[1:4]
-            if gate == "band_en" and plate in (drain, source):
+            if gate == gate_net and plate in (drain, source):
                 names.append(words[0].lower())
     if not names:
         raise BenchError(f"no switch on {plate} in {subckt} of {netlist}")
     return names
 
 
-def switch_resistance(search, code):
-    """On resistance of every bank switch in the 5 MHz range, from the operating point."""
+def switch_ronc_ns(search, code, switches):
+    """Largest Ron C of a bank's switches in the present range, from the operating point."""
     corner = search.corner
     quantities = {}
-    for name, (subckt, instance, plate, _) in SWITCHES.items():
-        devices = switch_instances(corner.netlist, subckt, plate)
+    for name, (subckt, instance, plate, gate, _) in switches.items():
+        devices = switch_instances(corner.netlist, subckt, plate, gate)
         conductance = " + ".join(f"@n.xdut.{instance}.{device}.nsg13_lv_nmos[gds]" for device in devices)
         quantities[name] = f"1/({conductance})"
     search.session.set_pins(code, corner.band)
-    return search.session.operating_point(quantities)
+    resistance = search.session.operating_point(quantities)
+    return measure.worst([resistance[name] * switches[name][4] for name in switches], "max") * 1e9
 
 
 def tune():
@@ -73,11 +80,11 @@ def tune():
     measure.print_figure("step_pct", measure.worst(steps, "max"))
     measure.print_figure("span", search.cutoff(CODES - 1) / search.cutoff(0))
 
-    if corner.band:
-        resistance = switch_resistance(search, code)
-        measure.print_figure("bank_ron_ohm", measure.worst(list(resistance.values()), "max"))
-        measure.print_figure("bank_ronc_ns", measure.worst([resistance[name] * SWITCHES[name][3] for name in SWITCHES], "max") * 1e9)
-
+    # bank B is in only for 5 MHz, bank A for 5 and 10 MHz
+    if corner.band_mhz == 5:
+        measure.print_figure("bank_ronc_ns", switch_ronc_ns(search, code, BANK_B))
+    if corner.band_mhz == 10:
+        measure.print_figure("bank_a_ronc_ns", switch_ronc_ns(search, code, BANK_A))
 
 if __name__ == "__main__":
     main_guard(tune)

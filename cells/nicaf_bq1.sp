@@ -1,5 +1,5 @@
 * nicaf_bq1: first biquad, Q 0.541, two-integrator loop of four cells
-.subckt nicaf_bq1 inp inn outp outn vreg vss band_en
+.subckt nicaf_bq1 inp inn outp outn vreg vss bank_a_en band_en
 
 * integrator loop
 Xin inp inn n1p n1n xin_yp xin_yn vreg vss nicaf_gm_in        ; input cell, sized for matching
@@ -16,14 +16,18 @@ Xl2 outp outn vreg vss nicaf_cml1
 * 10.5 pF per side for the common mode. The input cell's common-mode current rises with
 * frequency past its copy pole, and without this capacitance the common-mode swing on node 1
 * reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
-XC1p1 n1p vss cap_cmim w=41.83u l=41.83u     ; 2.63 pF, with XCffp 13.5 pF per side: C1 = 6.8 pF at Gm 0.91 mS
-XC1p2 n1p vss cap_cmim w=41.83u l=41.83u
-XC1p3 n1p vss cap_cmim w=41.83u l=41.83u
-XC1p4 n1p vss cap_cmim w=41.83u l=41.83u
-XC1n1 n1n vss cap_cmim w=41.83u l=41.83u
-XC1n2 n1n vss cap_cmim w=41.83u l=41.83u
-XC1n3 n1n vss cap_cmim w=41.83u l=41.83u
-XC1n4 n1n vss cap_cmim w=41.83u l=41.83u
+XC1p1 n1p vss cap_cmim w=44.13u l=44.13u       ; 3.35 pF, with XCffp the 20 MHz C1
+XC1n1 n1n vss cap_cmim w=44.13u l=44.13u
+
+* bank A of C1, in for 10 and 5 MHz
+XA1p1 n1p a1p cap_cmim w=49.11u l=49.11u       ; 7.2 pF per side, with the fixed part 13.5 pF
+XA1p2 n1p a1p cap_cmim w=49.11u l=49.11u
+XA1n1 n1n a1n cap_cmim w=49.11u l=49.11u
+XA1n2 n1n a1n cap_cmim w=49.11u l=49.11u
+XSA1p a1p bank_a_en vss vss sg13_lv_nmos w=24u l=0.13u ng=4   ; Ron C 0.2 ns on 7.2 pF at ss_cold
+XSA1n a1n bank_a_en vss vss sg13_lv_nmos w=24u l=0.13u ng=4   ; same
+XRA1p a1p vss vss rppd w=0.5u l=190u         ; 100 kOhm bleed
+XRA1n a1n vss vss rppd w=0.5u l=190u         ; same
 
 * copy pole feedforward
 * The input cell's copy stage lags, so a common-mode input leaves a current of about
@@ -32,21 +36,23 @@ XC1n4 n1n vss cap_cmim w=41.83u l=41.83u
 XCffp inp n1p cap_cmim w=44.67u l=44.67u     ; 3.0 pF, about G/wp of the input cell
 XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
-* second integrating capacitor, two antiparallel halves of four units
-* Four units make each half because one 13.4 pF MIM would pass the kit's largest single
-* capacitor (8 pF). C1/C2 is 0.255, below the 0.293 that gives Q 0.541 in an ideal loop,
-* because the input cell's phase lag at the pole and the drawn block's node-1 parasitics
-* raise the Q read from the response by 6 to 10 %. C1 and C2 are both 6 % under their
-* ideal values, since the input cell's drains and overlaps on node 1 and the wiring add
-* capacitance that puts the cutoff 3 % low at code 8, tt, in the 10 MHz range.
-XC2a1 outp outn cap_cmim w=46.97u l=46.97u   ; C2 = 26.5 pF in eight units
-XC2a2 outp outn cap_cmim w=46.97u l=46.97u
-XC2a3 outp outn cap_cmim w=46.97u l=46.97u
-XC2a4 outp outn cap_cmim w=46.97u l=46.97u
-XC2b1 outn outp cap_cmim w=46.97u l=46.97u   ; second half, top plate on outn
-XC2b2 outn outp cap_cmim w=46.97u l=46.97u
-XC2b3 outn outp cap_cmim w=46.97u l=46.97u
-XC2b4 outn outp cap_cmim w=46.97u l=46.97u
+* second integrating capacitor, two antiparallel halves
+XC2a1 outp outn cap_cmim w=46.42u l=46.42u     ; 20 MHz C2 = 12.4 pF in four units
+XC2a2 outp outn cap_cmim w=46.42u l=46.42u
+XC2b1 outn outp cap_cmim w=46.42u l=46.42u     ; second half, top plate on outn
+XC2b2 outn outp cap_cmim w=46.42u l=46.42u
+
+* bank A of C2, floating, in for 10 and 5 MHz
+* Each half has its own switch to the far node. A floating bank costs a quarter of the
+* MIM of a grounded one. The switch sits at the node's common mode, so it is wider.
+XA2a1 outp a2a cap_cmim w=46.04u l=46.04u    ; 7.0 pF per half, with the fixed part 26.5 pF
+XA2a2 outp a2a cap_cmim w=46.04u l=46.04u
+XA2b1 outn a2b cap_cmim w=46.04u l=46.04u
+XA2b2 outn a2b cap_cmim w=46.04u l=46.04u
+XSA2a a2a bank_a_en outn vss sg13_lv_nmos w=120u l=0.13u ng=24  ; floating switch
+XSA2b a2b bank_a_en outp vss sg13_lv_nmos w=120u l=0.13u ng=24  ; same
+XRA2a a2a vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
+XRA2b a2b vss vss rppd w=0.5u l=380u         ; same
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=51.1u l=51.1u       ; four halves make 2 C1 per side

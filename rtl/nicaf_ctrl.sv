@@ -1,17 +1,17 @@
-// Tuning and band control for the channel filter.
-//
-// The four-bit tuning code is decoded to a one-hot tap select, with tap[k]
-// high when code equals k (code 0 is the lowest cutoff). band_en follows band
-// and switches in the 5 MHz capacitor banks. The block is combinational and
-// its outputs drive the NMOS switch gates in the analog blocks at vdd level.
+// Tuning and range control for the channel filter.
 module nicaf_ctrl (
     input  logic [3:0]  code,
-    input  logic        band,
+    input  logic        band0,
+    input  logic        band1,
     output logic [15:0] tap,
-    output logic        band_en
+    output logic        band_en,
+    output logic        fast_en,
+    output logic        fast_en_n
 );
 
-    assign tap     = 16'b1 << code;
-    assign band_en = band;
+    assign tap       = 16'b1 << code;
+    assign band_en   = band0 & ~band1;
+    assign fast_en   = band1 & ~band0;
+    assign fast_en_n = ~fast_en;
 
 endmodule
