@@ -45,14 +45,14 @@ XC2b2 outn outp cap_cmim w=46.42u l=46.42u
 * bank A of C2, floating, in for 10 and 5 MHz
 * Each half has its own switch to the far node. A floating bank costs a quarter of the
 * MIM of a grounded one. The switch sits at the node's common mode, so it is wider.
-XA2a1 outp a2a cap_cmim w=46.04u l=46.04u    ; 7.0 pF per half, with the fixed part 26.5 pF
-XA2a2 outp a2a cap_cmim w=46.04u l=46.04u
-XA2b1 outn a2b cap_cmim w=46.04u l=46.04u
-XA2b2 outn a2b cap_cmim w=46.04u l=46.04u
-XSA2a a2a bank_a_en outn vss sg13_lv_nmos w=120u l=0.13u ng=24  ; floating switch
-XSA2b a2b bank_a_en outp vss sg13_lv_nmos w=120u l=0.13u ng=24  ; same
-XRA2a a2a vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
-XRA2b a2b vss vss rppd w=0.5u l=380u         ; same
+XA2p1 outp a2p cap_cmim w=46.04u l=46.04u    ; 7.0 pF per half, with the fixed part 26.5 pF
+XA2p2 outp a2p cap_cmim w=46.04u l=46.04u
+XA2n1 outn a2n cap_cmim w=46.04u l=46.04u
+XA2n2 outn a2n cap_cmim w=46.04u l=46.04u
+XSA2p a2p bank_a_en outn vss sg13_lv_nmos w=120u l=0.13u ng=24  ; floating switch
+XSA2n a2n bank_a_en outp vss sg13_lv_nmos w=120u l=0.13u ng=24  ; same
+XRA2p a2p vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
+XRA2n a2n vss vss rppd w=0.5u l=380u         ; same
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=51.1u l=51.1u       ; four halves make 2 C1 per side

@@ -18,18 +18,18 @@ XC2a outp outn cap_cmim w=41.225u l=41.225u      ; 20 MHz C2 = 5.2 pF
 XC2b outn outp cap_cmim w=41.225u l=41.225u      ; second half
 
 * bank A, floating, in for 10 and 5 MHz
-XA1a n1p a1a cap_cmim w=56.65u l=56.65u      ; with the fixed part C1 = 18.9 pF
-XA1b n1n a1b cap_cmim w=56.65u l=56.65u
-XSA1a a1a bank_a_en n1n vss sg13_lv_nmos w=90u l=0.13u ng=18  ; floating switch
-XSA1b a1b bank_a_en n1p vss sg13_lv_nmos w=90u l=0.13u ng=18  ; same
-XRA1a a1a vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
-XRA1b a1b vss vss rppd w=0.5u l=380u         ; same
-XA2a outp a2a cap_cmim w=43.285u l=43.285u       ; with the fixed part C2 = 11.1 pF
-XA2b outn a2b cap_cmim w=43.285u l=43.285u
-XSA2a a2a bank_a_en outn vss sg13_lv_nmos w=60u l=0.13u ng=12  ; floating switch
-XSA2b a2b bank_a_en outp vss sg13_lv_nmos w=60u l=0.13u ng=12  ; same
-XRA2a a2a vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
-XRA2b a2b vss vss rppd w=0.5u l=380u         ; same
+XA1p n1p a1p cap_cmim w=56.65u l=56.65u      ; with the fixed part C1 = 18.9 pF
+XA1n n1n a1n cap_cmim w=56.65u l=56.65u
+XSA1p a1p bank_a_en n1n vss sg13_lv_nmos w=90u l=0.13u ng=18  ; floating switch
+XSA1n a1n bank_a_en n1p vss sg13_lv_nmos w=90u l=0.13u ng=18  ; same
+XRA1p a1p vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
+XRA1n a1n vss vss rppd w=0.5u l=380u         ; same
+XA2p outp a2p cap_cmim w=43.285u l=43.285u       ; with the fixed part C2 = 11.1 pF
+XA2n outn a2n cap_cmim w=43.285u l=43.285u
+XSA2p a2p bank_a_en outn vss sg13_lv_nmos w=60u l=0.13u ng=12  ; floating switch
+XSA2n a2n bank_a_en outp vss sg13_lv_nmos w=60u l=0.13u ng=12  ; same
+XRA2p a2p vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
+XRA2n a2n vss vss rppd w=0.5u l=380u         ; same
 
 * 5 MHz banks: 2 C1 from each node to a grounded switch
 XB1p1 n1p b1p cap_cmim w=79.4u l=79.4u       ; four halves make 2 C1 per side
