@@ -64,16 +64,16 @@ test:
 signoff: ctrl model merged
 	$(SIGNOFF) run $(CONFIG)
 
-# the whole filter at tt in both ranges, with its response plot
+# the whole filter at tt in every range, with its response plot
 demo: ctrl model merged
-	$(SIGNOFF) sim $(CONFIG) tune --corner tt --at band_mhz=5,10
+	$(SIGNOFF) sim $(CONFIG) tune --corner tt --at band_mhz=5,10,20
 	$(PYTHON) doc/plot_response.py build/signoff/nicaf.sim.tune/spec/tune doc/response.png
 
-# the model's records: cutoff at every code in both ranges, and the two-tone IM3, at every corner
+# the model's records: cutoff at every code in every range, and the two-tone IM3, at every corner
 RECORDS := model/records.toml
 model-records: ctrl model merged
-	$(SIGNOFF) sim $(RECORDS) model_sweep --at band_mhz=5,10 --out build/records/sweep
-	$(SIGNOFF) sim $(RECORDS) model_two_tone --at band_mhz=5,10 --out build/records/two_tone
+	$(SIGNOFF) sim $(RECORDS) model_sweep --at band_mhz=5,10,20 --out build/records/sweep
+	$(SIGNOFF) sim $(RECORDS) model_two_tone --at band_mhz=5,10,20 --out build/records/two_tone
 	$(PYTHON) doc/records.py build/records doc/records
 
 # the datasheet's plots and tables, from the last whole sign-off run and the model's records

@@ -15,10 +15,13 @@ Vc2 c2d 0 {vdd*allbits}
 Rc2 c2d code2 1k
 Vc3 c3d 0 {vdd*allbits}
 Rc3 c3d code3 1k
-Vb bd 0 0
-Rb bd band 1k
+Vb0 b0d 0 0
+Rb0 b0d band0 1k
+Vb1 b1d 0 0
+Rb1 b1d band1 1k
 
-Xctrl code0 code1 code2 code3 band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en vdd 0 nicaf_ctrl
+Xctrl code0 code1 code2 code3 band0 band1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en bank_a_en
++ vdd 0 nicaf_ctrl
 Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * 100 ohm differential source around vcm

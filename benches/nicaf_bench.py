@@ -118,8 +118,8 @@ def iref_mirror(current):
 
 
 CELL_SUPPLY = """\
-Xctrl code0 code1 code2 code3 band0 band1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en fast_en
-+ bank_a_en vdd 0 nicaf_ctrl
+Xctrl code0 code1 code2 code3 band0 band1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en bank_a_en
++ vdd 0 nicaf_ctrl
 Xreg vdd 0 iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg
 
 * trip point reference, a unit inverter tied in to out

@@ -2,8 +2,8 @@
 .subckt nicaf inp inn outp outn vcm iref code0 code1 code2 code3 band0 band1 vdd vss
 
 * code and range decoder, kit standard cells on vdd
-Xctrl code0 code1 code2 code3 band0 band1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en fast_en
-+ bank_a_en vdd vss nicaf_ctrl
+Xctrl code0 code1 code2 code3 band0 band1 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 band_en bank_a_en
++ vdd vss nicaf_ctrl
 
 * tuning regulator, sets the cells' rail
 Xreg vdd vss iref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vreg vcm nicaf_reg

@@ -12,7 +12,7 @@ RECORDS = {
     "two_tone": ("two_tone", "model_two_tone", ["code", "f1_mhz", "f2_mhz", "im3_dbc"]),
 }
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
-BANDS = ["5.0", "10.0"]
+BANDS = ["5.0", "10.0", "20.0"]
 # a run folder of signoff sim or run: corner, then the range and the sample where there are any
 RUN_FOLDER = re.compile(r"^(?P<corner>.+?)(?:_band_mhz_(?P<band>[0-9.]+))?(?:_sample_(?P<sample>[0-9]+))?$")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")

@@ -5,13 +5,11 @@ module nicaf_ctrl (
     input  logic        band1,
     output logic [15:0] tap,
     output logic        band_en,
-    output logic        fast_en,
-    output logic        fast_en_n
+    output logic        bank_a_en
 );
 
     assign tap       = 16'b1 << code;
     assign band_en   = band0 & ~band1;
-    assign fast_en   = band1 & ~band0;
-    assign fast_en_n = ~fast_en;
+    assign bank_a_en = ~(band1 & ~band0);
 
 endmodule
