@@ -48,7 +48,7 @@ check: $(BUILD)/nicaf_ctrl.sp $(BUILD)/.spiceinit ctrl_check.sp $(MODELS)
 	@grep -E '^(operating point|code [0-9]|states|wrong)' $(BUILD)/ctrl_check.log || true
 	@! grep -n -i -E 'error|abort|timestep too small|transient op|failed|singular' $(BUILD)/ctrl_check.log \
 		|| { echo "error: ngspice reported a problem, see $(BUILD)/ctrl_check.log" >&2; exit 1; }
-	@grep -q -x 'states checked: 32' $(BUILD)/ctrl_check.log \
+	@grep -q -x 'states checked: 64' $(BUILD)/ctrl_check.log \
 		&& grep -q -x 'wrong inputs: 0' $(BUILD)/ctrl_check.log \
 		&& grep -q -x 'wrong outputs: 0' $(BUILD)/ctrl_check.log \
 		|| { echo "error: gate-level check failed" >&2; exit 1; }

@@ -8,23 +8,26 @@
 
 Vdd vdd 0 1.2
 
-* 32 states of 5 ns with 100 ps edges, code counts up and band is high for the second 16
+* 64 states of 5 ns with 100 ps edges, with code in the low four bits of a
+* count, band0 in the fifth and band1 in the sixth
 Vcode0 code0_src 0 pwl(0 0 0.1n 0 5n 0 5.1n 1.2 10n 1.2 10.1n 0) r=0.1n
 Vcode1 code1_src 0 pwl(0 0 0.1n 0 10n 0 10.1n 1.2 20n 1.2 20.1n 0) r=0.1n
 Vcode2 code2_src 0 pwl(0 0 0.1n 0 20n 0 20.1n 1.2 40n 1.2 40.1n 0) r=0.1n
 Vcode3 code3_src 0 pwl(0 0 0.1n 0 40n 0 40.1n 1.2 80n 1.2 80.1n 0) r=0.1n
-Vband band_src 0 pwl(0 0 80n 0 80.1n 1.2)
+Vband0 band0_src 0 pwl(0 0 0.1n 0 80n 0 80.1n 1.2 160n 1.2 160.1n 0) r=0.1n
+Vband1 band1_src 0 pwl(0 0 160n 0 160.1n 1.2)
 
 * driving logic output resistance
 Rcode0 code0_src code0 1k
 Rcode1 code1_src code1 1k
 Rcode2 code2_src code2 1k
 Rcode3 code3_src code3 1k
-Rband band_src band 1k
+Rband0 band0_src band0 1k
+Rband1 band1_src band1 1k
 
-Xctrl code0 code1 code2 code3 band
+Xctrl code0 code1 code2 code3 band0 band1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ band_en vdd 0 nicaf_ctrl
++ band_en fast_en fast_en_n vdd 0 nicaf_ctrl
 
 * one switch gate plus wire on every output
 Ctap0 tap0 0 10f
@@ -44,6 +47,8 @@ Ctap13 tap13 0 10f
 Ctap14 tap14 0 10f
 Ctap15 tap15 0 10f
 Cband_en band_en 0 10f
+Cfast_en fast_en 0 10f
+Cfast_en_n fast_en_n 0 10f
 
 .control
 set num_threads=1
@@ -52,7 +57,7 @@ op
 let start_tap0 = v(tap0)
 echo "operating point: tap0 $&start_tap0 V"
 
-tran 10p 160n
+tran 10p 320n
 linearize
 
 let high = 0.9 * 1.2
@@ -63,10 +68,13 @@ let states = 0
 
 * sample each state 4.5 ns after its input edge
 let state = 0
-while state < 32
+while state < 64
   let index = floor((state * 5n + 4.5n) / 10p)
   let code = state % 16
-  let band_expected = floor(state / 16)
+  let band0_expected = floor(state / 16) % 2
+  let band1_expected = floor(state / 32)
+  let band_en_expected = band0_expected = 1 & band1_expected = 0
+  let fast_en_expected = band0_expected = 0 & band1_expected = 1
   let wrong_here = 0
 
   let bit = 0
@@ -78,8 +86,12 @@ while state < 32
     end
     let bit = bit + 1
   end
-  let value = v(band)[index]
-  if (band_expected = 1 & value < high) | (band_expected = 0 & value > low)
+  let value = v(band0)[index]
+  if (band0_expected = 1 & value < high) | (band0_expected = 0 & value > low)
+    let wrong_inputs = wrong_inputs + 1
+  end
+  let value = v(band1)[index]
+  if (band1_expected = 1 & value < high) | (band1_expected = 0 & value > low)
     let wrong_inputs = wrong_inputs + 1
   end
 
@@ -96,12 +108,22 @@ while state < 32
   end
 
   let value = v(band_en)[index]
-  let band_millivolts = floor(value * 1000 + 0.5)
-  if (band_expected = 1 & value < high) | (band_expected = 0 & value > low)
+  let band_en_millivolts = floor(value * 1000 + 0.5)
+  if (band_en_expected = 1 & value < high) | (band_en_expected = 0 & value > low)
+    let wrong_here = wrong_here + 1
+  end
+  let value = v(fast_en)[index]
+  let fast_en_millivolts = floor(value * 1000 + 0.5)
+  if (fast_en_expected = 1 & value < high) | (fast_en_expected = 0 & value > low)
+    let wrong_here = wrong_here + 1
+  end
+  let value = v(fast_en_n)[index]
+  let fast_en_n_millivolts = floor(value * 1000 + 0.5)
+  if (fast_en_expected = 0 & value < high) | (fast_en_expected = 1 & value > low)
     let wrong_here = wrong_here + 1
   end
 
-  echo "code $&code band $&band_expected  tap0-15 mV:$taps  band_en $&band_millivolts mV  wrong $&wrong_here"
+  echo "code $&code band $&band1_expected$&band0_expected  tap0-15 mV:$taps  band_en $&band_en_millivolts fast_en $&fast_en_millivolts fast_en_n $&fast_en_n_millivolts mV  wrong $&wrong_here"
   let wrong = wrong + wrong_here
   let states = states + 1
   let state = state + 1

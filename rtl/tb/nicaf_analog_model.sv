@@ -84,3 +84,23 @@ module nicaf_bank_model #(
     assign capacitance = switch_gate === 1'b1 ? fixed + bank : fixed;
 
 endmodule
+
+// Second set of transconductor cells of the 20 MHz range, with PMOS headers on
+// fast_en_n and NMOS footers on fast_en. gm is that of both sets together, and
+// the second set adds as much as the first once both of its switches are on.
+module nicaf_fast_cells_model #(
+    parameter real unit_gm = 1.0e-3
+) (
+    input  logic footer_gate,
+    input  logic header_gate,
+    output real  gm,
+    output logic defined
+);
+
+    // Gates that are not complementary leave the cells neither switched on nor
+    // held off, so that counts as undefined.
+    assign defined = !$isunknown(footer_gate) && !$isunknown(header_gate)
+                     && footer_gate !== header_gate;
+    assign gm = footer_gate === 1'b1 && header_gate === 1'b0 ? 2.0 * unit_gm : unit_gm;
+
+endmodule

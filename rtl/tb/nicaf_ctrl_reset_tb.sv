@@ -4,23 +4,27 @@ module nicaf_ctrl_reset_tb;
 
     // Every input state gets its own copy of the netlist, so each one starts
     // from power-up. Half of them start with X inputs and half with floating ones.
-    localparam int states = 32;
+    localparam int states = 64;
     localparam int copies = 2 * states;
 
-    logic [3:0]  code    [copies];
-    logic        band    [copies];
-    wire  [15:0] tap     [copies];
-    wire         band_en [copies];
+    logic [3:0]  code      [copies];
+    logic [1:0]  band      [copies];
+    wire  [15:0] tap       [copies];
+    wire         band_en   [copies];
+    wire         fast_en   [copies];
+    wire         fast_en_n [copies];
 
     int unknown_at_power_up = 0;
     int unknown_outputs = 0;
 
     for (genvar copy = 0; copy < copies; copy++) begin : netlist
         nicaf_ctrl dut (
-            .code    (code[copy]),
-            .band    (band[copy]),
-            .tap     (tap[copy]),
-            .band_en (band_en[copy])
+            .code      (code[copy]),
+            .band      (band[copy]),
+            .tap       (tap[copy]),
+            .band_en   (band_en[copy]),
+            .fast_en   (fast_en[copy]),
+            .fast_en_n (fast_en_n[copy])
         );
     end
 
@@ -32,6 +36,10 @@ module nicaf_ctrl_reset_tb;
                 count++;
         if ($isunknown(band_en[copy]))
             count++;
+        if ($isunknown(fast_en[copy]))
+            count++;
+        if ($isunknown(fast_en_n[copy]))
+            count++;
         return count;
     endfunction
 
@@ -39,7 +47,7 @@ module nicaf_ctrl_reset_tb;
         // power-up
         for (int copy = 0; copy < copies; copy++) begin
             code[copy] = copy < states ? 4'bxxxx : 4'bzzzz;
-            band[copy] = copy < states ? 1'bx : 1'bz;
+            band[copy] = copy < states ? 2'bxx : 2'bzz;
         end
         #10;
         for (int copy = 0; copy < copies; copy++)
@@ -47,12 +55,12 @@ module nicaf_ctrl_reset_tb;
 
         // inputs released, all-zero and all-one among them
         for (int copy = 0; copy < copies; copy++)
-            {band[copy], code[copy]} = 5'(copy % states);
+            {band[copy], code[copy]} = 6'(copy % states);
         #10;
         for (int copy = 0; copy < copies; copy++) begin
             if (unknown_bits(copy) > 0)
-                $display("UNKNOWN code %0d band %0d: tap %b band_en %b",
-                         code[copy], band[copy], tap[copy], band_en[copy]);
+                $display("UNKNOWN code %0d band %b: tap %b band_en %b fast_en %b fast_en_n %b",
+                         code[copy], band[copy], tap[copy], band_en[copy], fast_en[copy], fast_en_n[copy]);
             unknown_outputs += unknown_bits(copy);
         end
 

@@ -3,23 +3,29 @@
 module nicaf_ctrl_tb;
 
     logic [3:0]  code;
-    logic        band;
+    logic [1:0]  band;
     logic [15:0] tap;
     logic        band_en;
+    logic        fast_en;
+    logic        fast_en_n;
 
     real  vtap;
     logic vtap_defined;
     real  capacitance [4];
     logic capacitance_defined [4];
+    real  gm;
+    logic gm_defined;
 
     int failures = 0;
     int states = 0;
 
     nicaf_ctrl dut (
-        .code    (code),
-        .band    (band),
-        .tap     (tap),
-        .band_en (band_en)
+        .code      (code),
+        .band      (band),
+        .tap       (tap),
+        .band_en   (band_en),
+        .fast_en   (fast_en),
+        .fast_en_n (fast_en_n)
     );
 
     nicaf_tap_mux_model tap_mux (
@@ -34,21 +40,37 @@ module nicaf_ctrl_tb;
     nicaf_bank_model #(.fixed(20.8e-12)) bq2_node1 (band_en, capacitance[2], capacitance_defined[2]);
     nicaf_bank_model #(.fixed(12.2e-12)) bq2_node2 (band_en, capacitance[3], capacitance_defined[3]);
 
-    // Gm stays at its code-8 value of 1 mS. How the tap sets Gm is left to the
-    // transistor benches, so the model only needs the regulator to have a reference.
+    // Each set of cells stays at its code-8 Gm of 1 mS. How the tap sets Gm is left
+    // to the transistor benches, so the model only needs the regulator to have a reference.
+    nicaf_fast_cells_model #(.unit_gm(1.0e-3)) fast_cells (
+        .footer_gate (fast_en),
+        .header_gate (fast_en_n),
+        .gm          (gm),
+        .defined     (gm_defined)
+    );
+
+    function automatic real range_mhz(input logic [1:0] band_value);
+        case (band_value)
+            2'b01:   return 5.0;
+            2'b10:   return 20.0;
+            default: return 10.0;
+        endcase
+    endfunction
+
     function automatic real cutoff(input int biquad);
-        return 1.0e-3 / (2.0 * 3.141592653589793
-                         * $sqrt(capacitance[2 * biquad] * capacitance[2 * biquad + 1]));
+        return gm / (2.0 * 3.141592653589793
+                     * $sqrt(capacitance[2 * biquad] * capacitance[2 * biquad + 1]));
     endfunction
 
     function automatic bit cutoff_defined(input int biquad);
-        return vtap_defined && capacitance_defined[2 * biquad] && capacitance_defined[2 * biquad + 1];
+        return vtap_defined && gm_defined
+               && capacitance_defined[2 * biquad] && capacitance_defined[2 * biquad + 1];
     endfunction
 
     task automatic check(input bit passed, input string what);
         if (!passed) begin
             failures++;
-            $display("FAIL code %0d band %0d: %s", code, band, what);
+            $display("FAIL code %0d band %b: %s", code, band, what);
         end
     endtask
 
@@ -58,21 +80,31 @@ module nicaf_ctrl_tb;
         real  cutoff_10mhz [2][16];
         logic cutoff_10mhz_defined [2][16];
 
-        for (int band_value = 0; band_value < 2; band_value++) begin
+        // Band 00 comes first, so every other range has its 10 MHz cutoffs to compare with.
+        for (int band_value = 0; band_value < 4; band_value++) begin
             vtap_below_defined = 1'b0;
 
             for (int code_value = 0; code_value < 16; code_value++) begin
+                logic fast_expected;
+
                 code = code_value;
                 band = band_value;
+                fast_expected = band_value == 2'b10;
                 #1;
 
                 // decoder outputs
                 check(!$isunknown(tap), $sformatf("tap is %b, with X or Z bits", tap));
+                // Icarus 13 can get $isunknown of a concatenation wrong, so each
+                // switch output is tested on its own.
                 check(!$isunknown(band_en), $sformatf("band_en is %b", band_en));
+                check(!$isunknown(fast_en), $sformatf("fast_en is %b", fast_en));
+                check(!$isunknown(fast_en_n), $sformatf("fast_en_n is %b", fast_en_n));
                 check($countones(tap) == 1, $sformatf("%0d taps on", $countones(tap)));
                 check(tap === 16'b1 << code_value,
                       $sformatf("tap is %b, only tap %0d should be on", tap, code_value));
-                check(band_en === band, "band_en does not follow band");
+                check(band_en === (band_value == 2'b01), $sformatf("band_en is %b", band_en));
+                check(fast_en === fast_expected, $sformatf("fast_en is %b", fast_en));
+                check(fast_en_n === !fast_expected, $sformatf("fast_en_n is %b", fast_en_n));
 
                 // A code without a defined tap fails here once, and the next code
                 // is then compared with the last one that had a tap.
@@ -86,9 +118,10 @@ module nicaf_ctrl_tb;
                     vtap_below_defined = 1'b1;
                 end
 
-                // banks and cutoff
+                // banks, fast cells and cutoff
                 for (int node = 0; node < 4; node++)
                     check(capacitance_defined[node], $sformatf("bank switch of node pair %0d is undefined", node));
+                check(gm_defined, "the fast cells' header and footer gates are undefined or not complementary");
 
                 for (int biquad = 0; biquad < 2; biquad++) begin
                     check(cutoff_defined(biquad), $sformatf("cutoff of bq%0d is undefined", biquad + 1));
@@ -96,10 +129,11 @@ module nicaf_ctrl_tb;
                         cutoff_10mhz[biquad][code_value] = cutoff(biquad);
                         cutoff_10mhz_defined[biquad][code_value] = cutoff_defined(biquad);
                     end else if (cutoff_defined(biquad) && cutoff_10mhz_defined[biquad][code_value]) begin
-                        check($abs(cutoff(biquad) / cutoff_10mhz[biquad][code_value] - 0.5) < 1e-9,
-                              $sformatf("cutoff of bq%0d is %.3f MHz against %.3f MHz in the 10 MHz range",
+                        check($abs(cutoff(biquad) / cutoff_10mhz[biquad][code_value]
+                                   - range_mhz(band_value) / 10.0) < 1e-9,
+                              $sformatf("cutoff of bq%0d is %.3f MHz against %.3f MHz in band 00, not in the ratio %.0f:10",
                                         biquad + 1, 1e-6 * cutoff(biquad),
-                                        1e-6 * cutoff_10mhz[biquad][code_value]));
+                                        1e-6 * cutoff_10mhz[biquad][code_value], range_mhz(band_value)));
                     end
                 end
 
@@ -108,8 +142,8 @@ module nicaf_ctrl_tb;
         end
 
         // A short loop would leave states unchecked and still print a count.
-        if (states != 32)
-            $fatal(1, "checked %0d input states instead of 32", states);
+        if (states != 64)
+            $fatal(1, "checked %0d input states instead of 64", states);
 
         $display("failures = %0d", failures);
         $finish;
