@@ -45,10 +45,11 @@ check: $(BUILD)/nicaf_ctrl.sp $(BUILD)/.spiceinit ctrl_check.sp $(MODELS)
 	@command -v $(NGSPICE) >/dev/null || { echo "error: $(NGSPICE) not found" >&2; exit 1; }
 	cd $(BUILD) && $(NGSPICE) -b $(CURDIR)/ctrl_check.sp > ctrl_check.log 2>&1 \
 		|| { cat $(BUILD)/ctrl_check.log; echo "error: ngspice failed" >&2; exit 1; }
-	@grep -E '^(operating point|code [0-9]|states|wrong)' $(BUILD)/ctrl_check.log || true
+	@grep -E '^(operating point|code [0-9]|states|outputs|wrong)' $(BUILD)/ctrl_check.log || true
 	@! grep -n -i -E 'error|abort|timestep too small|transient op|failed|singular' $(BUILD)/ctrl_check.log \
 		|| { echo "error: ngspice reported a problem, see $(BUILD)/ctrl_check.log" >&2; exit 1; }
 	@grep -q -x 'states checked: 64' $(BUILD)/ctrl_check.log \
+		&& grep -q -x 'outputs checked: 1152' $(BUILD)/ctrl_check.log \
 		&& grep -q -x 'wrong inputs: 0' $(BUILD)/ctrl_check.log \
 		&& grep -q -x 'wrong outputs: 0' $(BUILD)/ctrl_check.log \
 		|| { echo "error: gate-level check failed" >&2; exit 1; }

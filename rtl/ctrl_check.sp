@@ -27,9 +27,9 @@ Rband1 band1_src band1 1k
 
 Xctrl code0 code1 code2 code3 band0 band1
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
-+ band_en fast_en fast_en_n vdd 0 nicaf_ctrl
++ band_en bank_a_en vdd 0 nicaf_ctrl
 
-* one switch gate plus wire on every output
+* one switch gate plus wire on every tap
 Ctap0 tap0 0 10f
 Ctap1 tap1 0 10f
 Ctap2 tap2 0 10f
@@ -46,9 +46,14 @@ Ctap12 tap12 0 10f
 Ctap13 tap13 0 10f
 Ctap14 tap14 0 10f
 Ctap15 tap15 0 10f
-Cband_en band_en 0 10f
-Cfast_en fast_en 0 10f
-Cfast_en_n fast_en_n 0 10f
+
+* The capacitor bank switches of the filter load the range outputs, 290 um of
+* NMOS gate on band_en and 408 um on bank_a_en, each with 0.1 pF of bus. Their
+* channels are held at vss, where the gate charge is largest.
+XSband_en 0 band_en 0 0 sg13_lv_nmos w=290u l=0.13u ng=58
+XSbank_a_en 0 bank_a_en 0 0 sg13_lv_nmos w=408u l=0.13u ng=51
+Cband_en band_en 0 0.1p
+Cbank_a_en bank_a_en 0 0.1p
 
 .control
 set num_threads=1
@@ -65,6 +70,7 @@ let low = 0.1 * 1.2
 let wrong = 0
 let wrong_inputs = 0
 let states = 0
+let outputs = 0
 
 * sample each state 4.5 ns after its input edge
 let state = 0
@@ -74,7 +80,7 @@ while state < 64
   let band0_expected = floor(state / 16) % 2
   let band1_expected = floor(state / 32)
   let band_en_expected = band0_expected = 1 & band1_expected = 0
-  let fast_en_expected = band0_expected = 0 & band1_expected = 1
+  let bank_a_en_expected = band0_expected = 1 | band1_expected = 0
   let wrong_here = 0
 
   let bit = 0
@@ -104,6 +110,7 @@ while state < 64
     if (tap = code & value < high) | (tap <> code & value > low)
       let wrong_here = wrong_here + 1
     end
+    let outputs = outputs + 1
     let tap = tap + 1
   end
 
@@ -112,24 +119,21 @@ while state < 64
   if (band_en_expected = 1 & value < high) | (band_en_expected = 0 & value > low)
     let wrong_here = wrong_here + 1
   end
-  let value = v(fast_en)[index]
-  let fast_en_millivolts = floor(value * 1000 + 0.5)
-  if (fast_en_expected = 1 & value < high) | (fast_en_expected = 0 & value > low)
+  let value = v(bank_a_en)[index]
+  let bank_a_en_millivolts = floor(value * 1000 + 0.5)
+  if (bank_a_en_expected = 1 & value < high) | (bank_a_en_expected = 0 & value > low)
     let wrong_here = wrong_here + 1
   end
-  let value = v(fast_en_n)[index]
-  let fast_en_n_millivolts = floor(value * 1000 + 0.5)
-  if (fast_en_expected = 0 & value < high) | (fast_en_expected = 1 & value > low)
-    let wrong_here = wrong_here + 1
-  end
+  let outputs = outputs + 2
 
-  echo "code $&code band $&band1_expected$&band0_expected  tap0-15 mV:$taps  band_en $&band_en_millivolts fast_en $&fast_en_millivolts fast_en_n $&fast_en_n_millivolts mV  wrong $&wrong_here"
+  echo "code $&code band $&band1_expected$&band0_expected  tap0-15 mV:$taps  band_en $&band_en_millivolts bank_a_en $&bank_a_en_millivolts mV  wrong $&wrong_here"
   let wrong = wrong + wrong_here
   let states = states + 1
   let state = state + 1
 end
 
 echo "states checked: $&states"
+echo "outputs checked: $&outputs"
 echo "wrong inputs: $&wrong_inputs"
 echo "wrong outputs: $&wrong"
 .endc

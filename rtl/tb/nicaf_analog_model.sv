@@ -69,38 +69,25 @@ module nicaf_tap_mux_model (
 
 endmodule
 
-// One node pair of a biquad with its 5 MHz bank behind a grounded NMOS switch.
-// The bank is of equal value to the fixed capacitance, so it doubles the node.
-module nicaf_bank_model #(
-    parameter real fixed = 10e-12,
-    parameter real bank  = fixed
+// One node pair of a biquad with its two switched capacitor banks. Bank A is
+// part of the 10 MHz capacitance and is switched out for 20 MHz, and bank B
+// equals the whole 10 MHz value, so with bank A also in it halves the cutoff.
+module nicaf_node_model #(
+    parameter real range_10mhz  = 10e-12,
+    parameter real bank_a_share = 0.53
 ) (
-    input  logic switch_gate,
+    input  logic bank_a_gate,
+    input  logic bank_b_gate,
     output real  capacitance,
     output logic defined
 );
 
-    assign defined = !$isunknown(switch_gate);
-    assign capacitance = switch_gate === 1'b1 ? fixed + bank : fixed;
+    localparam real fixed  = (1.0 - bank_a_share) * range_10mhz;
+    localparam real bank_a = bank_a_share * range_10mhz;
+    localparam real bank_b = range_10mhz;
 
-endmodule
-
-// Second set of transconductor cells of the 20 MHz range, with PMOS headers on
-// fast_en_n and NMOS footers on fast_en. gm is that of both sets together, and
-// the second set adds as much as the first once both of its switches are on.
-module nicaf_fast_cells_model #(
-    parameter real unit_gm = 1.0e-3
-) (
-    input  logic footer_gate,
-    input  logic header_gate,
-    output real  gm,
-    output logic defined
-);
-
-    // Gates that are not complementary leave the cells neither switched on nor
-    // held off, so that counts as undefined.
-    assign defined = !$isunknown(footer_gate) && !$isunknown(header_gate)
-                     && footer_gate !== header_gate;
-    assign gm = footer_gate === 1'b1 && header_gate === 1'b0 ? 2.0 * unit_gm : unit_gm;
+    assign defined = !$isunknown(bank_a_gate) && !$isunknown(bank_b_gate);
+    assign capacitance = fixed + (bank_a_gate === 1'b1 ? bank_a : 0.0)
+                         + (bank_b_gate === 1'b1 ? bank_b : 0.0);
 
 endmodule

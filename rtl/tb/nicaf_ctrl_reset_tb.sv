@@ -11,8 +11,7 @@ module nicaf_ctrl_reset_tb;
     logic [1:0]  band      [copies];
     wire  [15:0] tap       [copies];
     wire         band_en   [copies];
-    wire         fast_en   [copies];
-    wire         fast_en_n [copies];
+    wire         bank_a_en [copies];
 
     int unknown_at_power_up = 0;
     int unknown_outputs = 0;
@@ -23,8 +22,7 @@ module nicaf_ctrl_reset_tb;
             .band      (band[copy]),
             .tap       (tap[copy]),
             .band_en   (band_en[copy]),
-            .fast_en   (fast_en[copy]),
-            .fast_en_n (fast_en_n[copy])
+            .bank_a_en (bank_a_en[copy])
         );
     end
 
@@ -36,9 +34,7 @@ module nicaf_ctrl_reset_tb;
                 count++;
         if ($isunknown(band_en[copy]))
             count++;
-        if ($isunknown(fast_en[copy]))
-            count++;
-        if ($isunknown(fast_en_n[copy]))
+        if ($isunknown(bank_a_en[copy]))
             count++;
         return count;
     endfunction
@@ -59,8 +55,8 @@ module nicaf_ctrl_reset_tb;
         #10;
         for (int copy = 0; copy < copies; copy++) begin
             if (unknown_bits(copy) > 0)
-                $display("UNKNOWN code %0d band %b: tap %b band_en %b fast_en %b fast_en_n %b",
-                         code[copy], band[copy], tap[copy], band_en[copy], fast_en[copy], fast_en_n[copy]);
+                $display("UNKNOWN code %0d band %b: tap %b band_en %b bank_a_en %b",
+                         code[copy], band[copy], tap[copy], band_en[copy], bank_a_en[copy]);
             unknown_outputs += unknown_bits(copy);
         end
 
