@@ -17,7 +17,7 @@ export HOLD_SLACK_MARGIN = 0.1
 
 # The platform's power grid needs a core of about 54 um each way for its
 # TopMetal straps (PDN-0185 below that), although the placed cells take only
-# about 400 um2. The core's corners sit on the 0.48 by 0.42 um track grid and
+# about 450 um2. The core's corners sit on the 0.48 by 0.42 um track grid and
 # on whole rows of 3.78 um, and the margin of about 18 um holds the rings.
 export DIE_AREA = 0 0 92.64 98.28
 export CORE_AREA = 18.24 18.90 74.40 79.38

@@ -15,9 +15,15 @@ set_input_delay -clock code_clock -min 0.0 [all_inputs]
 set_output_delay -clock code_clock -max $budget [all_outputs]
 set_output_delay -clock code_clock -min 0.0 [all_outputs]
 
-# 1 kOhm pin drivers and 10 fF switch gates, in the Liberty units
+# 1 kOhm pin drivers and 10 fF tap switch gates, in the Liberty units
 set_drive 1.0 [all_inputs]
 set_load 0.010 [all_outputs]
+
+# The range outputs drive the capacitor bank switches, 290 um of NMOS gate on
+# band_en and 408 um on bank_a_en. At about 1.3 fF per um (tt, channel at 0 V)
+# and with 0.1 pF for the bus, that is 0.5 pF and 0.65 pF.
+set_load 0.50 [get_ports band_en]
+set_load 0.65 [get_ports bank_a_en]
 
 # on-chip variation
 set_timing_derate -early 0.95
