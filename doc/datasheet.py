@@ -313,6 +313,26 @@ def records_table():
     return lines
 
 
+def mim_table():
+    """MIM area of each block of the filter, from the schematics, which LVS holds the drawn bq1 to."""
+    blocks = {"nicaf_bq1": "first biquad", "nicaf_bq2": "second biquad", "nicaf_reg": "regulator"}
+    lines = ["| Block | Use | MIM units | MIM area (um2) |", "|---|---|---|---|"]
+    total = 0.0
+    for block, use in blocks.items():
+        _, instances, _ = measure.subcircuits(need(ROOT / "cells" / f"{block}.sp").read_text(), block)[block]
+        areas = []
+        for line, words in instances:
+            if "cap_cmim" in words:
+                size = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                areas.append(measure.spice_number(size["w"]) * measure.spice_number(size["l"]) * 1e12)
+        if not areas:
+            raise SystemExit(f"datasheet: {block} has no cap_cmim")
+        total += sum(areas)
+        lines.append(f"| {block} | {use} | {len(areas)} | {sum(areas):,.0f} |")
+    lines.append(f"| filter | | | {total:,.0f} |")
+    return lines
+
+
 def main(run, records, label):
     run, records = Path(run), Path(records)
     cutoff_plot(run, DOC / "records" / "cutoff_sweep.csv", label)
@@ -323,6 +343,7 @@ def main(run, records, label):
     startup_plot(run, label)
     row_table(run, label)
     replace_section("records", records_table())
+    replace_section("mim", mim_table())
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Six rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. The fifth read part two of the plan by hand (the document Design review of the plan, section "Review of the plan beyond the specification"); this table holds its cases that the build has settled so far, V5 and its second minor point, named V-m2 here, and the issues that build the 20 MHz range and the tuning loop add the rest. The sixth (W1 to W6) reviewed the signed-off build of commit 6e0cc23 with runs outside its CI. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise; those of V5, V-m2 and W1 to W6 come from the clean-clone runs of ``.ci/run`` at commits f9acb72 and af1d177 (the same figures), with bq1 extracted and merged, and from the runs that the design notes name.
+Six rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. The fifth read part two of the plan by hand (the document Design review of the plan, section "Review of the plan beyond the specification"); this table holds its cases that the build has settled so far, V2, V4, V5 and its second and third minor points, named V-m2 and V-m3 here, and the issue that builds the tuning loop adds the rest. The sixth (W1 to W6) reviewed the signed-off build of commit 6e0cc23 with runs outside its CI. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise; those of V5, V-m2 and W1 to W6 come from the clean-clone runs of ``.ci/run`` at commits f9acb72 and af1d177 (the same figures), with bq1 extracted and merged, and from the runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,21 @@ Six rounds of review worked failing cases through NICAF. The first (R1 to R9) re
      - minor
      - layout/merge.py merges by position, only the fingers of one schematic device and only of equal width, and refuses anything else. Over 200 samples at tt the input cell's conversion sigma is 0.195 % per finger, 0.265 % merged and 0.216 % on the schematic, so the merged netlist keeps the schematic's statistics and is the more pessimistic. bq1's Q and the cutoff at tt move by under 1.2 % and 0.15 %.
      - tests/test_merge.py; design notes, section "Merged extraction"
+   * - V2
+     - Halving every capacitor keeps the 10 MHz range's C1/C2, which is pre-distorted for the 10 MHz copy lag, so bq2's Q rises about 35 % and bq1's to 0.61 at 20 MHz; and half of each node's capacitance behind a switch of 0.8 ns Ron C lowers bq2's Q 6 % at 10 MHz.
+     - serious
+     - Each node's 20 MHz part has its own ratio and bank A the rest, so each range has its own C1/C2. On the schematic bq1's Q came to 0.574 at 20 MHz with the 10 MHz ratio and is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges with its own. Bank A's switches are sized for a Ron C of at most 0.25 ns at every corner. {v2}
+     - own rows ``bq1_q`` in all three ranges (configuration nicaf_bq1), ``passband_20mhz`` and ``passband_typical_20mhz``, ``bank_a_switch``, ``unit_cell_copy_pole``
+   * - V4
+     - A bank A behind grounded switches costs four times the MIM of a floating capacitor on bq1's C2 and bq2's C1 and C2, about 308,000 um2 against 245,000.
+     - serious
+     - Neither of the review's two routes: the floating capacitors' banks A are floating too, each half a capacitor to its own plate and an NMOS switch from the plate to the other node, and only bq1's C1, which is grounded already, has a grounded bank A. The filter keeps its cells, current and noise in the 5 and 10 MHz ranges and holds {mim} um2 of MIM, less than before because every unit was made 2 to 4 % smaller to centre the codes. The route and the two it was weighed against are in the design notes, section "The 20 MHz range".
+     - the MIM table of the datasheet (section MIM area), made by doc/datasheet.py from the schematics
+   * - V-m3
+     - Exact halves double the fixed parasitics' share at 20 MHz and expose the input cell's copy lag, so the 20 MHz range runs 3 to 5 % slow and ss_hot's code moves toward 13.
+     - minor
+     - The 20 MHz part of each node is 46 to 49 % of its 10 MHz capacitance. {vm3}
+     - own rows ``range_codes`` (the three ranges' best codes within one code, every corner), ``code_margin`` in all three ranges, ``cutoff_20mhz``
    * - W1
      - On a draw of 60 samples that CI does not use, the worst CMRR at ff_cold was 36.8 dB at 1 MHz and 38.0 dB at 10 MHz, under 1 dB over the 36 dB limit, where CI's own samples gave 42.6 and 41.9 dB.
      - serious

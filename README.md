@@ -1,6 +1,6 @@
 # NICAF
 
-NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive baseband of an SG13G2 Wi-Fi transceiver. Its cutoff is 10 MHz or 5 MHz, selected by one pin, and it runs from a 1.2 V rail. Every transconductor is a pseudo-differential inverter cell with common-mode feedforward (no tail source, no CMFB). The cells run from a regulated rail that sits a code-set overdrive above a replica of the cells' own threshold sum. The overdrive comes from a tap ladder that carries a current proportional to absolute temperature, so a 4-bit code trims the cutoff at every corner and the hot corners get the extra overdrive that mobility asks for. The design is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd, with a decoder in SystemVerilog mapped onto the kit's standard cells.
+NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive baseband of an SG13G2 Wi-Fi transceiver. Its cutoff is 5, 10 or 20 MHz, selected by two pins, and it runs from a 1.2 V rail. Every transconductor is a pseudo-differential inverter cell with common-mode feedforward (no tail source, no CMFB). The cells run from a regulated rail that sits a code-set overdrive above a replica of the cells' own threshold sum. The overdrive comes from a tap ladder that carries a current proportional to absolute temperature, so a 4-bit code trims the cutoff at every corner and the hot corners get the extra overdrive that mobility asks for. The design is hand-written SPICE on the kit's sg13_lv devices, cap_cmim and rppd, with a decoder in SystemVerilog mapped onto the kit's standard cells.
 
 ```
                       +-------------+     +-------------+     +-------------+
@@ -12,10 +12,11 @@ NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive
                  | PTAT rppd ladder, tap switches                          |
                  +---------------------------+-----------------------------+
                                              | t0..t15
- code[3:0], band --> nicaf_ctrl (decoder) ---+---- band_en --> 5 MHz capacitor banks
+ code[3:0], band0, band1 --> nicaf_ctrl ----+---- bank_a_en --> banks A (out for 20 MHz)
+                                                    band_en ----> banks B (in for 5 MHz)
 ```
 
-The response at tt in both ranges, from `make demo` at commit f9acb72 with bq1 extracted and merged:
+The response at tt in every range, from `make demo` at commit f9acb72 with bq1 extracted and merged:
 
 ![Response at tt](doc/response.png)
 
@@ -35,11 +36,11 @@ The kit recommends at most 174,800 um2 of MIM on one chip, and the filter holds 
 
 ## Ports
 
-The ports, their levels and the operating conditions are in the datasheet. The subcircuit is `nicaf` in cells/nicaf.sp, with the ports in the order `inp inn outp outn vcm iref code0 code1 code2 code3 band vdd vss`. The code is chosen outside the IP for now (an on-chip tuning loop is later work). The benches find it by a bisection on the measured cutoff.
+The ports, their levels and the operating conditions are in the datasheet. The subcircuit is `nicaf` in cells/nicaf.sp, with the ports in the order `inp inn outp outn vcm iref code0 code1 code2 code3 band0 band1 vdd vss`. band1 band0 select 10 MHz (00), 5 MHz (01) or 20 MHz (10), and 11 gives 10 MHz as 00 does. The code is chosen outside the IP for now (an on-chip tuning loop is later work). The benches find it by a bisection on the measured cutoff.
 
 ## Running it
 
-The main job builds the decoder, runs the whole filter at tt in both ranges, prints its figures and writes doc/response.png:
+The main job builds the decoder, runs the whole filter at tt in every range, prints its figures and writes doc/response.png:
 
     make demo
 

@@ -1,6 +1,6 @@
 # NICAF datasheet
 
-NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive baseband of an SG13G2 Wi-Fi transceiver. It has a 10 MHz and a 5 MHz range, selected by one pin, and runs from a 1.2 V rail. Two Gm-C biquads (Q 0.54 and 1.31) are followed by a unity-gain follower that drives a 1 pF sampling load. Every transconductor is a pseudo-differential inverter cell with common-mode feedforward, so the filter has no tail source and no common-mode feedback loop.
+NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive baseband of an SG13G2 Wi-Fi transceiver. It has 5, 10 and 20 MHz ranges, selected by two pins, and runs from a 1.2 V rail. Two Gm-C biquads (Q 0.54 and 1.31) are followed by a unity-gain follower that drives a 1 pF sampling load. Every transconductor is a pseudo-differential inverter cell with common-mode feedforward, so the filter has no tail source and no common-mode feedback loop.
 
 The cells run from a regulated rail, vreg, that sits a set overdrive above a replica of the cells' own threshold sum. A 4-bit code on pins picks that overdrive from a ladder that carries a current proportional to absolute temperature, so the code moves the cutoff in steps of nearly equal ratio and the same code range trims the cutoff at every corner. The code is chosen outside the IP. In the sign-off run named under Rows, the best code moves from 3 (ff_cold, 5 MHz range) to 12 (ss_hot).
 
@@ -15,9 +15,18 @@ The subcircuit is `nicaf` in cells/nicaf.sp, with the ports in this order.
 | vcm | output | about 0.44 of vreg | common-mode level for the stage that drives the inputs |
 | iref | input | 10 uA into the pin | the only reference, bias of the regulator and of the ladder |
 | code0 to code3 | input | CMOS on vdd | tuning code, code 0 gives the lowest cutoff |
-| band | input | CMOS on vdd | low for the 10 MHz range, high for the 5 MHz range |
+| band0, band1 | input | CMOS on vdd | range, in the table below |
 | vdd | supply | 1.14 to 1.26 V | chip rail |
 | vss | supply | 0 V | ground |
+
+| band1 | band0 | Range | Bank A | Bank B |
+|---|---|---|---|---|
+| 0 | 0 | 10 MHz | in | out |
+| 0 | 1 | 5 MHz | in | in |
+| 1 | 0 | 20 MHz | out | out |
+| 1 | 1 | 10 MHz, as 00 | in | out |
+
+Every range runs on the same cells and the same code. The 20 MHz range takes each integrating capacitor's bank A out, and the 5 MHz range adds bank B, so the best codes of the three ranges lie within one code of each other at every corner (the range_codes row) and one calibration serves all three. The state 11 gives the 10 MHz range, as 00 does, so every state of the pins selects a defined range.
 
 The inputs must be driven at the vcm pin's level, because the input common mode sets the operating point of the first biquad's inverter cells. vcm is a weak reference (a diode-connected inverter on vreg) and must drive only gates.
 
@@ -34,7 +43,7 @@ The inputs must be driven at the vcm pin's level, because the input common mode 
 
 ## Using the filter
 
-After power-up the filter settles within 10 us (start-up curve below). Set `band` for the range, then step the code until the cutoff is on target. Every code step moves the cutoff by 4.9 to 6.0 %, and the cutoff rises with the code at every corner (the model's records below, `make model-records` at commit d747427). After a range switch the output is within 1 % of its final level 1 us later (the switch row).
+After power-up the filter settles within 10 us (start-up curve below). Set band0 and band1 for the range, then step the code until the cutoff is on target. Every code step moves the cutoff by 4.9 to 6.0 %, and the cutoff rises with the code at every corner (the model's records below, `make model-records` at commit d747427). After a switch between any two ranges, either way, the output is within 1 % of its final level 1 us later (the range_switch row).
 
 ## Rows
 
@@ -106,7 +115,7 @@ Cutoff against code at every corner, from the transconductor model (lines), with
 
 ![Cutoff against code](datasheet_cutoff.png)
 
-Response at the best code, every corner, both ranges:
+Response at the best code, every corner, every range:
 
 ![Response](datasheet_response.png)
 
@@ -118,7 +127,7 @@ Two-tone spectrum of the model filter at tt:
 
 ![Two-tone spectrum](datasheet_two_tone.png)
 
-Input-referred noise density:
+Input-referred noise density in the 10 and 20 MHz ranges:
 
 ![Noise](datasheet_noise.png)
 
@@ -191,7 +200,7 @@ The DC gain stays within the dc_gain row's 1 dB from vcm - 100 mV, the end of th
 
 ## Transconductor model
 
-model/nicaf_gm.va describes one transconductor by its equations: the inverter's gm with a third-order term bounded by a tanh, the copy stage's gain alpha and its pole (so 1 - alpha is the common-mode gm left after the feedforward), the output conductance, and the input and output capacitance. The `model` bench fits these at every code from the unit, input and half cells with the real regulator, builds the filter from them with the kit's capacitors and the drawn first biquad's capacitors, and compares its cutoff with the transistor filter at code 0, code 15 and the best code. The model carries the records that are too long for the transistors in CI, made by `make model-records`: the cutoff at all sixteen codes in both ranges, and a two-tone test (tones at 0.32 and 0.34 of the nominal cutoff, 100 mVpp differential each, 200 mVpp in total) with its IM3. A failed corner is listed with its reason.
+model/nicaf_gm.va describes one transconductor by its equations: the inverter's gm with a third-order term bounded by a tanh, the copy stage's gain alpha and its pole (so 1 - alpha is the common-mode gm left after the feedforward), the output conductance, and the input and output capacitance. The `model` bench fits these at every code from the unit, input and half cells with the real regulator, builds the filter from them with the kit's capacitors and the drawn first biquad's capacitors, and compares its cutoff with the transistor filter at code 0, code 15 and the best code. The model carries the records that are too long for the transistors in CI, made by `make model-records`: the cutoff at all sixteen codes in every range, and a two-tone test (tones at 0.32 and 0.34 of the nominal cutoff, 100 mVpp differential each, 200 mVpp in total) with its IM3. A failed corner is listed with its reason.
 
 <!-- records: generated by doc/datasheet.py; do not edit by hand -->
 
@@ -212,6 +221,21 @@ From make model-records at commit d747427, on the model filter.
 
 <!-- end of records -->
 
+## MIM area
+
+The filter's MIM, block by block, from the schematics (LVS holds the drawn bq1 to its schematic). The kit recommends at most 174,800 um2 of MIM on one chip, so the chip's MIM budget must be agreed at integration.
+
+<!-- mim: generated by doc/datasheet.py; do not edit by hand -->
+
+| Block | Use | MIM units | MIM area (um2) |
+|---|---|---|---|
+| nicaf_bq1 | first biquad | 56 | 126,811 |
+| nicaf_bq2 | second biquad | 24 | 99,299 |
+| nicaf_reg | regulator | 5 | 13,983 |
+| filter | | | 240,093 |
+
+<!-- end of mim -->
+
 ## Layout
 
 The first biquad, nicaf_bq1, is drawn by layout/nicaf_bq1.py from the kit's PCells. It is 518.5 by 602.6 um (the core_area row), with common-centroid transconductors in one row and the capacitor arrays, checkerboarded and mirrored about the block's axis, above a channel of buses. It is clean in the kit's KLayout DRC and matches in LVS (`signoff run signoff/nicaf_bq1.toml` in the same CI run). The second biquad, the follower and the regulator are not drawn yet.
@@ -220,7 +244,7 @@ The first biquad, nicaf_bq1, is drawn by layout/nicaf_bq1.py from the kit's PCel
 
 ## Integration notes
 
-- The filter holds about 245,000 um2 of MIM (the sum of the drawn bq1 and the schematic sizes of bq2 and the regulator, design notes, section "Layout of bq1"), above the kit's recommended 174,800 um2 for a whole chip, so the chip's MIM budget must be agreed at integration.
+- The filter's MIM (section MIM area) is above the kit's recommended 174,800 um2 for a whole chip, so the chip's MIM budget must be agreed at integration.
 - The tuning code comes from outside. An on-chip loop that sets it is later work.
 - The CMRR stretch row (45 dB) is missed. Nine of its 150 mismatch samples fall below 45 dB, the worst at 42.6 dB (ff_cold). The binding row (36 dB) is met.
 - The noise figure is a .noise estimate on the transistor netlist.

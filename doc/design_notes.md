@@ -420,3 +420,38 @@ The review asked for the figures that an integrator looks for and the specificat
 **Input common mode.** bq1's DC gain is set by its input cell's Gm against the cells that close its loop, and only the input cell is biased by the input common mode. In a sweep of the source's common mode from vcm - 100 mV to vcm + 100 mV the DC gain has a shallow minimum near vcm - 40 mV (-0.35 dB at tt, -0.51 dB at ff_cold) and rises on both sides, steeply above vcm (+2.0 and +3.15 dB at vcm + 100 mV), while the cutoff moves by under 0.1 %. The gain stays within 1 dB from vcm - 100 mV to vcm + 61 mV at tt and vcm + 46 mV at ff_cold (`input_cm.py sweep` in a local configuration, at commit 4436d59). The own rows at vcm plus and minus 25 mV keep half of that upper margin in hand at the worst corner.
 
 **Reference.** With iref 20 % low or high the best code moves by one at ss_hot and ff_cold in both ranges, the code margin stays at 2 or more, and the cutoff stays within -2.26 to +2.62 % (`signoff sim` of `tune --at iref=8e-6,1e-5,1.2e-5` at ss_hot and ff_cold, at commit 4436d59). The same run at commit f9acb72 moves the best code by one at most, keeps the code margin at 2 or more, and gives a cutoff within -2.67 to +1.96 %. No CI row holds this.
+
+## The 20 MHz range
+
+The 20 MHz range serves 40 MHz Wi-Fi channels. It is reached by taking half of the integrating capacitance out, at the same Gm and on the same code, so one calibration serves all three ranges.
+
+### Choice of route
+
+We weighed three ways to double the cutoff against the MIM that the filter may hold (at most the 245,000 um2 it had) and the figures that the 5 and 10 MHz ranges had just reached.
+
+| Route | MIM | Noise, 10 / 20 MHz range | Current, 20 MHz range | CMRR | What else it needs |
+|---|---|---|---|---|---|
+| Second set of cells switched in by their supply | unchanged | about 110 / 110 uVrms | about twice, 5 mA | unchanged in 5 and 10 MHz | separate well and substrate pins on every cell, header and footer switches, a larger pass device, and a regulator that takes a 2.5 mA load step on a range switch |
+| Bank A behind grounded switches, everything scaled by 0.8 | about 245,000 um2 | about 124 / 173 uVrms | 20 % less | about 1 dB less | every cell and capacitor redrawn |
+| Bank A behind floating switches on the floating capacitors (built) | 240,093 um2 | 110 / 132 uVrms | unchanged, 2.58 mA | unchanged in 5 and 10 MHz | one switch per half of each floating capacitor |
+
+The supply-switched cells looked cheapest on paper but are not: the cells tie their PMOS wells and NMOS bulks to their supply pins, and a cell whose rails are switched must keep its wells on vreg and its bulks on vss, or a node at the common mode forward-biases the drains into a well pulled low. Every cell would have needed new pins and a new drawn tap strap. The grounded bank costs four times the MIM of a floating capacitor, because a grounded capacitor from each side gives only a quarter of its MIM as differential capacitance, which is where the 0.8 scaling came from. Its loss of about 1 dB of CMRR would have broken the 40 dB rows that the last issue had just closed with 0.9 dB to spare.
+
+A floating bank keeps the MIM. Each floating capacitor (C2 of bq1, C1 and C2 of bq2) is split into a fixed part and a bank A of two antiparallel halves, each half a capacitor from one node to its own plate and an NMOS switch from that plate to the other node. With the switch on, the half is a plain floating capacitor. With it off, the plate is held by an rppd bleed to vss. bq1's C1 is grounded already, so its bank A is grounded as bank B is. The switch of a floating half sits at the node's common mode (about 0.44 vreg), so its gate has only vdd less the common mode, which is the case that review R5 warned about for bank B. We sized the switches for it instead of avoiding it: Ron C is at most 0.25 ns at every corner (own row `bank_a_switch`, 10 MHz range), where a switch at the node's common mode needs about three times the width of a grounded one. On the schematic the largest Ron C came to 0.212 ns at ss_cold (`signoff sim` of `tune`, 10 MHz range, at commit 4f28519).
+
+### Sizes and the fixed part
+
+| Node | 20 MHz part | Bank A | Bank B (5 MHz, unchanged) |
+|---|---|---|---|
+| bq1 node 1, per side to vss | one 44.13 um unit and the 3.0 pF feedforward capacitor | two 49.11 um units, grounded switch 24/0.13 um | four 51.1 um units |
+| bq1 node 2, floating | four 46.42 um units, two per half | two 46.04 um units per half, floating switch 120/0.13 um | sixteen 47.2 um units per side |
+| bq2 node 1, floating | one 53.96 um unit per half | one 56.65 um unit per half, floating switch 90/0.13 um | four 79.4 um units per side |
+| bq2 node 2, floating | one 41.225 um unit per half | one 43.285 um unit per half, floating switch 60/0.13 um | four 60.7 um units per side |
+
+The fixed part is 46 to 49 % of each node's 10 MHz capacitance, not half, because the cells' own capacitance and the wiring stay on the node in every range (review, the minor point on the 20 MHz code margin).
+
+### Problems met on the way
+
+- **The 10 MHz range slowed by 2 %.** The first split (fixed part 47 % of today's units, bank A 53 %) put the 10 MHz cutoff at code 8 and tt 2.0 % below the one-bank design, and ss_hot's best code at 13 with only two codes of margin (`signoff sim` of `tune` on the schematic, five corners, before commit 297f4ac). Replacing the switches with 1 mOhm resistors in a copy took 1.2 of the 2 % back, so the switches' junction and channel capacitance on the nodes was most of it. Every bank A unit was made 4.1 % smaller and every fixed unit 1.8 % smaller, which puts ss_hot back on code 12 and ff_cold on code 3 in all three ranges.
+- **Bank A's switches too weak at ss_cold.** The first floating switches (80, 60 and 40 um) gave a Ron C of 0.318 ns at ss_cold. They are now 1.5 times wider, at 0.212 ns.
+- **bq1's Q in the 20 MHz range.** With the 10 MHz range's C1/C2 in the fixed part, bq1's Q came to 0.574 at 20 MHz against 0.547 at 10 MHz, because the input cell's copy lag doubles against the cutoff (`signoff sim` of `bq1` at tt, schematic). The 20 MHz part now has its own ratio (C1 5.7 % smaller, C2 6 % larger, bank A the other way so the 10 MHz totals stand), and bq1's Q is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges (same bench, after the change, at commit 4f28519).
