@@ -15,7 +15,7 @@ import pcells  # noqa: E402
 OUT = pcells.ROOT / "build" / "gds" / "nicaf_bq1.gds"
 DEVICES_OUT = OUT.with_suffix(".devices.json")
 
-PORTS = ("inp", "inn", "outp", "outn", "vreg", "vss", "band_en")
+PORTS = ("inp", "inn", "outp", "outn", "vreg", "vss", "bank_a_en", "band_en")
 
 # transconductor row, left to right, with each port's net in bq1
 ROW = [
@@ -33,6 +33,7 @@ CELL_GAP = 4.0
 BUSES = [
     ("vreg", 6.0), ("vss", 4.0), ("outp", 2.0), ("outn", 2.0), ("vss", 3.0), ("n1p", 2.0),
     ("n1n", 2.0), ("vss", 3.0), ("inp", 2.0), ("inn", 2.0), ("vss", 3.0), ("band_en", 1.0),
+    ("bank_a_en", 1.0),
 ]
 BUS_SPACE = 1.5
 STRAP = 3.0
