@@ -13,19 +13,20 @@ Xl2 outp outn vreg vss nicaf_cml1
 
 * first integrating capacitor, 2 C1 from each node to vss
 * C1 is grounded rather than floating, at four times the MIM area, so that node 1 also has
-* 10.5 pF per side for the common mode. The input cell's common-mode current rises with
+* capacitance for the common mode (13.2 pF per side at 10 MHz, 5.3 pF at 20 MHz, with XCff).
+* The input cell's common-mode current rises with
 * frequency past its copy pole, and without this capacitance the common-mode swing on node 1
 * reached 0.37 of the input at 10 MHz, which the mismatch of Xq and X2 turned into signal.
-XC1p1 n1p vss cap_cmim w=44.13u l=44.13u       ; 3.35 pF, with XCffp the 20 MHz C1
-XC1n1 n1n vss cap_cmim w=44.13u l=44.13u
+XC1p1 n1p vss cap_cmim w=39.36u l=39.36u       ; 2.33 pF, with XCffp 5.3 pF per side at 20 MHz
+XC1n1 n1n vss cap_cmim w=39.36u l=39.36u
 
 * bank A of C1, in for 10 and 5 MHz
-XA1p1 n1p a1p cap_cmim w=49.11u l=49.11u       ; 7.2 pF per side, with the fixed part 13.5 pF
-XA1p2 n1p a1p cap_cmim w=49.11u l=49.11u
-XA1n1 n1n a1n cap_cmim w=49.11u l=49.11u
-XA1n2 n1n a1n cap_cmim w=49.11u l=49.11u
-XSA1p a1p bank_a_en vss vss sg13_lv_nmos w=24u l=0.13u ng=4   ; Ron C 0.2 ns on 7.2 pF at ss_cold
-XSA1n a1n bank_a_en vss vss sg13_lv_nmos w=24u l=0.13u ng=4   ; same
+XA1p1 n1p a1p cap_cmim w=51.1u l=51.1u       ; 7.85 pF per side, 13.2 pF with the fixed part
+XA1p2 n1p a1p cap_cmim w=51.1u l=51.1u
+XA1n1 n1n a1n cap_cmim w=51.1u l=51.1u
+XA1n2 n1n a1n cap_cmim w=51.1u l=51.1u
+XSA1p a1p bank_a_en vss vss sg13_lv_nmos w=36u l=0.13u ng=6   ; Ron C about 0.17 ns on 7.85 pF at ss_hot
+XSA1n a1n bank_a_en vss vss sg13_lv_nmos w=36u l=0.13u ng=6   ; same
 XRA1p a1p vss vss rppd w=0.5u l=190u         ; 100 kOhm bleed
 XRA1n a1n vss vss rppd w=0.5u l=190u         ; same
 
@@ -37,19 +38,19 @@ XCffp inp n1p cap_cmim w=44.67u l=44.67u     ; 3.0 pF, about G/wp of the input c
 XCffn inn n1n cap_cmim w=44.67u l=44.67u     ; same as XCffp
 
 * second integrating capacitor, two antiparallel halves
-XC2a1 outp outn cap_cmim w=46.42u l=46.42u     ; 20 MHz C2 = 12.4 pF in four units
-XC2a2 outp outn cap_cmim w=46.42u l=46.42u
-XC2b1 outn outp cap_cmim w=46.42u l=46.42u     ; second half, top plate on outn
-XC2b2 outn outp cap_cmim w=46.42u l=46.42u
+XC2a1 outp outn cap_cmim w=44.3u l=44.3u     ; C2 = 11.8 pF at 20 MHz in four units
+XC2a2 outp outn cap_cmim w=44.3u l=44.3u
+XC2b1 outn outp cap_cmim w=44.3u l=44.3u     ; second half, top plate on outn
+XC2b2 outn outp cap_cmim w=44.3u l=44.3u
 
 * bank A of C2, floating, in for 10 and 5 MHz
 * Each half has its own switch to the far node. A floating bank costs a quarter of the
-* MIM of a grounded one. The switch sits at the node's common mode, so it is wider.
-XA2p1 outp a2p cap_cmim w=46.04u l=46.04u    ; 7.0 pF per half, with the fixed part 26.5 pF
-XA2p2 outp a2p cap_cmim w=46.04u l=46.04u
-XA2n1 outn a2n cap_cmim w=46.04u l=46.04u
-XA2n2 outn a2n cap_cmim w=46.04u l=46.04u
-XSA2p a2p bank_a_en outn vss sg13_lv_nmos w=120u l=0.13u ng=24  ; floating switch
+* MIM of a grounded one. The switch sits at the node's common mode, so it is five times wider.
+XA2p1 outp a2p cap_cmim w=48.09u l=48.09u    ; 6.95 pF per half, C2 = 25.7 pF with the fixed part
+XA2p2 outp a2p cap_cmim w=48.09u l=48.09u
+XA2n1 outn a2n cap_cmim w=48.09u l=48.09u
+XA2n2 outn a2n cap_cmim w=48.09u l=48.09u
+XSA2p a2p bank_a_en outn vss sg13_lv_nmos w=120u l=0.13u ng=24  ; Ron C at most 0.25 ns at ss_cold
 XSA2n a2n bank_a_en outp vss sg13_lv_nmos w=120u l=0.13u ng=24  ; same
 XRA2p a2p vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
 XRA2n a2n vss vss rppd w=0.5u l=380u         ; same

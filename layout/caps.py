@@ -14,16 +14,16 @@ from layers import (ACTIV, CONT, GATPOLY, METAL1, MIM, METAL2, METAL3, METAL4, M
 ROOT = Path(__file__).resolve().parent.parent
 
 DEVICES = {
-    "caps_c1": ("cmim", {"w": "44.13u", "l": "44.13u"}),
-    "caps_a1": ("cmim", {"w": "49.11u", "l": "49.11u"}),
+    "caps_c1": ("cmim", {"w": "39.36u", "l": "39.36u"}),
+    "caps_a1": ("cmim", {"w": "51.1u", "l": "51.1u"}),
     "caps_cff": ("cmim", {"w": "44.67u", "l": "44.67u"}),
-    "caps_c2": ("cmim", {"w": "46.42u", "l": "46.42u"}),
-    "caps_a2": ("cmim", {"w": "46.04u", "l": "46.04u"}),
+    "caps_c2": ("cmim", {"w": "44.3u", "l": "44.3u"}),
+    "caps_a2": ("cmim", {"w": "48.09u", "l": "48.09u"}),
     "caps_b2": ("cmim", {"w": "47.2u", "l": "47.2u"}),
     "caps_b1": ("cmim", {"w": "51.1u", "l": "51.1u"}),
     "caps_s1": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),
     "caps_s2": ("nmos", {"w": "60u", "l": "0.13u", "ng": "12"}),
-    "caps_sa1": ("nmos", {"w": "24u", "l": "0.13u", "ng": "4"}),
+    "caps_sa1": ("nmos", {"w": "36u", "l": "0.13u", "ng": "6"}),
     "caps_sa2": ("nmos", {"w": "120u", "l": "0.13u", "ng": "24"}),
     "caps_r1": ("rppd", {"w": "0.5u", "l": "190u", "b": "0"}),
     "caps_r2": ("rppd", {"w": "0.5u", "l": "58u", "b": "0"}),
