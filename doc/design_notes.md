@@ -155,7 +155,7 @@ The `cmrr` bench drove the common mode through the vcm pin, whose only driver is
 
 The first biquad is drawn by layout/nicaf_bq1.py (`make layout`), from the kit's PCells, which layout/pcells.py has KLayout generate one at a time. The block is a row of transconductors at the bottom (layout/gm.py), a channel of Metal4 buses above it, and the capacitor arrays with the 5 MHz banks, their switches and bleeds on top (layout/caps.py). The row's pins rise on Metal3 and the capacitors' pins drop on Metal5, so the two sets of stubs can cross every bus without touching. Each signal pair (inp/inn, n1p/n1n, outp/outn) runs between two vss buses, so its p and n lines see the same neighbours.
 
-In the transconductors every device is two equal halves in parallel, all in one orientation, with a dummy at each end of every row. In the unit cell the NMOS halves of each function sit as p n n p in one row and the PMOS halves form a cross-quad over two rows. In the input cell every function and every series segment is a p n n p group of its own, so the two sides share a centroid segment by segment. The capacitors sit on a 62 um grid of eight by eight. C1's p and n units and C2's two antiparallel halves are checkerboards, the banks and their switches are mirrored about the block's axis, and Cff sits below C1 on both sides. The block is 518.5 by 602.6 um (the row is only 256 um wide under the 520 um array), 0.312 mm2 (`signoff run signoff/nicaf_bq1.toml` at commit ff29f3c, figure nicaf_bq1.area_um2).
+In the transconductors every device is two equal halves in parallel, all in one orientation, with a dummy at each end of every row. In the unit cell the NMOS halves of each function sit as p n n p in one row and the PMOS halves form a cross-quad over two rows. In the input cell every function and every series segment is a p n n p group of its own, so the two sides share a centroid segment by segment. The capacitors sit on a 62 um grid. C2's two antiparallel halves are a checkerboard, and the banks and their switches are mirrored about the block's axis. The block was 518.5 by 602.6 um at commit ff29f3c; since the 20 MHz range it holds banks A as well (section "The 20 MHz range") and is 535.2 by 584.8 um (`make layout` at commit 44cf99c).
 
 Extracted parasitic capacitance of the filter nodes (capacitance only, `make wiring` on the layout of commit ff29f3c):
 
@@ -167,7 +167,7 @@ Extracted parasitic capacitance of the filter nodes (capacitance only, `make wir
 
 Most of it is MIM plate edges and the bottom plates' capacitance to the substrate, which the kit's cap_cmim model leaves out. The imbalance comes from the channel: the n bus of each pair lies above the p bus, so the stubs of one side are one bus pitch longer. Six femtofarads against 14.9 pF per side of node 1 is a 0.04 % mismatch, well below the MIM's own matching. The copy nodes carry 34 fF in each unit cell and 190 fF in the input cell (gate tracks and the poly bars that reach every series segment), where the schematic had assumed 4 and 12 fF. bq2's wire loads and the cell benches now use the drawn figures (370 fF on node 1, 560 fF on node 2, 34 and 190 fF on the copy nodes) until bq2 is drawn.
 
-The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR, a recommended rule that the sign-off deck does not run). The filter alone holds about 245,000 um2 (bq1 131,000, bq2 100,000, the regulator 14,000), so the chip's MIM budget must be settled at integration. We drew no dummy MIM units for the same reason: every C2 unit already has units of the same pitch around it.
+The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR, a recommended rule that the sign-off deck does not run). The filter alone held about 245,000 um2 (bq1 131,000, bq2 100,000, the regulator 14,000) and now holds 240,097 um2 (the datasheet's MIM table), so the chip's MIM budget must be settled at integration. We drew no dummy MIM units for the same reason: every C2 unit already has units of the same pitch around it.
 
 Problems met on the way:
 
@@ -443,15 +443,16 @@ A floating bank keeps the MIM. Each floating capacitor (C2 of bq1, C1 and C2 of 
 
 | Node | 20 MHz part | Bank A | Bank B (5 MHz, unchanged) |
 |---|---|---|---|
-| bq1 node 1, per side to vss | one 44.13 um unit and the 3.0 pF feedforward capacitor | two 49.11 um units, grounded switch 24/0.13 um | four 51.1 um units |
-| bq1 node 2, floating | four 46.42 um units, two per half | two 46.04 um units per half, floating switch 120/0.13 um | sixteen 47.2 um units per side |
-| bq2 node 1, floating | one 53.96 um unit per half | one 56.65 um unit per half, floating switch 90/0.13 um | four 79.4 um units per side |
-| bq2 node 2, floating | one 41.225 um unit per half | one 43.285 um unit per half, floating switch 60/0.13 um | four 60.7 um units per side |
+| bq1 node 1, per side to vss | one 39.36 um unit (2.33 pF) and the 3.0 pF feedforward capacitor | two 51.1 um units (7.85 pF), grounded switch 36/0.13 um | four 51.1 um units |
+| bq1 node 2, floating | four 44.3 um units, two per half (11.8 pF) | two 48.09 um units per half (13.9 pF in all), floating switch 120/0.13 um | sixteen 47.2 um units per side |
+| bq2 node 1, floating | one 53.96 um unit per half (8.75 pF) | one 56.65 um unit per half (9.65 pF in all), floating switch 90/0.13 um | four 79.4 um units per side |
+| bq2 node 2, floating | one 41.225 um unit per half (5.1 pF) | one 43.285 um unit per half (5.6 pF in all), floating switch 60/0.13 um | four 60.7 um units per side |
 
-The fixed part is 46 to 49 % of each node's 10 MHz capacitance, not half, because the cells' own capacitance and the wiring stay on the node in every range (review, the minor point on the 20 MHz code margin).
+The 20 MHz part is 40 to 48 % of each node's 10 MHz capacitance, not half, because the cells' own capacitance and the wiring stay on the node in every range (review, the minor point on the 20 MHz code margin). bq1's node 1 carries the most of its own, the input cell's drains and overlaps, so its part is the smallest.
 
 ### Problems met on the way
 
 - **The 10 MHz range slowed by 2 %.** The first split (fixed part 47 % of today's units, bank A 53 %) put the 10 MHz cutoff at code 8 and tt 2.0 % below the one-bank design, and ss_hot's best code at 13 with only two codes of margin (`signoff sim` of `tune` on the schematic, five corners, before commit 297f4ac). Replacing the switches with 1 mOhm resistors in a copy took 1.2 of the 2 % back, so the switches' junction and channel capacitance on the nodes was most of it. Every bank A unit was made 4.1 % smaller and every fixed unit 1.8 % smaller, which puts ss_hot back on code 12 and ff_cold on code 3 in all three ranges.
-- **Bank A's switches too weak at ss_cold.** The first floating switches (80, 60 and 40 um) gave a Ron C of 0.318 ns at ss_cold. They are now 1.5 times wider, at 0.212 ns.
+- **Bank A's switches too weak.** The first floating switches (80, 60 and 40 um) gave a Ron C of 0.318 ns at ss_cold. They are now 1.5 times wider, at 0.212 ns on the schematic. After the last trim below, bank A of bq1's node 1 (7.85 pF) would have reached about 0.255 ns at ss_hot behind its first 24 um switch, which is now 36 um. The largest Ron C is then 0.210 ns, at ss_cold (`tune`, 10 MHz range, five corners, bq1 extracted and merged, at commit 44cf99c).
 - **bq1's Q in the 20 MHz range.** With the 10 MHz range's C1/C2 in the fixed part, bq1's Q came to 0.574 at 20 MHz against 0.547 at 10 MHz, because the input cell's copy lag doubles against the cutoff (`signoff sim` of `bq1` at tt, schematic). The 20 MHz part now has its own ratio (C1 5.7 % smaller, C2 6 % larger, bank A the other way so the 10 MHz totals stand), and bq1's Q is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges (same bench, after the change, at commit 4f28519).
+- **bq1 slower than bq2 at 20 MHz.** Extracted, the 20 MHz range came out 3.4 % slower than the 10 MHz range at tt, ff_hot's three best codes spread over 6, 7 and 8, and the 20 MHz passband error reached 0.85 dB at ff_hot (`tune`, five corners, three ranges, bq1 extracted and merged, at commit 0e5ea62). Each biquad's pole alone, set to the nominal by its rail, showed why: bq2 needed the same vreg in both ranges (0.8116 and 0.8127 V at tt), and bq1 needed 20 mV more in the 20 MHz range, about 10 % of its gm (the `bq1` bench, and a throwaway copy of it that loads bq2 instead). bq1's node 1 carries the input cell's own capacitance, which the 47 % split had not left room for. bq1's 20 MHz parts were made 9 % smaller at the same C1/C2 and its banks A larger by the same capacitance, so the 10 MHz totals stand. bq1 then needs 0.8105 V in both ranges on the schematic, the three ranges share their best code or lie one apart at every corner, the 20 MHz passband error is at most 0.58 dB, and every range keeps three codes of margin (same runs at commit 44cf99c, with the bank A switch of the item above still 24 um).
