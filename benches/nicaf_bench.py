@@ -357,6 +357,58 @@ class Search:
         return min(errors, key=errors.get)
 
 
+# bank switches by the plate node that each switches, with their gate and that plate capacitance
+BANK_B = {
+    "bq1_s1": ("nicaf_bq1", "xbq1", "b1p", "band_en", 15.7e-12),
+    "bq1_s2": ("nicaf_bq1", "xbq1", "b2p", "band_en", 53.5e-12),
+    "bq2_s1": ("nicaf_bq2", "xbq2", "b1p", "band_en", 37.9e-12),
+    "bq2_s2": ("nicaf_bq2", "xbq2", "b2p", "band_en", 22.2e-12),
+}
+BANK_A = {
+    "bq1_a1": ("nicaf_bq1", "xbq1", "a1p", "bank_a_en", 7.85e-12),
+    "bq1_a2": ("nicaf_bq1", "xbq1", "a2p", "bank_a_en", 6.95e-12),
+    "bq2_a1": ("nicaf_bq2", "xbq2", "a1p", "bank_a_en", 4.8e-12),
+    "bq2_a2": ("nicaf_bq2", "xbq2", "a2p", "bank_a_en", 2.8e-12),
+}
+
+
+def switch_instances(netlist, subckt, plate, gate_net):
+    """NMOS instances of a subcircuit with a drain or source on the plate node and the gate on gate_net.
+
+    An extracted block has its devices renumbered and may split a switch into
+    several, so they are found by their nodes rather than by name.
+    """
+    names, inside = [], False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and "sg13_lv_nmos" in words[1:7]:
+            drain, gate, source = words[1:4]
+            if gate == gate_net and plate in (drain, source):
+                names.append(words[0].lower())
+    if not names:
+        raise BenchError(f"no switch on {plate} in {subckt} of {netlist}")
+    return names
+
+
+def switch_ronc_ns(search, code, switches):
+    """Largest Ron C of a bank's switches in the present range, from the operating point."""
+    corner = search.corner
+    quantities = {}
+    for name, (subckt, instance, plate, gate, _) in switches.items():
+        devices = switch_instances(corner.netlist, subckt, plate, gate)
+        conductance = " + ".join(f"@n.xdut.{instance}.{device}.nsg13_lv_nmos[gds]" for device in devices)
+        quantities[name] = f"1/({conductance})"
+    search.session.set_pins(code, corner.band)
+    resistance = search.session.operating_point(quantities)
+    return measure.worst([resistance[name] * switches[name][4] for name in switches], "max") * 1e9
+
+
 class DeckSearch(Search):
     """The same bisection with a deck of its own for each code, for netlists that change with the code."""
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """switch: range changes between every pair of ranges both ways, with a DC input, error 1 us after each."""
-from nicaf_bench import (CODES, RAMP, RANGE_PINS, Search, Stimulus, code_bits, corner_from_env, fixture,
-                         main_guard, pin_wave, run_deck, supply_ramp)
+from nicaf_bench import (BANK_A, CODES, RAMP, RANGE_PINS, Search, Stimulus, code_bits, corner_from_env, fixture,
+                         main_guard, pin_wave, run_deck, supply_ramp, switch_ronc_ns)
 import measure
 
 INPUT_DC = 0.1            # differential DC input
@@ -40,6 +40,8 @@ def switch():
     searches.update({band_mhz: Search(corners[band_mhz], session=first.session) for band_mhz in (5, 20)})
     best = {band_mhz: search.best() for band_mhz, search in searches.items()}
     codes = distinct_codes(searches, best)
+    # bank A is in for 5 and 10 MHz, and its switches see the lower gate drive at 10 MHz's code
+    bank_a_ronc = switch_ronc_ns(first, best[10], BANK_A)
 
     session = first.session
     session.alter("vsp", dc=INPUT_DC / 2)
@@ -71,6 +73,7 @@ def switch():
         measure.print_figure(f"code_{band_mhz}mhz", codes[band_mhz])
         measure.print_figure(f"best_code_{band_mhz}mhz", best[band_mhz])
     measure.print_figure("code_spread", max(best.values()) - min(best.values()))
+    measure.print_figure("bank_a_ronc_ns", bank_a_ronc)
     measure.print_figure("settle_error_pct", measure.worst(errors, "max"))
 
 

@@ -214,7 +214,7 @@ def noise_plot(run, label):
         axis.loglog(data["frequency"], data["inoise_spectrum"] * 1e9, color=COLOURS[corner], linewidth=1,
                     linestyle=styles[band], label=f"{corner}, {band:g} MHz: {irn:.1f} uVrms to {band:g} MHz")
     dress(axis, "input-referred noise (nV/rtHz)",
-          "Input-referred noise density, best code (.noise): 10 MHz range solid, 20 MHz dashed")
+          "Input-referred noise, best code (.noise): 10 MHz range solid, 20 MHz dashed")
     finish(figure, "datasheet_noise.png", label)
 
 

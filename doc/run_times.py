@@ -34,8 +34,8 @@ def bench_rows(spec):
             if not match:
                 raise SystemExit(f"{run}: run folder name not understood")
             corners.add(match["corner"])
-            if match["band"]:
-                bands.add(match["band"])
+            # a folder without a range in its name runs the one range that its bench sets
+            bands.add(match["band"])
             if match["sample"]:
                 samples.add(match["sample"])
             t = run_seconds(run)
@@ -65,8 +65,7 @@ def main():
     total = 0.0
     for config, bench, corners, bands, samples, runs, seconds, longest in rows:
         total += seconds
-        # a run folder without a range in its name runs the one range that its bench sets
-        print(f"| {config} | {bench} | {corners} | {bands or 1} | {samples} | {runs} | "
+        print(f"| {config} | {bench} | {corners} | {bands} | {samples} | {runs} | "
               f"{seconds / 60:.1f} | {longest / 60:.1f} |")
     print(f"| all | | | | | {sum(r[5] for r in rows)} | {total / 60:.1f} | |")
     return 0

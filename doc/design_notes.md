@@ -228,46 +228,37 @@ The first is the merged extraction above. The second is the code search inside o
 
 Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
 
-The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23 (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A range of 1 means that the bench's folders name no range: the bench runs the one range that it sets itself (the 10 MHz range for the filter's benches) or none (the cell, fit, regulator and decoder benches). A bench with samples also has one run without mismatch at each corner.
+The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23. With the 20 MHz range, the run at commit 5b787b7 took 23 minutes 39 seconds (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A run folder that names no range runs the one range that its bench sets itself (the 10 MHz range for most of the filter's benches, all three in sequence for `switch`) or none (the cell, fit, regulator and decoder benches), and counts as one range.
 
 | Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|---|---|---|---|
-| nicaf | cmrr | 5 | 1 | 30 | 155 | 17.9 | 0.2 |
-| nicaf | model | 5 | 2 | 0 | 10 | 16.6 | 1.8 |
-| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 13.4 | 0.2 |
-| nicaf | gm_in | 5 | 1 | 30 | 95 | 11.6 | 0.2 |
-| nicaf | model_fit | 5 | 1 | 0 | 5 | 7.7 | 1.7 |
-| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 7.2 | 1.8 |
-| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.1 | 2.6 |
-| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.6 | 0.6 |
-| nicaf | loop | 5 | 1 | 0 | 5 | 2.6 | 0.6 |
-| nicaf | hd3 | 5 | 1 | 0 | 5 | 2.6 | 0.6 |
-| nicaf | switch | 5 | 1 | 0 | 5 | 1.7 | 0.4 |
+| nicaf | cmrr | 5 | 2 | 30 | 305 | 38.7 | 0.2 |
+| nicaf | model | 5 | 3 | 0 | 15 | 26.1 | 1.9 |
+| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 15.4 | 0.2 |
+| nicaf | gm_in | 5 | 1 | 30 | 95 | 13.3 | 0.2 |
+| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 7.8 | 1.7 |
+| nicaf | model_fit | 5 | 1 | 0 | 5 | 7.8 | 1.7 |
+| nicaf | hd3 | 5 | 2 | 0 | 10 | 5.8 | 0.6 |
+| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.2 | 2.6 |
+| nicaf | switch | 5 | 1 | 0 | 5 | 3.6 | 0.9 |
+| nicaf | loop | 5 | 1 | 0 | 5 | 3.4 | 0.8 |
+| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.8 | 0.6 |
+| nicaf | tune | 5 | 3 | 0 | 15 | 2.2 | 0.2 |
 | nicaf | cm | 5 | 1 | 0 | 5 | 1.5 | 0.4 |
-| nicaf | tune | 5 | 2 | 0 | 10 | 1.5 | 0.2 |
-| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.2 | 0.4 |
-| nicaf | startup | 5 | 1 | 0 | 5 | 1.1 | 0.3 |
+| nicaf | startup | 5 | 1 | 0 | 5 | 1.4 | 0.3 |
+| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.3 | 0.3 |
+| nicaf | noise | 5 | 2 | 0 | 10 | 1.0 | 0.1 |
 | nicaf | flow | 1 | 1 | 0 | 1 | 0.7 | 0.7 |
-| nicaf | gm | 5 | 1 | 0 | 5 | 0.5 | 0.1 |
-| nicaf | input_cm | 5 | 1 | 0 | 5 | 0.5 | 0.1 |
-| nicaf | noise | 5 | 1 | 0 | 5 | 0.4 | 0.1 |
-| nicaf_bq1 | bq1 | 3 | 2 | 0 | 6 | 0.2 | 0.0 |
-| nicaf | idd | 1 | 1 | 0 | 1 | 0.2 | 0.2 |
+| nicaf | idd | 1 | 3 | 0 | 3 | 0.6 | 0.2 |
+| nicaf | input_cm | 5 | 1 | 0 | 5 | 0.6 | 0.2 |
+| nicaf | gm | 5 | 1 | 0 | 5 | 0.6 | 0.1 |
+| nicaf_bq1 | bq1 | 3 | 3 | 0 | 9 | 0.4 | 0.1 |
 | nicaf | buffer | 5 | 1 | 0 | 5 | 0.1 | 0.0 |
 | nicaf, fault logic_tap_off_by_one | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
 | nicaf | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
-| all | | | | | 497 | 97.0 | |
+| all | | | | | 672 | 140.1 | |
 
-That is 97 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.6 minutes, against 15. Part two's room, as we estimate it from these figures:
-
-| Addition | Core-minutes |
-|---|---|
-| a third range: half again of every filter bench above (all of it but the decoder's logic and flow) | about 50 |
-| a calibration bench: one transistor calibration at each of five corners, each about 30 start-up runs' worth (a 20 us transient of a 25 ns clock through the kit's cells), 7 to 8 minutes each | about 38 |
-| today's run | 97 |
-| sum, against 240 | about 185 |
-
-That leaves about 55 core-minutes, and the calibration run stays under the 15-minute limit of one run. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 43 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 32 core-minutes).
+That is 140 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.6 minutes, against 15. The third range cost 43 core-minutes against the 50 we had estimated, most of it in the 150 more CMRR samples (21 core-minutes) and the model's fit in one more range (9). A calibration bench of one transistor calibration at each of five corners, which we estimate at 38 core-minutes (each about 30 start-up runs' worth, a 20 us transient of a 25 ns clock through the kit's cells), would bring the run to about 178. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 67 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 42 core-minutes).
 
 ## Model, decoder and flow
 
@@ -456,3 +447,17 @@ The 20 MHz part is 40 to 48 % of each node's 10 MHz capacitance, not half, becau
 - **Bank A's switches too weak.** The first floating switches (80, 60 and 40 um) gave a Ron C of 0.318 ns at ss_cold. They are now 1.5 times wider, at 0.212 ns on the schematic. After the last trim below, bank A of bq1's node 1 (7.85 pF) would have reached about 0.255 ns at ss_hot behind its first 24 um switch, which is now 36 um. The largest Ron C is then 0.210 ns, at ss_cold (`tune`, 10 MHz range, five corners, bq1 extracted and merged, at commit 44cf99c).
 - **bq1's Q in the 20 MHz range.** With the 10 MHz range's C1/C2 in the fixed part, bq1's Q came to 0.574 at 20 MHz against 0.547 at 10 MHz, because the input cell's copy lag doubles against the cutoff (`signoff sim` of `bq1` at tt, schematic). The 20 MHz part now has its own ratio (C1 5.7 % smaller, C2 6 % larger, bank A the other way so the 10 MHz totals stand), and bq1's Q is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges (same bench, after the change, at commit 4f28519).
 - **bq1 slower than bq2 at 20 MHz.** Extracted, the 20 MHz range came out 3.4 % slower than the 10 MHz range at tt, ff_hot's three best codes spread over 6, 7 and 8, and the 20 MHz passband error reached 0.85 dB at ff_hot (`tune`, five corners, three ranges, bq1 extracted and merged, at commit 0e5ea62). Each biquad's pole alone, set to the nominal by its rail, showed why: bq2 needed the same vreg in both ranges (0.8116 and 0.8127 V at tt), and bq1 needed 20 mV more in the 20 MHz range, about 10 % of its gm (the `bq1` bench, and a throwaway copy of it that loads bq2 instead). bq1's node 1 carries the input cell's own capacitance, which the 47 % split had not left room for. bq1's 20 MHz parts were made 9 % smaller at the same C1/C2 and its banks A larger by the same capacitance, so the 10 MHz totals stand. bq1 then needs 0.8105 V in both ranges on the schematic, the three ranges share their best code or lie one apart at every corner, the 20 MHz passband error is at most 0.58 dB, and every range keeps three codes of margin (same runs at commit 44cf99c, with the bank A switch of the item above still 24 um).
+
+### Runs of the 20 MHz range outside CI
+
+On the circuit of commit 5b787b7, bq1 extracted and merged (`signoff sim signoff/nicaf.toml BENCH --corner C`, with `--samples 30 --seed S` for the draws, and the local configuration of "Runs at the crossings" for the four crossings):
+
+| Run | Worst |
+|---|---|
+| CI's own samples, `cmrr` in the 20 MHz range, five corners | 42.3 dB at 1 MHz, 38.5 dB at 20 MHz (ff_cold) |
+| `cmrr` in the 20 MHz range, seeds 11 and 12, ff_cold and ss_cold, 30 samples each | 41.7 dB at 1 MHz (seed 11), 38.5 dB at 20 MHz (seed 11, ff_cold) |
+| `switch` at the four crossings | codes one apart at most, settled within 0.18 %, bank A's Ron C 0.18 ns |
+| `tune` in the 10 and 20 MHz ranges at the four crossings | best codes 4 to 7, margin 4 or more, cutoff within -2.5 and +2.7 % |
+| `tune` in the 20 MHz range at ss_hot and ff_cold with iref 8 and 12 uA | margin 2 or more (code 13 at ss_hot, 8 uA) |
+
+The CMRR at the cutoff is about 3 dB under the CMRR at 1 MHz in every draw, because the common-mode-to-differential conversion is flat to the cutoff while the signal gain there is 3 dB down. In the 20 MHz range the worst of each draw of 30 sits 2.5 dB over the 36 dB that the specification asks, and the same rows of the 10 MHz range hold 40 dB. Two of the model's own rows are close to their limits after this change: `model_intermod` reads -1.99 dB at ff_cold against -2 dB (it was -1.76 dB at commit af1d177), and `model_agreement_20mhz` reads -2.51 % at ff_cold against -3 %. The model's cutoff falls under the transistors' as the cutoff rises, which points at the copy-stage lag or the cells' capacitance in the model rather than at the capacitors.
