@@ -45,7 +45,8 @@ XC2b2 outn outp cap_cmim w=44.3u l=44.3u
 
 * bank A of C2, floating, in for 10 and 5 MHz
 * Each half has its own switch to the far node. A floating bank costs a quarter of the
-* MIM of a grounded one. The switch sits at the node's common mode, so it is five times wider.
+* MIM of a grounded one. The switch sits at the node's common mode, so it is about three and
+* a half times as wide as a grounded one for the same capacitance.
 XA2p1 outp a2p cap_cmim w=48.09u l=48.09u    ; 6.95 pF per half, C2 = 25.7 pF with the fixed part
 XA2p2 outp a2p cap_cmim w=48.09u l=48.09u
 XA2n1 outn a2n cap_cmim w=48.09u l=48.09u

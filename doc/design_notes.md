@@ -153,7 +153,7 @@ The `cmrr` bench drove the common mode through the vcm pin, whose only driver is
 
 ## Layout of bq1
 
-The first biquad is drawn by layout/nicaf_bq1.py (`make layout`), from the kit's PCells, which layout/pcells.py has KLayout generate one at a time. The block is a row of transconductors at the bottom (layout/gm.py), a channel of Metal4 buses above it, and the capacitor arrays with the 5 MHz banks, their switches and bleeds on top (layout/caps.py). The row's pins rise on Metal3 and the capacitors' pins drop on Metal5, so the two sets of stubs can cross every bus without touching. Each signal pair (inp/inn, n1p/n1n, outp/outn) runs between two vss buses, so its p and n lines see the same neighbours.
+The first biquad is drawn by layout/nicaf_bq1.py (`make layout`), from the kit's PCells, which layout/pcells.py has KLayout generate one at a time. The block is a row of transconductors at the bottom (layout/gm.py), a channel of Metal4 buses above it, and the capacitor arrays with banks A and B, their switches and bleeds on top (layout/caps.py). The row's pins rise on Metal3 and the capacitors' pins drop on Metal5, so the two sets of stubs can cross every bus without touching. Each signal pair (inp/inn, n1p/n1n, outp/outn) runs between two vss buses, so its p and n lines see the same neighbours.
 
 In the transconductors every device is two equal halves in parallel, all in one orientation, with a dummy at each end of every row. In the unit cell the NMOS halves of each function sit as p n n p in one row and the PMOS halves form a cross-quad over two rows. In the input cell every function and every series segment is a p n n p group of its own, so the two sides share a centroid segment by segment. The capacitors sit on a 62 um grid. C2's two antiparallel halves are a checkerboard, and the banks and their switches are mirrored about the block's axis. The block was 518.5 by 602.6 um at commit ff29f3c; since the 20 MHz range it holds banks A as well (section "The 20 MHz range") and is 535.2 by 584.8 um (`make layout` at commit 44cf99c).
 
@@ -228,7 +228,7 @@ The first is the merged extraction above. The second is the code search inside o
 
 Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
 
-The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23. With the 20 MHz range, the run at commit 5b787b7 took 23 minutes 39 seconds (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A run folder that names no range runs the one range that its bench sets itself (the 10 MHz range for most of the filter's benches, all three in sequence for `switch`) or none (the cell, fit, regulator and decoder benches), and counts as one range.
+The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23. With the 20 MHz range, the run at commit 5b787b7 took 23 minutes 39 seconds and the run at commit 8b47b5d, with the same benches, 25 minutes 59 seconds and 153 core-minutes, every bench about 10 % slower on the same figures. The benches differ only by one operating point in `switch`, so we take it for the machine's spread between runs (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A run folder that names no range runs the one range that its bench sets itself (the 10 MHz range for most of the filter's benches, all three in sequence for `switch`) or none (the cell, fit, regulator and decoder benches), and counts as one range.
 
 | Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|---|---|---|---|
@@ -258,7 +258,7 @@ The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on
 | nicaf | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
 | all | | | | | 672 | 140.1 | |
 
-That is 140 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.6 minutes, against 15. The third range cost 43 core-minutes against the 50 we had estimated, most of it in the 150 more CMRR samples (21 core-minutes) and the model's fit in one more range (9). A calibration bench of one transistor calibration at each of five corners, which we estimate at 38 core-minutes (each about 30 start-up runs' worth, a 20 us transient of a 25 ns clock through the kit's cells), would bring the run to about 178. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 67 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 42 core-minutes).
+That is 140 of the 240 core-minutes that 30 minutes on 8 cores allow (153 in the second run), and the longest single run takes 2.6 minutes, against 15. The third range cost 43 core-minutes against the 50 we had estimated, most of it in the 150 more CMRR samples (21 core-minutes) and the model's fit in one more range (9). A calibration bench of one transistor calibration at each of five corners, which we estimate at 38 core-minutes (each about 30 start-up runs' worth, a 20 us transient of a 25 ns clock through the kit's cells), would bring the run to about 178 to 191, and its wall time close to the 30 minutes, so the calibration bench must come with savings elsewhere. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 67 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 42 core-minutes).
 
 ## Model, decoder and flow
 
@@ -418,17 +418,17 @@ The 20 MHz range serves 40 MHz Wi-Fi channels. It is reached by taking half of t
 
 ### Choice of route
 
-We weighed three ways to double the cutoff against the MIM that the filter may hold (at most the 245,000 um2 it had) and the figures that the 5 and 10 MHz ranges had just reached.
+We weighed three ways to double the cutoff against the MIM that the filter may hold (at most the 245,000 um2 it had) and the figures that the 5 and 10 MHz ranges had just reached. The first two rows' figures are the estimates of the design review of the plan (V4), and the last row's come from the clean-clone run at commit 5b787b7.
 
 | Route | MIM | Noise, 10 / 20 MHz range | Current, 20 MHz range | CMRR | What else it needs |
 |---|---|---|---|---|---|
 | Second set of cells switched in by their supply | unchanged | about 110 / 110 uVrms | about twice, 5 mA | unchanged in 5 and 10 MHz | separate well and substrate pins on every cell, header and footer switches, a larger pass device, and a regulator that takes a 2.5 mA load step on a range switch |
 | Bank A behind grounded switches, everything scaled by 0.8 | about 245,000 um2 | about 124 / 173 uVrms | 20 % less | about 1 dB less | every cell and capacitor redrawn |
-| Bank A behind floating switches on the floating capacitors (built) | 240,093 um2 | 110 / 132 uVrms | unchanged, 2.58 mA | unchanged in 5 and 10 MHz | one switch per half of each floating capacitor |
+| Bank A behind floating switches on the floating capacitors (built) | 240,097 um2 | 108.5 / 142.5 uVrms at the worst corner | unchanged, 2.58 mA | unchanged in 5 and 10 MHz | one switch per half of each floating capacitor |
 
 The supply-switched cells looked cheapest on paper but are not: the cells tie their PMOS wells and NMOS bulks to their supply pins, and a cell whose rails are switched must keep its wells on vreg and its bulks on vss, or a node at the common mode forward-biases the drains into a well pulled low. Every cell would have needed new pins and a new drawn tap strap. The grounded bank costs four times the MIM of a floating capacitor, because a grounded capacitor from each side gives only a quarter of its MIM as differential capacitance, which is where the 0.8 scaling came from. Its loss of about 1 dB of CMRR would have broken the 40 dB rows that the last issue had just closed with 0.9 dB to spare.
 
-A floating bank keeps the MIM. Each floating capacitor (C2 of bq1, C1 and C2 of bq2) is split into a fixed part and a bank A of two antiparallel halves, each half a capacitor from one node to its own plate and an NMOS switch from that plate to the other node. With the switch on, the half is a plain floating capacitor. With it off, the plate is held by an rppd bleed to vss. bq1's C1 is grounded already, so its bank A is grounded as bank B is. The switch of a floating half sits at the node's common mode (about 0.44 vreg), so its gate has only vdd less the common mode, which is the case that review R5 warned about for bank B. We sized the switches for it instead of avoiding it: Ron C is at most 0.25 ns at every corner (own row `bank_a_switch`, 10 MHz range), where a switch at the node's common mode needs about three times the width of a grounded one. On the schematic the largest Ron C came to 0.212 ns at ss_cold (`signoff sim` of `tune`, 10 MHz range, at commit 4f28519).
+A floating bank keeps the MIM. Each floating capacitor (C2 of bq1, C1 and C2 of bq2) is split into a fixed part and a bank A of two antiparallel halves, each half a capacitor from one node to its own plate and an NMOS switch from that plate to the other node. With the switch on, the half is a plain floating capacitor. With it off, the plate is held by an rppd bleed to vss. bq1's C1 is grounded already, so its bank A is grounded as bank B is. The switch of a floating half sits at the node's common mode (about 0.44 vreg), so its gate has only vdd less the common mode, which is the case that review R5 warned about for bank B. We sized the switches for it instead of avoiding it: Ron C is at most 0.25 ns at every corner (own row `bank_a_switch`, 10 MHz range), where a switch at the node's common mode needs about three and a half times the width of a grounded one for the same capacitance. On the schematic the largest Ron C came to 0.212 ns at ss_cold (`signoff sim` of `tune`, 10 MHz range, at commit 4f28519).
 
 ### Sizes and the fixed part
 
@@ -443,7 +443,7 @@ The 20 MHz part is 40 to 48 % of each node's 10 MHz capacitance, not half, becau
 
 ### Problems met on the way
 
-- **The 10 MHz range slowed by 2 %.** The first split (fixed part 47 % of today's units, bank A 53 %) put the 10 MHz cutoff at code 8 and tt 2.0 % below the one-bank design, and ss_hot's best code at 13 with only two codes of margin (`signoff sim` of `tune` on the schematic, five corners, before commit 297f4ac). Replacing the switches with 1 mOhm resistors in a copy took 1.2 of the 2 % back, so the switches' junction and channel capacitance on the nodes was most of it. Every bank A unit was made 4.1 % smaller and every fixed unit 1.8 % smaller, which puts ss_hot back on code 12 and ff_cold on code 3 in all three ranges.
+- **The 10 MHz range slowed by 2 %.** The first split (fixed part 47 % of today's units, bank A 53 %) put the 10 MHz cutoff at code 8 and tt 2.0 % below the one-bank design, and ss_hot's best code at 13 with only two codes of margin (`signoff sim` of `tune` on the schematic, five corners, before commit 297f4ac). Replacing the switches with 1 mOhm resistors in a copy took 1.2 of the 2 % back, so the switches' junction and channel capacitance on the nodes was most of it. Every bank A unit was made 4.1 % smaller in area and every fixed unit 1.8 % smaller, which puts ss_hot back on code 12 and ff_cold on code 3 in all three ranges.
 - **Bank A's switches too weak.** The first floating switches (80, 60 and 40 um) gave a Ron C of 0.318 ns at ss_cold. They are now 1.5 times wider, at 0.212 ns on the schematic. After the last trim below, bank A of bq1's node 1 (7.85 pF) would have reached about 0.255 ns at ss_hot behind its first 24 um switch, which is now 36 um. The largest Ron C is then 0.210 ns, at ss_cold (`tune`, 10 MHz range, five corners, bq1 extracted and merged, at commit 44cf99c).
 - **bq1's Q in the 20 MHz range.** With the 10 MHz range's C1/C2 in the fixed part, bq1's Q came to 0.574 at 20 MHz against 0.547 at 10 MHz, because the input cell's copy lag doubles against the cutoff (`signoff sim` of `bq1` at tt, schematic). The 20 MHz part now has its own ratio (C1 5.7 % smaller, C2 6 % larger, bank A the other way so the 10 MHz totals stand), and bq1's Q is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges (same bench, after the change, at commit 4f28519).
 - **bq1 slower than bq2 at 20 MHz.** Extracted, the 20 MHz range came out 3.4 % slower than the 10 MHz range at tt, ff_hot's three best codes spread over 6, 7 and 8, and the 20 MHz passband error reached 0.85 dB at ff_hot (`tune`, five corners, three ranges, bq1 extracted and merged, at commit 0e5ea62). Each biquad's pole alone, set to the nominal by its rail, showed why: bq2 needed the same vreg in both ranges (0.8116 and 0.8127 V at tt), and bq1 needed 20 mV more in the 20 MHz range, about 10 % of its gm (the `bq1` bench, and a throwaway copy of it that loads bq2 instead). bq1's node 1 carries the input cell's own capacitance, which the 47 % split had not left room for. bq1's 20 MHz parts were made 9 % smaller at the same C1/C2 and its banks A larger by the same capacitance, so the 10 MHz totals stand. bq1 then needs 0.8105 V in both ranges on the schematic, the three ranges share their best code or lie one apart at every corner, the 20 MHz passband error is at most 0.58 dB, and every range keeps three codes of margin (same runs at commit 44cf99c, with the bank A switch of the item above still 24 um).
