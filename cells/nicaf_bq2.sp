@@ -12,20 +12,20 @@ Xl1 n1p n1n vreg vss nicaf_cml3
 Xl2 outp outn vreg vss nicaf_cml1
 
 * integrating capacitors, split in two antiparallel halves for symmetry
-XC1a n1p n1n cap_cmim w=53.96u l=53.96u      ; C1 = 8.75 pF at 20 MHz
-XC1b n1n n1p cap_cmim w=53.96u l=53.96u      ; second half
-XC2a outp outn cap_cmim w=41.225u l=41.225u  ; C2 = 5.1 pF at 20 MHz
-XC2b outn outp cap_cmim w=41.225u l=41.225u  ; second half
+XC1a n1p n1n cap_cmim w=53.55u l=53.55u      ; C1 = 8.6 pF at 20 MHz, C1/C2 3 % under the 10 MHz ratio
+XC1b n1n n1p cap_cmim w=53.55u l=53.55u      ; second half
+XC2a outp outn cap_cmim w=41.53u l=41.53u    ; C2 = 5.2 pF at 20 MHz
+XC2b outn outp cap_cmim w=41.53u l=41.53u    ; second half
 
 * bank A, floating, in for 10 and 5 MHz
-XA1p n1p a1p cap_cmim w=56.65u l=56.65u      ; C1 = 18.4 pF with the fixed part
-XA1n n1n a1n cap_cmim w=56.65u l=56.65u
+XA1p n1p a1p cap_cmim w=57.03u l=57.03u      ; C1 = 18.4 pF with the fixed part
+XA1n n1n a1n cap_cmim w=57.03u l=57.03u
 XSA1p a1p bank_a_en n1n vss sg13_lv_nmos w=90u l=0.13u ng=18  ; floating, Ron C at most 0.25 ns
 XSA1n a1n bank_a_en n1p vss sg13_lv_nmos w=90u l=0.13u ng=18  ; same
 XRA1p a1p vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed
 XRA1n a1n vss vss rppd w=0.5u l=380u         ; same
-XA2p outp a2p cap_cmim w=43.285u l=43.285u  ; C2 = 10.75 pF with the fixed part
-XA2n outn a2n cap_cmim w=43.285u l=43.285u
+XA2p outp a2p cap_cmim w=42.99u l=42.99u  ; C2 = 10.75 pF with the fixed part
+XA2n outn a2n cap_cmim w=42.99u l=42.99u
 XSA2p a2p bank_a_en outn vss sg13_lv_nmos w=60u l=0.13u ng=12  ; floating, Ron C at most 0.25 ns
 XSA2n a2n bank_a_en outp vss sg13_lv_nmos w=60u l=0.13u ng=12  ; same
 XRA2p a2p vss vss rppd w=0.5u l=380u         ; 200 kOhm bleed

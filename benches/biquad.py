@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""bq1: the drawn first biquad alone, its rail set for the nominal pole, loaded by bq2's input cell."""
+"""biquad: one biquad alone, its rail set for the nominal pole, loaded by the next stage's input cell."""
+import sys
+
 from nicaf_bench import BenchError, SOURCE_OHMS, DeckSession, corner_from_env, main_guard, pin_source
 import measure
 
@@ -24,29 +26,36 @@ Vsp sp cm dc 0 ac 0.5
 Vsn sn cm dc 0 ac -0.5
 Rsp sp inp {source}
 Rsn sn inn {source}
-Xdut inp inn outp outn vreg 0 bank_a_en band_en nicaf_bq1
+Xdut inp inn outp outn vreg 0 bank_a_en band_en {block}
 
-* load: bq2's input cell behind the wiring between the biquads, its outputs held at the trip point
-XCwp outp 0 cparasitic c=40f
-XCwn outn 0 cparasitic c=40f
-Xload outp outn lp ln lyp lyn vreg 0 nicaf_gm
-XClyp lyp 0 cparasitic c=34f
-XClyn lyn 0 cparasitic c=34f
+* load behind the wiring between the blocks, its outputs held at the trip point
+XCwp outp 0 cparasitic c={wire}
+XCwn outn 0 cparasitic c={wire}
+{load}
 Elp lp 0 vm 0 1
 Eln ln 0 vm 0 1
 """
 
+# the next stage's input cell: bq2's unit cell after bq1, the follower's half cell after bq2
+LOADS = {
+    "nicaf_bq1": ("40f", "Xload outp outn lp ln lyp lyn vreg 0 nicaf_gm\nXClyp lyp 0 cparasitic c=34f\n"
+                         "XClyn lyn 0 cparasitic c=34f"),
+    "nicaf_bq2": ("40f", "Xload outp outn lp ln vreg 0 nicaf_gmh"),
+}
 
-def block(corner):
+
+def block(corner, name):
+    wire, load = LOADS[name]
     lines = [
-        f"* bq1 block bench, {corner.name}, {corner.band_mhz} MHz range",
+        f"* {name} block bench, {corner.name}, {corner.band_mhz} MHz range",
         f".include {corner.header}",
         f".include {corner.netlist}",
     ]
     lines += pin_source("bank_a", "bank_a_en", (corner.band_mhz != 20) * corner.vdd)
     lines += pin_source("bank_b", "band_en", (corner.band_mhz == 5) * corner.vdd)
-    lines += FIXTURE.format(vreg=f"{VREG_LOW:.5f}", source=f"{SOURCE_OHMS:g}").splitlines()
-    return DeckSession(corner, "bq1", lines)
+    lines += FIXTURE.format(vreg=f"{VREG_LOW:.5f}", source=f"{SOURCE_OHMS:g}", block=name, wire=wire,
+                            load=load).splitlines()
+    return DeckSession(corner, "biquad", lines)
 
 
 def pole(session, vreg, name):
@@ -55,25 +64,27 @@ def pole(session, vreg, name):
     return measure.biquad_pole(data["frequency"], data["h1"])
 
 
-def bq1():
+def biquad():
+    if len(sys.argv) != 2 or sys.argv[1] not in LOADS:
+        raise BenchError(f"usage: biquad.py {'|'.join(LOADS)}")
     corner = corner_from_env()
-    session = block(corner)
+    session = block(corner, sys.argv[1])
     target = corner.nominal_hz
     low, high = VREG_LOW, min(VREG_HIGH, corner.vdd - 0.05)
-    f_low, _ = pole(session, low, "bq1_low")
-    f_high, _ = pole(session, high, "bq1_high")
+    f_low, _ = pole(session, low, "pole_low")
+    f_high, _ = pole(session, high, "pole_high")
     if not f_low < target < f_high:
         raise BenchError(f"the pole spans {f_low / 1e6:.3g} to {f_high / 1e6:.3g} MHz over vreg "
                          f"{low:.2f} to {high:.2f} V, which misses {target / 1e6:g} MHz")
     for step in range(STEPS):
         middle = (low + high) / 2
-        f0, _ = pole(session, middle, f"bq1_step{step}")
+        f0, _ = pole(session, middle, f"pole_step{step}")
         if f0 < target:
             low = middle
         else:
             high = middle
     vreg = (low + high) / 2
-    f0, q = pole(session, vreg, "bq1_ac")
+    f0, q = pole(session, vreg, "pole_ac")
 
     measure.print_figure("vreg_v", vreg)
     measure.print_figure("f0_mhz", f0 / 1e6)
@@ -82,4 +93,4 @@ def bq1():
 
 
 if __name__ == "__main__":
-    main_guard(bq1)
+    main_guard(biquad)
