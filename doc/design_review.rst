@@ -155,8 +155,8 @@ Six rounds of review worked failing cases through NICAF. The first (R1 to R9) re
    * - V2
      - Halving every capacitor keeps the 10 MHz range's C1/C2, which is pre-distorted for the 10 MHz copy lag, so bq2's Q rises about 35 % and bq1's to 0.61 at 20 MHz; and half of each node's capacitance behind a switch of 0.8 ns Ron C lowers bq2's Q 6 % at 10 MHz.
      - serious
-     - Each node's 20 MHz part has its own ratio and bank A the rest, so each range has its own C1/C2. On the schematic bq1's Q came to 0.574 at 20 MHz with the 10 MHz ratio and is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges with its own. Bank A's switches are sized for a Ron C of at most 0.25 ns at every corner. In the clean-clone run at commit 5b787b7, bq1 extracted and merged, bq1's Q is 0.533 to 0.552 over tt, ss_hot and ff_cold in the three ranges, the 20 MHz passband is within 0.57 dB of a Butterworth at every corner (0.33 dB at tt), and the largest Ron C of bank A is 0.210 ns (ss_cold). The unit cell's copy pole is 472 MHz at least, 24 times the 20 MHz cutoff.
-     - own rows ``bq1_q`` in all three ranges (configuration nicaf_bq1), ``passband_20mhz`` and ``passband_typical_20mhz``, ``bank_a_switch``, ``unit_cell_copy_pole``
+     - Each node's 20 MHz part has its own ratio and bank A the rest, so each range has its own C1/C2. On the schematic bq1's Q came to 0.574 at 20 MHz with the 10 MHz ratio and is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges with its own. bq2's 20 MHz part has C1/C2 3 % under its 10 MHz ratio, which keeps its Q within 5 % at every corner (1.376 at ss_cold without it) and leaves some of the higher Q that makes up for the follower's pole. Bank A's switches are sized for a Ron C of at most 0.25 ns at every corner. In the clean-clone run at commit 5b787b7, bq1 extracted and merged, bq1's Q is 0.533 to 0.552 over tt, ss_hot and ff_cold in the three ranges, the 20 MHz passband is within 0.57 dB of a Butterworth at every corner (0.33 dB at tt), and the largest Ron C of bank A is 0.210 ns (ss_cold). The unit cell's copy pole is 472 MHz at least, 24 times the 20 MHz cutoff.
+     - own rows ``bq1_q`` in all three ranges (configuration nicaf_bq1), ``bq2_q`` in all three ranges, ``passband_20mhz`` and ``passband_typical_20mhz``, ``bank_a_switch``, ``unit_cell_copy_pole``
    * - V4
      - A bank A behind grounded switches costs four times the MIM of a floating capacitor on bq1's C2 and bq2's C1 and C2, about 308,000 um2 against 245,000.
      - serious
