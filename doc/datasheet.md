@@ -43,7 +43,7 @@ The inputs must be driven at the vcm pin's level, because the input common mode 
 
 ## Using the filter
 
-After power-up the filter settles within 10 us (start-up curve below). Set band0 and band1 for the range, then step the code until the cutoff is on target. Every code step moves the cutoff by 4.9 to 6.0 % in every range, and the cutoff rises with the code at every corner (the model's records below, `make model-records` at commit 44cf99c). After a switch between any two ranges, either way, the output is within 1 % of its final level 1 us later (the range_switch row).
+After power-up the filter settles within 10 us (start-up curve below). Set band0 and band1 for the range, then step the code until the cutoff is on target. Every code step moves the cutoff by 4.9 to 6.0 % in every range, and the cutoff rises with the code at every corner (the model's records below, `make model-records` at commit f527104). After a switch between any two ranges, either way, the output is within 1 % of its final level 1 us later (the range_switch row).
 
 ## Rows
 
