@@ -47,6 +47,7 @@ SOURCES = {
     "cm_seeds": "transistors, bq1 extracted and merged, rest schematic, mismatch",
     "iip3": "transistors, bq1 extracted and merged, rest schematic",
     "input_cm": "transistors, bq1 extracted and merged, rest schematic",
+    "bq2": "schematic (bq2 alone, the follower's half cell as load)",
 }
 
 

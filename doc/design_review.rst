@@ -1,7 +1,7 @@
 Design review
 =============
 
-Six rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. The fifth read part two of the plan by hand (the document Design review of the plan, section "Review of the plan beyond the specification"); this table holds its cases that the build has settled so far, V2, V4, V5 and its second and third minor points, named V-m2 and V-m3 here, and the issue that builds the tuning loop adds the rest. The sixth (W1 to W6) reviewed the signed-off build of commit 6e0cc23 with runs outside its CI. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise; those of V5, V-m2 and W1 to W6 come from the clean-clone runs of ``.ci/run`` at commits f9acb72 and af1d177 (the same figures), and those of V2, V4 and V-m3 from the clean-clone run at commit 5b787b7, all with bq1 extracted and merged, and from the runs that the design notes name.
+Six rounds of review worked failing cases through NICAF. The first (R1 to R9) read the plan (the document NICAF architecture) by hand before any circuit existed and changed the plan itself. The second (S1 to S4) was taken along with the first transistor build, and each case was simulated at the block and corner where it shows. The third (T1 to T7) read the first build's netlists, benches and documents and ran them at crossings of the specification's ranges. The fourth (U1 to U6) read the repaired regulator, the grounded C1 of bq1 and the rebuilt input cell by hand, before their sign-off run, and its cases were then settled by simulation. The fifth read part two of the plan by hand (the document Design review of the plan, section "Review of the plan beyond the specification"); this table holds its cases that the build has settled so far, V2, V4, V5 and its second and third minor points, named V-m2 and V-m3 here, and the issue that builds the tuning loop adds the rest. The sixth (W1 to W6) reviewed the signed-off build of commit 6e0cc23 with runs outside its CI. Figures below come from the whole sign-off run at commit 39c6330 on the schematic (five corners, 30 seeds where a row asks for them), unless a row says otherwise; those of V5, V-m2 and W1 to W6 come from the clean-clone runs of ``.ci/run`` at commits f9acb72 and af1d177 (the same figures), and those of V2, V4 and V-m3 from the clean-clone run at commit 84bf407, all with bq1 extracted and merged, and from the runs that the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,7 @@ Six rounds of review worked failing cases through NICAF. The first (R1 to R9) re
    * - V5
      - The sign-off run took 47 minutes on 8 cores (333 CPU-minutes) at commit 6e0cc23, past the specification's 30-minute aim, and part two adds a third range to the filter's benches and a transistor calibration.
      - serious
-     - bq1 is simulated from its extraction with the fingers of each schematic device merged, every code search runs inside one ngspice session through its shared library with three-point bisection steps, and transients save only the nodes their figures use. The clean-clone run at commit af1d177 took 17 minutes 30 seconds on 8 cores, 97 CPU-minutes. With the third range the run at commit 5b787b7 took 23 minutes 39 seconds, 140 CPU-minutes, which leaves 100 core-minutes of the 240 for the calibration bench (about 38 by our estimate).
+     - bq1 is simulated from its extraction with the fingers of each schematic device merged, every code search runs inside one ngspice session through its shared library with three-point bisection steps, and transients save only the nodes their figures use. The clean-clone run at commit af1d177 took 17 minutes 30 seconds on 8 cores, 97 CPU-minutes. With the third range the run at commit 84bf407 took 25 minutes 40 seconds, 154 CPU-minutes (four runs of this issue's commits took 23 min 39 s to 27 min 14 s on the same benches), which leaves about 86 core-minutes of the 240 for the calibration bench (about 38 by our estimate) but little of the 30 minutes, so that bench must come with savings elsewhere.
      - README (wall time of each configuration); design notes, section "Sign-off time" (CPU table)
    * - V-m2
      - Merging fingers by their terminals would join different schematic devices on the same nets (Xq's diode NMOS and nicaf_cml_in's on node 1), whose finger widths differ, and would hide that the kit draws dW and dL once for each instance.
@@ -155,12 +155,12 @@ Six rounds of review worked failing cases through NICAF. The first (R1 to R9) re
    * - V2
      - Halving every capacitor keeps the 10 MHz range's C1/C2, which is pre-distorted for the 10 MHz copy lag, so bq2's Q rises about 35 % and bq1's to 0.61 at 20 MHz; and half of each node's capacitance behind a switch of 0.8 ns Ron C lowers bq2's Q 6 % at 10 MHz.
      - serious
-     - Each node's 20 MHz part has its own ratio and bank A the rest, so each range has its own C1/C2. On the schematic bq1's Q came to 0.574 at 20 MHz with the 10 MHz ratio and is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges with its own. bq2's 20 MHz part has C1/C2 3 % under its 10 MHz ratio, which keeps its Q within 5 % at every corner (1.376 at ss_cold without it) and leaves some of the higher Q that makes up for the follower's pole. Bank A's switches are sized for a Ron C of at most 0.25 ns at every corner. In the clean-clone run at commit 5b787b7, bq1 extracted and merged, bq1's Q is 0.533 to 0.552 over tt, ss_hot and ff_cold in the three ranges, the 20 MHz passband is within 0.57 dB of a Butterworth at every corner (0.33 dB at tt), and the largest Ron C of bank A is 0.210 ns (ss_cold). The unit cell's copy pole is 472 MHz at least, 24 times the 20 MHz cutoff.
+     - Each node's 20 MHz part has its own ratio and bank A the rest, so each range has its own C1/C2. On the schematic bq1's Q came to 0.574 at 20 MHz with the 10 MHz ratio and is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges with its own. bq2's 20 MHz part has C1/C2 3 % under its 10 MHz ratio, which keeps its Q within 5 % at every corner (1.376 at ss_cold without it) and leaves some of the higher Q that makes up for the follower's pole. Bank A's switches are sized for a Ron C of at most 0.25 ns at every corner. In the clean-clone run at commit 84bf407, bq1 extracted and merged, bq1's Q is 0.533 to 0.552 over tt, ss_hot and ff_cold and bq2's 1.254 to 1.357 over the five corners, both in all three ranges, the 20 MHz passband is within 0.61 dB of a Butterworth at every corner (0.36 dB at tt), and the largest Ron C of bank A is 0.210 ns (ss_cold). The unit cell's copy pole is 472 MHz at least, 24 times the 20 MHz cutoff.
      - own rows ``bq1_q`` in all three ranges (configuration nicaf_bq1), ``bq2_q`` in all three ranges, ``passband_20mhz`` and ``passband_typical_20mhz``, ``bank_a_switch``, ``unit_cell_copy_pole``
    * - V4
      - A bank A behind grounded switches costs four times the MIM of a floating capacitor on bq1's C2 and bq2's C1 and C2, about 308,000 um2 against 245,000.
      - serious
-     - Neither of the review's two routes: the floating capacitors' banks A are floating too, each half a capacitor to its own plate and an NMOS switch from the plate to the other node, and only bq1's C1, which is grounded already, has a grounded bank A. The filter keeps its cells, current and noise in the 5 and 10 MHz ranges and holds 240,097 um2 of MIM, less than before because every unit was made 2 to 4 % smaller to centre the codes. The route and the two it was weighed against are in the design notes, section "The 20 MHz range".
+     - Neither of the review's two routes: the floating capacitors' banks A are floating too, each half a capacitor to its own plate and an NMOS switch from the plate to the other node, and only bq1's C1, which is grounded already, has a grounded bank A. The filter keeps its cells, current and noise in the 5 and 10 MHz ranges and holds 240,095 um2 of MIM, less than before because every unit was made 2 to 4 % smaller to centre the codes. The route and the two it was weighed against are in the design notes, section "The 20 MHz range".
      - the MIM table of the datasheet (section MIM area), made by doc/datasheet.py from the schematics
    * - V-m3
      - Exact halves double the fixed parasitics' share at 20 MHz and expose the input cell's copy lag, so the 20 MHz range runs 3 to 5 % slow and ss_hot's code moves toward 13.

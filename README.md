@@ -24,11 +24,11 @@ The response at tt in every range, from `make demo` at commit f9acb72 with bq1 e
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is written for an engineer who integrates the filter. It has the ports, the table of every row with its limit, worst figure, corner and source, the curves, the model's records and the layout picture. Its table and plots come from the whole sign-off run that it names, and doc/datasheet.py makes them from that run's folder.
 
-Every row of the specification is built, and the project's own rows carry its limits into the 20 MHz range. The whole sign-off run of `.ci/run` on a clean clone of commit 8b47b5d ends SIGNOFF PASS for both configurations (signoff/nicaf.toml and signoff/nicaf_bq1.toml), with the same figures as the run at commit 5b787b7 before it. In the 20 MHz range the cutoff at the best code lies within -2.5 and +2.1 %, the passband within 0.57 dB of a Butterworth, the worst CMRR of 150 samples is 42.3 dB at 1 MHz and 38.5 dB at 20 MHz (against 36), the noise 142.5 uVrms from 10 kHz to 20 MHz (against 212) and the supply current 2.58 mA at tt, the same as in the other ranges. The three ranges' best codes lie within one code of each other at every corner, so one calibration serves all three (design notes, section "The 20 MHz range"). The project's own rejection rows ask 40 dB of CMRR at 1 and 10 MHz in the 10 MHz range on every corner's 30 mismatch samples, 4 dB over the specification, and the worst is 41.9 dB (ff_cold, at 10 MHz). Four stretch rows are missed: CMRR 45 dB (42.4 dB), PSRR 40 dB at 10 MHz (36.7 dB at ff_cold) and 20 dB from vdd to the output common mode at 1 and 10 MHz (8.2 and 11.1 dB). A stretch row gates nothing, and each stays in signoff/pending with its best figure until it is met. The four planted faults in tests/faults (the regulator's old bias loop, a missing via on bq1's node 1, the unit cell's copy diodes at full width, and a decoder tap off by one) are each caught by their row in CI's sign-off runs. Crossings of the supply, temperature and passive ranges that CI does not run are in the design notes, sections "Runs at the crossings", "Mismatch budget of the rejection" and "The 20 MHz range".
+Every row of the specification is built, and the project's own rows carry its limits into the 20 MHz range. The whole sign-off run of `.ci/run` on a clean clone of commit 84bf407 ends SIGNOFF PASS for both configurations (signoff/nicaf.toml and signoff/nicaf_bq1.toml). In the 20 MHz range the cutoff at the best code lies within +0.4 and +2.1 %, the passband within 0.61 dB of a Butterworth, the worst CMRR of 150 samples is 42.4 dB at 1 MHz and 38.5 dB at 20 MHz (against 36), the noise 142.6 uVrms from 10 kHz to 20 MHz (against 212) and the supply current 2.58 mA at tt, the same as in the other ranges. The three ranges' best codes lie within one code of each other at every corner, so one calibration serves all three, and both biquads keep their Q within 5 % in every range (design notes, section "The 20 MHz range"). The project's own rejection rows ask 40 dB of CMRR at 1 and 10 MHz in the 10 MHz range on every corner's 30 mismatch samples, 4 dB over the specification, and the worst is 41.9 dB (ff_cold, at 10 MHz). Four stretch rows are missed: CMRR 45 dB (42.4 dB), PSRR 40 dB at 10 MHz (36.7 dB at ff_cold) and 20 dB from vdd to the output common mode at 1 and 10 MHz (8.2 and 11.1 dB). A stretch row gates nothing, and each stays in signoff/pending with its best figure until it is met. The four planted faults in tests/faults (the regulator's old bias loop, a missing via on bq1's node 1, the unit cell's copy diodes at full width, and a decoder tap off by one) are each caught by their row in CI's sign-off runs. Crossings of the supply, temperature and passive ranges that CI does not run are in the design notes, sections "Runs at the crossings", "Mismatch budget of the rejection" and "The 20 MHz range".
 
 ## Layout
 
-nicaf_bq1 is drawn by a script, layout/nicaf_bq1.py, from the kit's PCells: a row of common-centroid transconductors, a channel of buses, and the capacitor arrays with banks A and B mirrored about the block's axis. It is 535.2 by 584.8 um, clean in the kit's DRC and matched in LVS (`signoff run signoff/nicaf_bq1.toml` in the CI runs at commits 5b787b7 and 8b47b5d, which also catch the planted missing via). The picture is made by `make layout-picture`, from the layout of commit 5b787b7, which commit 8b47b5d draws the same.
+nicaf_bq1 is drawn by a script, layout/nicaf_bq1.py, from the kit's PCells: a row of common-centroid transconductors, a channel of buses, and the capacitor arrays with banks A and B mirrored about the block's axis. It is 535.2 by 584.8 um, clean in the kit's DRC and matched in LVS (`signoff run signoff/nicaf_bq1.toml` in the CI run at commit 84bf407, which also catches the planted missing via). The picture is made by `make layout-picture`, from the layout of commit 5b787b7, which commit 84bf407 draws the same.
 
 ![Layout of nicaf_bq1](doc/layout.png)
 
@@ -63,13 +63,13 @@ The tests of the measurement code:
 | `make gmid` | the gm/ID tables that sized the cells, into build/gmid |
 | `make budget` | the mismatch budget of the common-mode rejection at ff_cold, by device group |
 
-`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone of commit 8b47b5d with an empty HOME it took 25 minutes 59 seconds on 8 cores (23 minutes 39 seconds at commit 5b787b7, with the same benches):
+`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone of commit 84bf407 with an empty HOME it took 25 minutes 40 seconds on 8 cores (23 min 39 s to 27 min 14 s over the four runs of this issue's commits on the same benches):
 
 | Part | Wall time |
 |---|---|
 | packages, build (decoder, model, bq1's layout and merged extraction) and tests | about 1 min 10 s |
-| `signoff run signoff/nicaf.toml` (rows 18 min 57 s, planted faults 5 min 19 s) | about 24 min 15 s |
-| `signoff run signoff/nicaf_bq1.toml` (DRC, LVS, extraction, bq1's row, planted fault) | about 35 s |
+| `signoff run signoff/nicaf.toml` (rows 18 min 59 s, planted faults 5 min 2 s) | about 24 min 5 s |
+| `signoff run signoff/nicaf_bq1.toml` (DRC, LVS, extraction, bq1's row, planted fault) | about 25 s |
 
 The CPU time of each bench is in the design notes, section "Sign-off time".
 

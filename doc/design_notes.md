@@ -167,7 +167,7 @@ Extracted parasitic capacitance of the filter nodes (capacitance only, `make wir
 
 Most of it is MIM plate edges and the bottom plates' capacitance to the substrate, which the kit's cap_cmim model leaves out. The imbalance comes from the channel: the n bus of each pair lies above the p bus, so the stubs of one side are one bus pitch longer. Six femtofarads against 14.9 pF per side of node 1 is a 0.04 % mismatch, well below the MIM's own matching. The copy nodes carry 34 fF in each unit cell and 190 fF in the input cell (gate tracks and the poly bars that reach every series segment), where the schematic had assumed 4 and 12 fF. bq2's wire loads and the cell benches now use the drawn figures (370 fF on node 1, 560 fF on node 2, 34 and 190 fF on the copy nodes) until bq2 is drawn.
 
-The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR, a recommended rule that the sign-off deck does not run). The filter alone held about 245,000 um2 (bq1 131,000, bq2 100,000, the regulator 14,000) and now holds 240,097 um2 (the datasheet's MIM table), so the chip's MIM budget must be settled at integration. We drew no dummy MIM units for the same reason: every C2 unit already has units of the same pitch around it.
+The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR, a recommended rule that the sign-off deck does not run). The filter alone held about 245,000 um2 (bq1 131,000, bq2 100,000, the regulator 14,000) and now holds 240,095 um2 (the datasheet's MIM table), so the chip's MIM budget must be settled at integration. We drew no dummy MIM units for the same reason: every C2 unit already has units of the same pitch around it.
 
 Problems met on the way:
 
@@ -228,37 +228,38 @@ The first is the merged extraction above. The second is the code search inside o
 
 Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
 
-The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23. With the 20 MHz range, the run at commit 5b787b7 took 23 minutes 39 seconds and the run at commit 8b47b5d, with the same benches, 25 minutes 59 seconds and 153 core-minutes, every bench about 10 % slower on the same figures. The benches differ only by one operating point in `switch`, so we take it for the machine's spread between runs (README gives the wall time of each configuration). The table below is made by doc/run_times.py from that run's folders (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A run folder that names no range runs the one range that its bench sets itself (the 10 MHz range for most of the filter's benches, all three in sequence for `switch`) or none (the cell, fit, regulator and decoder benches), and counts as one range.
+The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23. With the 20 MHz range, four clean-clone runs on the same benches took 23 minutes 39 seconds (commit 5b787b7, 140 core-minutes), 25 minutes 59 seconds (8b47b5d, 153), 27 minutes 14 seconds (3250e76, 159) and 25 minutes 40 seconds (84bf407, 154, with the `bq2` bench added). The benches hardly differ between them, and every bench moved by about the same factor, so we take the spread for the machine's (README gives the wall time of each configuration). The table below is made by doc/run_times.py from the run at commit 84bf407 (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A run folder that names no range runs the one range that its bench sets itself (the 10 MHz range for most of the filter's benches, all three in sequence for `switch`) or none (the cell, fit, regulator and decoder benches), and counts as one range.
 
 | Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|---|---|---|---|
-| nicaf | cmrr | 5 | 2 | 30 | 305 | 38.7 | 0.2 |
-| nicaf | model | 5 | 3 | 0 | 15 | 26.1 | 1.9 |
-| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 15.4 | 0.2 |
-| nicaf | gm_in | 5 | 1 | 30 | 95 | 13.3 | 0.2 |
-| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 7.8 | 1.7 |
-| nicaf | model_fit | 5 | 1 | 0 | 5 | 7.8 | 1.7 |
-| nicaf | hd3 | 5 | 2 | 0 | 10 | 5.8 | 0.6 |
-| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.2 | 2.6 |
-| nicaf | switch | 5 | 1 | 0 | 5 | 3.6 | 0.9 |
-| nicaf | loop | 5 | 1 | 0 | 5 | 3.4 | 0.8 |
-| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.8 | 0.6 |
-| nicaf | tune | 5 | 3 | 0 | 15 | 2.2 | 0.2 |
-| nicaf | cm | 5 | 1 | 0 | 5 | 1.5 | 0.4 |
-| nicaf | startup | 5 | 1 | 0 | 5 | 1.4 | 0.3 |
-| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.3 | 0.3 |
-| nicaf | noise | 5 | 2 | 0 | 10 | 1.0 | 0.1 |
+| nicaf | cmrr | 5 | 2 | 30 | 305 | 43.4 | 0.4 |
+| nicaf | model | 5 | 3 | 0 | 15 | 28.7 | 2.1 |
+| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 16.8 | 0.2 |
+| nicaf | gm_in | 5 | 1 | 30 | 95 | 13.9 | 0.2 |
+| nicaf | model_fit | 5 | 1 | 0 | 5 | 8.7 | 1.9 |
+| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 8.4 | 1.7 |
+| nicaf | hd3 | 5 | 2 | 0 | 10 | 6.5 | 0.8 |
+| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.6 | 2.9 |
+| nicaf | switch | 5 | 1 | 0 | 5 | 4.0 | 1.0 |
+| nicaf | loop | 5 | 1 | 0 | 5 | 3.8 | 0.9 |
+| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.9 | 0.6 |
+| nicaf | tune | 5 | 3 | 0 | 15 | 2.5 | 0.2 |
+| nicaf | cm | 5 | 1 | 0 | 5 | 1.7 | 0.5 |
+| nicaf | startup | 5 | 1 | 0 | 5 | 1.5 | 0.4 |
+| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.4 | 0.3 |
+| nicaf | noise | 5 | 2 | 0 | 10 | 1.2 | 0.2 |
+| nicaf | idd | 1 | 3 | 0 | 3 | 0.7 | 0.3 |
 | nicaf | flow | 1 | 1 | 0 | 1 | 0.7 | 0.7 |
-| nicaf | idd | 1 | 3 | 0 | 3 | 0.6 | 0.2 |
-| nicaf | input_cm | 5 | 1 | 0 | 5 | 0.6 | 0.2 |
 | nicaf | gm | 5 | 1 | 0 | 5 | 0.6 | 0.1 |
+| nicaf | input_cm | 5 | 1 | 0 | 5 | 0.6 | 0.2 |
 | nicaf_bq1 | bq1 | 3 | 3 | 0 | 9 | 0.4 | 0.1 |
+| nicaf | bq2 | 5 | 3 | 0 | 15 | 0.3 | 0.0 |
 | nicaf | buffer | 5 | 1 | 0 | 5 | 0.1 | 0.0 |
 | nicaf, fault logic_tap_off_by_one | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
 | nicaf | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
-| all | | | | | 672 | 140.1 | |
+| all | | | | | 687 | 154.4 | |
 
-That is 140 of the 240 core-minutes that 30 minutes on 8 cores allow (153 in the second run), and the longest single run takes 2.6 minutes, against 15. The third range cost 43 core-minutes against the 50 we had estimated, most of it in the 150 more CMRR samples (21 core-minutes) and the model's fit in one more range (9). A calibration bench of one transistor calibration at each of five corners, which we estimate at 38 core-minutes (each about 30 start-up runs' worth, a 20 us transient of a 25 ns clock through the kit's cells), would bring the run to about 178 to 191, and its wall time close to the 30 minutes, so the calibration bench must come with savings elsewhere. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, 67 core-minutes), and after them the model's fit at every code (model and model_fit with its planted fault, 42 core-minutes).
+That is 154 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.9 minutes, against 15. The third range cost about 43 core-minutes in the first of these runs against the 50 we had estimated, most of it in the 150 more CMRR samples (about 21) and the model's fit in one more range (about 9). A calibration bench of one transistor calibration at each of five corners, which we estimate at 38 core-minutes (each about 30 start-up runs' worth, a 20 us transient of a 25 ns clock through the kit's cells), would bring the run to about 190 core-minutes and its wall time, at the spread seen here, to 30 minutes or past it, so the calibration bench must come with savings elsewhere. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, about 75 core-minutes), and after them the model's fit at every code in every range (model and model_fit with its planted fault, about 45 core-minutes), which repeats the same cell fit once per range at each corner.
 
 ## Model, decoder and flow
 
@@ -418,13 +419,13 @@ The 20 MHz range serves 40 MHz Wi-Fi channels. It is reached by taking half of t
 
 ### Choice of route
 
-We weighed three ways to double the cutoff against the MIM that the filter may hold (at most the 245,000 um2 it had) and the figures that the 5 and 10 MHz ranges had just reached. The first two rows' figures are the estimates of the design review of the plan (V4), and the last row's come from the clean-clone run at commit 5b787b7.
+We weighed three ways to double the cutoff against the MIM that the filter may hold (at most the 245,000 um2 it had) and the figures that the 5 and 10 MHz ranges had just reached. The first two rows' figures are the estimates of the design review of the plan (V4), and the last row's come from the clean-clone run at commit 84bf407.
 
 | Route | MIM | Noise, 10 / 20 MHz range | Current, 20 MHz range | CMRR | What else it needs |
 |---|---|---|---|---|---|
 | Second set of cells switched in by their supply | unchanged | about 110 / 110 uVrms | about twice, 5 mA | unchanged in 5 and 10 MHz | separate well and substrate pins on every cell, header and footer switches, a larger pass device, and a regulator that takes a 2.5 mA load step on a range switch |
 | Bank A behind grounded switches, everything scaled by 0.8 | about 245,000 um2 | about 124 / 173 uVrms | 20 % less | about 1 dB less | every cell and capacitor redrawn |
-| Bank A behind floating switches on the floating capacitors (built) | 240,097 um2 | 108.5 / 142.5 uVrms at the worst corner | unchanged, 2.58 mA | unchanged in 5 and 10 MHz | one switch per half of each floating capacitor |
+| Bank A behind floating switches on the floating capacitors (built) | 240,095 um2 | 108.5 / 142.6 uVrms at the worst corner | unchanged, 2.58 mA | unchanged in 5 and 10 MHz | one switch per half of each floating capacitor |
 
 The supply-switched cells looked cheapest on paper but are not: the cells tie their PMOS wells and NMOS bulks to their supply pins, and a cell whose rails are switched must keep its wells on vreg and its bulks on vss, or a node at the common mode forward-biases the drains into a well pulled low. Every cell would have needed new pins and a new drawn tap strap. The grounded bank costs four times the MIM of a floating capacitor, because a grounded capacitor from each side gives only a quarter of its MIM as differential capacitance, which is where the 0.8 scaling came from. Its loss of about 1 dB of CMRR would have broken the 40 dB rows that the last issue had just closed with 0.9 dB to spare.
 
@@ -451,7 +452,7 @@ The 20 MHz part is 40 to 48 % of each node's 10 MHz capacitance, not half, becau
 
 ### Runs of the 20 MHz range outside CI
 
-On the circuit of commit 5b787b7, bq1 extracted and merged (`signoff sim signoff/nicaf.toml BENCH --corner C`, with `--samples 30 --seed S` for the draws, and the local configuration of "Runs at the crossings" for the four crossings):
+On the circuit of commit 5b787b7, before bq2's own 20 MHz ratio, bq1 extracted and merged (`signoff sim signoff/nicaf.toml BENCH --corner C`, with `--samples 30 --seed S` for the draws, and the local configuration of "Runs at the crossings" for the four crossings):
 
 | Run | Worst |
 |---|---|
