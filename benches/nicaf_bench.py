@@ -367,7 +367,7 @@ BANK_B = {
 BANK_A = {
     "bq1_a1": ("nicaf_bq1", "xbq1", "a1p", "bank_a_en", 7.85e-12),
     "bq1_a2": ("nicaf_bq1", "xbq1", "a2p", "bank_a_en", 6.95e-12),
-    "bq2_a1": ("nicaf_bq2", "xbq2", "a1p", "bank_a_en", 4.8e-12),
+    "bq2_a1": ("nicaf_bq2", "xbq2", "a1p", "bank_a_en", 4.9e-12),
     "bq2_a2": ("nicaf_bq2", "xbq2", "a2p", "bank_a_en", 2.8e-12),
 }
 

@@ -32,5 +32,6 @@ def tune():
     if corner.band_mhz == 5:
         measure.print_figure("bank_ronc_ns", switch_ronc_ns(search, code, BANK_B))
 
+
 if __name__ == "__main__":
     main_guard(tune)

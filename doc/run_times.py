@@ -14,7 +14,6 @@ from pathlib import Path
 from records import RUN_FOLDER
 
 
-
 def run_seconds(folder):
     times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file()]
     if len(times) < 2:

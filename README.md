@@ -16,7 +16,7 @@ NICAF is a fourth-order Butterworth Gm-C low-pass channel filter for the receive
                                                     band_en ----> banks B (in for 5 MHz)
 ```
 
-The response at tt in every range, from `make demo` at commit f9acb72 with bq1 extracted and merged:
+The response at tt in every range, from `make demo` at commit 079de28 with bq1 extracted and merged:
 
 ![Response at tt](doc/response.png)
 

@@ -449,6 +449,7 @@ The 20 MHz part is 40 to 48 % of each node's 10 MHz capacitance, not half, becau
 - **bq1's Q in the 20 MHz range.** With the 10 MHz range's C1/C2 in the fixed part, bq1's Q came to 0.574 at 20 MHz against 0.547 at 10 MHz, because the input cell's copy lag doubles against the cutoff (`signoff sim` of `bq1` at tt, schematic). The 20 MHz part now has its own ratio (C1 5.7 % smaller, C2 6 % larger, bank A the other way so the 10 MHz totals stand), and bq1's Q is 0.545, 0.547 and 0.550 in the 5, 10 and 20 MHz ranges (same bench, after the change, at commit 4f28519).
 - **bq1 slower than bq2 at 20 MHz.** Extracted, the 20 MHz range came out 3.4 % slower than the 10 MHz range at tt, ff_hot's three best codes spread over 6, 7 and 8, and the 20 MHz passband error reached 0.85 dB at ff_hot (`tune`, five corners, three ranges, bq1 extracted and merged, at commit 0e5ea62). Each biquad's pole alone, set to the nominal by its rail, showed why: bq2 needed the same vreg in both ranges (0.8116 and 0.8127 V at tt), and bq1 needed 20 mV more in the 20 MHz range, about 10 % of its gm (the `bq1` bench, and a throwaway copy of it that loads bq2 instead). bq1's node 1 carries the input cell's own capacitance, which the 47 % split had not left room for. bq1's 20 MHz parts were made 9 % smaller at the same C1/C2 and its banks A larger by the same capacitance, so the 10 MHz totals stand. bq1 then needs 0.8105 V in both ranges on the schematic, the three ranges share their best code or lie one apart at every corner, the 20 MHz passband error is at most 0.58 dB, and every range keeps three codes of margin (same runs at commit 44cf99c, with the bank A switch of the item above still 24 um).
 - **bq2's Q in the 20 MHz range.** With the 10 MHz range's C1/C2 in its 20 MHz part, bq2's Q came to 1.348 at tt and 1.376 at ss_cold in the 20 MHz range, over the 1.372 that 5 % allows, against 1.26 to 1.30 in the other ranges (`signoff sim` of the `bq2` bench, bq2 alone with its pole on the nominal and the follower's half cell as its load, at commit 3250e76). Centring it on 1.307 (C1/C2 4.5 % under the 10 MHz ratio) made the 20 MHz passband worse, 0.375 dB at tt and 0.633 dB at ff_hot against 0.33 and 0.57 dB, because the higher Q had been making up for the follower's pole. C1/C2 is now 3 % under the 10 MHz ratio, which puts bq2's Q at 1.286 to 1.357 in the 20 MHz range and the passband at 0.358 and 0.613 dB (`bq2` and `tune`, five corners, commit 13cdf49). bq2's Q now has its own row in every range, `bq2_q`, whose lowest figure is 1.254 at ff_hot in the 5 MHz range, which this change does not touch.
+- **A row that only one range could feed.** bank A's Ron C was first printed by `tune` in the 10 MHz range alone, for a row limited to that range. `make demo`, which runs `tune` in every range, then failed: `signoff sim` with the ranges given on its command line asks every row of the bench for a figure in every run, and the 5 and 20 MHz runs had none. The figure now comes from `switch`, which searches the 10 MHz code in every run anyway, so `tune` runs alone in any range (commit 8b47b5d).
 
 ### Runs of the 20 MHz range outside CI
 
