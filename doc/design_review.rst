@@ -145,7 +145,7 @@ Six rounds of review worked failing cases through NICAF. The first (R1 to R9) re
    * - V5
      - The sign-off run took 47 minutes on 8 cores (333 CPU-minutes) at commit 6e0cc23, past the specification's 30-minute aim, and part two adds a third range to the filter's benches and a transistor calibration.
      - serious
-     - bq1 is simulated from its extraction with the fingers of each schematic device merged, every code search runs inside one ngspice session through its shared library with three-point bisection steps, and transients save only the nodes their figures use. The clean-clone run at commit af1d177 took 17 minutes 30 seconds on 8 cores, 97 CPU-minutes. With the third range the run at commit 84bf407 took 25 minutes 40 seconds, 154 CPU-minutes (four runs of this issue's commits took 23 min 39 s to 27 min 14 s on the same benches), which leaves about 86 core-minutes of the 240 for the calibration bench (about 38 by our estimate) but little of the 30 minutes, so that bench must come with savings elsewhere.
+     - bq1 is simulated from its extraction with the fingers of each schematic device merged, every code search runs inside one ngspice session through its shared library with three-point bisection steps, and transients save only the nodes their figures use. The clean-clone run at commit af1d177 took 17 minutes 30 seconds on 8 cores, 97 CPU-minutes. With the third range the run at commit 84bf407 took 25 minutes 40 seconds, 154 CPU-minutes (five runs of this issue's commits took 23 min 39 s to 27 min 14 s on nearly the same benches, the last, at commit 351c0c7, 25 min 56 s), which leaves about 86 core-minutes of the 240 for the calibration bench (about 38 by our estimate) but little of the 30 minutes, so that bench must come with savings elsewhere.
      - README (wall time of each configuration); design notes, section "Sign-off time" (CPU table)
    * - V-m2
      - Merging fingers by their terminals would join different schematic devices on the same nets (Xq's diode NMOS and nicaf_cml_in's on node 1), whose finger widths differ, and would hide that the kit draws dW and dL once for each instance.

@@ -63,13 +63,13 @@ The tests of the measurement code:
 | `make gmid` | the gm/ID tables that sized the cells, into build/gmid |
 | `make budget` | the mismatch budget of the common-mode rejection at ff_cold, by device group |
 
-`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone of commit 84bf407 with an empty HOME it took 25 minutes 40 seconds on 8 cores (23 min 39 s to 27 min 14 s over the four runs of this issue's commits on the same benches):
+`.ci/run` is what CI runs. It installs the Python packages, builds, tests, signs off every configuration in signoff/ and prints signoff/pending. On a clean clone of commit 351c0c7 with an empty HOME it took 25 minutes 56 seconds on 8 cores (23 min 39 s to 27 min 14 s over the five runs of this issue's commits on nearly the same benches), with the same figures as the run at commit 84bf407 that the datasheet gives:
 
 | Part | Wall time |
 |---|---|
 | packages, build (decoder, model, bq1's layout and merged extraction) and tests | about 1 min 10 s |
-| `signoff run signoff/nicaf.toml` (rows 18 min 59 s, planted faults 5 min 2 s) | about 24 min 5 s |
-| `signoff run signoff/nicaf_bq1.toml` (DRC, LVS, extraction, bq1's row, planted fault) | about 25 s |
+| `signoff run signoff/nicaf.toml` (rows 18 min 38 s, planted faults 5 min 34 s) | about 24 min 15 s |
+| `signoff run signoff/nicaf_bq1.toml` (DRC, LVS, extraction, bq1's row, planted fault) | about 30 s |
 
 The CPU time of each bench is in the design notes, section "Sign-off time".
 

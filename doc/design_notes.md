@@ -228,38 +228,38 @@ The first is the merged extraction above. The second is the code search inside o
 
 Two traps of the library are handled there. It reads no start-up file, so the session loads the OSDI models itself, and an element line that the parser drops is only a warning to ngspice, which then crashes on the empty circuit, so such a warning voids the run. From a cold start the plain Newton attempt of an operating point failed on this circuit every time before gmin stepping took over, so the sessions go straight to gmin stepping (`option noopiter`), which cut each operating point by about a third and moved the responses by under one part in 10^7 (a throwaway session at tt, four codes).
 
-The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23. With the 20 MHz range, four clean-clone runs on the same benches took 23 minutes 39 seconds (commit 5b787b7, 140 core-minutes), 25 minutes 59 seconds (8b47b5d, 153), 27 minutes 14 seconds (3250e76, 159) and 25 minutes 40 seconds (84bf407, 154, with the `bq2` bench added). The benches hardly differ between them, and every bench moved by about the same factor, so we take the spread for the machine's (README gives the wall time of each configuration). The table below is made by doc/run_times.py from the run at commit 84bf407 (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A run folder that names no range runs the one range that its bench sets itself (the 10 MHz range for most of the filter's benches, all three in sequence for `switch`) or none (the cell, fit, regulator and decoder benches), and counts as one range.
+The clean-clone run of `.ci/run` at commit af1d177 took 17 minutes 30 seconds on 8 cores with an empty HOME, against 47 minutes at commit 6e0cc23. With the 20 MHz range, five clean-clone runs on nearly the same benches took 23 minutes 39 seconds (commit 5b787b7, 140 core-minutes), 25 minutes 59 seconds (8b47b5d, 153), 27 minutes 14 seconds (3250e76, 159), 25 minutes 40 seconds (84bf407, 154, with the `bq2` bench added) and 25 minutes 56 seconds (351c0c7, 153). Every bench moved by about the same factor between them, so we take the spread for the machine's (README gives the wall time of each configuration). The table below is made by doc/run_times.py from the run at commit 351c0c7, the last one (`python3 doc/run_times.py build/signoff/nicaf build/signoff/nicaf_bq1 build/signoff/nicaf/faults/*/run` in the clone). Every run is one ngspice thread (the decoder's flow runs with one core), so the time from a run's first written file to its last is the core time it held. A run folder that names no range runs the one range that its bench sets itself (the 10 MHz range for most of the filter's benches, all three in sequence for `switch`) or none (the cell, fit, regulator and decoder benches), and counts as one range.
 
 | Configuration | Bench | Corners | Ranges | Samples | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|---|---|---|---|
-| nicaf | cmrr | 5 | 2 | 30 | 305 | 43.4 | 0.4 |
-| nicaf | model | 5 | 3 | 0 | 15 | 28.7 | 2.1 |
-| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 16.8 | 0.2 |
-| nicaf | gm_in | 5 | 1 | 30 | 95 | 13.9 | 0.2 |
-| nicaf | model_fit | 5 | 1 | 0 | 5 | 8.7 | 1.9 |
-| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 8.4 | 1.7 |
-| nicaf | hd3 | 5 | 2 | 0 | 10 | 6.5 | 0.8 |
-| nicaf | model_im3 | 2 | 1 | 0 | 2 | 5.6 | 2.9 |
-| nicaf | switch | 5 | 1 | 0 | 5 | 4.0 | 1.0 |
-| nicaf | loop | 5 | 1 | 0 | 5 | 3.8 | 0.9 |
-| nicaf | iip3 | 5 | 1 | 0 | 5 | 2.9 | 0.6 |
-| nicaf | tune | 5 | 3 | 0 | 15 | 2.5 | 0.2 |
-| nicaf | cm | 5 | 1 | 0 | 5 | 1.7 | 0.5 |
-| nicaf | startup | 5 | 1 | 0 | 5 | 1.5 | 0.4 |
-| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.4 | 0.3 |
-| nicaf | noise | 5 | 2 | 0 | 10 | 1.2 | 0.2 |
-| nicaf | idd | 1 | 3 | 0 | 3 | 0.7 | 0.3 |
+| nicaf | cmrr | 5 | 2 | 30 | 305 | 41.3 | 0.3 |
+| nicaf | model | 5 | 3 | 0 | 15 | 27.6 | 2.2 |
+| nicaf | cm_seeds | 5 | 1 | 30 | 150 | 17.4 | 0.2 |
+| nicaf | gm_in | 5 | 1 | 30 | 95 | 14.6 | 0.2 |
+| nicaf | model_fit | 5 | 1 | 0 | 5 | 9.3 | 2.0 |
+| nicaf, fault copy_diode_full_width | model_fit | 5 | 1 | 0 | 5 | 9.2 | 2.0 |
+| nicaf | hd3 | 5 | 2 | 0 | 10 | 6.1 | 0.7 |
+| nicaf | model_im3 | 2 | 1 | 0 | 2 | 6.0 | 3.0 |
+| nicaf | switch | 5 | 1 | 0 | 5 | 3.6 | 0.9 |
+| nicaf | iip3 | 5 | 1 | 0 | 5 | 3.2 | 0.7 |
+| nicaf | loop | 5 | 1 | 0 | 5 | 3.1 | 0.7 |
+| nicaf | tune | 5 | 3 | 0 | 15 | 2.2 | 0.2 |
+| nicaf | cm | 5 | 1 | 0 | 5 | 1.8 | 0.5 |
+| nicaf, fault bias_cascode_loop | startup | 5 | 1 | 0 | 5 | 1.5 | 0.4 |
+| nicaf | startup | 5 | 1 | 0 | 5 | 1.2 | 0.3 |
+| nicaf | noise | 5 | 2 | 0 | 10 | 1.1 | 0.2 |
 | nicaf | flow | 1 | 1 | 0 | 1 | 0.7 | 0.7 |
-| nicaf | gm | 5 | 1 | 0 | 5 | 0.6 | 0.1 |
-| nicaf | input_cm | 5 | 1 | 0 | 5 | 0.6 | 0.2 |
-| nicaf_bq1 | bq1 | 3 | 3 | 0 | 9 | 0.4 | 0.1 |
+| nicaf | input_cm | 5 | 1 | 0 | 5 | 0.7 | 0.2 |
+| nicaf | gm | 5 | 1 | 0 | 5 | 0.6 | 0.2 |
+| nicaf | idd | 1 | 3 | 0 | 3 | 0.6 | 0.2 |
+| nicaf_bq1 | bq1 | 3 | 3 | 0 | 9 | 0.5 | 0.1 |
 | nicaf | bq2 | 5 | 3 | 0 | 15 | 0.3 | 0.0 |
 | nicaf | buffer | 5 | 1 | 0 | 5 | 0.1 | 0.0 |
 | nicaf, fault logic_tap_off_by_one | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
 | nicaf | logic | 1 | 1 | 0 | 1 | 0.0 | 0.0 |
-| all | | | | | 687 | 154.4 | |
+| all | | | | | 687 | 152.8 | |
 
-That is 154 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 2.9 minutes, against 15. The third range cost about 43 core-minutes in the first of these runs against the 50 we had estimated, most of it in the 150 more CMRR samples (about 21) and the model's fit in one more range (about 9). A calibration bench of one transistor calibration at each of five corners, which we estimate at 38 core-minutes (each about 30 start-up runs' worth, a 20 us transient of a 25 ns clock through the kit's cells), would bring the run to about 190 core-minutes and its wall time, at the spread seen here, to 30 minutes or past it, so the calibration bench must come with savings elsewhere. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, about 75 core-minutes), and after them the model's fit at every code in every range (model and model_fit with its planted fault, about 45 core-minutes), which repeats the same cell fit once per range at each corner.
+That is 153 of the 240 core-minutes that 30 minutes on 8 cores allow, and the longest single run takes 3.0 minutes, against 15. The third range cost about 43 core-minutes in the first of these runs against the 50 we had estimated, most of it in the 150 more CMRR samples (about 21) and the model's fit in one more range (about 9). A calibration bench of one transistor calibration at each of five corners, which we estimate at 38 core-minutes (each about 30 start-up runs' worth, a 20 us transient of a 25 ns clock through the kit's cells), would bring the run to about 190 core-minutes and its wall time, at the spread seen here, to 30 minutes or past it, so the calibration bench must come with savings elsewhere. Most of the time is still mismatch samples (cmrr, cm_seeds and gm_in, about 73 core-minutes), and after them the model's fit at every code in every range (model and model_fit with its planted fault, about 46 core-minutes), which repeats the same cell fit once per range at each corner.
 
 ## Model, decoder and flow
 
