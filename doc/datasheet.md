@@ -43,7 +43,7 @@ The inputs must be driven at the vcm pin's level, because the input common mode 
 
 ## Using the filter
 
-After power-up the filter settles within 10 us (start-up curve below). Set band0 and band1 for the range, then step the code until the cutoff is on target. Every code step moves the cutoff by 4.9 to 6.0 % in every range, and the cutoff rises with the code at every corner (the model's records below, `make model-records` at commit f527104). After a switch between any two ranges, either way, the output is within 1 % of its final level 1 us later (the range_switch row).
+After power-up the filter settles within 10 us (start-up curve below). Set band0 and band1 for the range, then step the code until the cutoff is on target. The code holds the cutoff only near the die temperature at which it was found. A code found at 27 C leaves the cutoff outside 8 % at -20 C and at 85 C, so find the code again after the die temperature has moved. Every code step moves the cutoff by 4.9 to 6.0 % in every range, and the cutoff rises with the code at every corner (the model's records below, `make model-records` at commit f527104). After a switch between any two ranges, either way, the output is within 1 % of its final level 1 us later (the range_switch row).
 
 ## Rows
 
@@ -115,7 +115,7 @@ From the whole sign-off run of .ci/run on a clean clone of commit 84bf407 (SIGNO
 | supply_rejection_at_cutoff | stretch: vdd to the differential output at 10 MHz against the signal gain, 10 MHz range, worst mismatch sample | at least 40 | 36.748 | dB | ff_cold sample 20 | 36.748 | 63.833 | missed on the schematic (stretch) | transistors, bq1 extracted and merged, rest schematic, mismatch |
 | supply_common_mode | stretch: attenuation from vdd to the output common mode at 1 MHz, best code, 10 MHz range | at least 20 | 8.1559 | dB | ss_cold | 8.1559 | 8.8232 | missed on the schematic (stretch) | transistors, bq1 extracted and merged, rest schematic, mismatch |
 | supply_common_mode_at_cutoff | stretch: attenuation from vdd to the output common mode at 10 MHz, best code, 10 MHz range | at least 20 | 11.103 | dB | ss_hot | 11.103 | 12.251 | missed on the schematic (stretch) | transistors, bq1 extracted and merged, rest schematic, mismatch |
-| output_offset | reported only: differential output offset at the best code, 10 MHz range, sigma of the mismatch samples | no limit | 3.1055 | mV | tt, sigma of 30 samples | 3.0824 | 3.144 | measured on the schematic (stretch) | transistors, bq1 extracted and merged, rest schematic, mismatch |
+| output_offset | reported only: differential output offset at the best code, 10 MHz range, sigma of the mismatch samples of the 30 sign-off seeds | no limit | 3.1055 | mV | tt, sigma of 30 samples | 3.0824 | 3.144 | measured on the schematic (stretch) | transistors, bq1 extracted and merged, rest schematic, mismatch |
 | out_of_band_iip3 | reported only: blockers at 20 and 39 MHz, 200 mVpp each, IM3 at 1 MHz referred to the input, 10 MHz range | no limit | 4.998 | dBVp | tt | 0.989 | 10.65 | measured on the schematic (stretch) | transistors, bq1 extracted and merged, rest schematic |
 | input_cm_low_dc_gain | DC gain with the source's common mode 25 mV below vcm, best code found at vcm, 10 MHz range | at least -1, at most 1 | -0.68446 | dB | ss_cold | -0.68446 | -0.12649 | met on the schematic | transistors, bq1 extracted and merged, rest schematic |
 | input_cm_high_dc_gain | DC gain with the source's common mode 25 mV above vcm, best code found at vcm, 10 MHz range | at least -1, at most 1 | 0.20778 | dB | ff_cold | 0.109 | 0.20778 | met on the schematic | transistors, bq1 extracted and merged, rest schematic |
@@ -170,7 +170,7 @@ PSRR is the worst of the `cmrr` bench's 30 mismatch samples at tt and ff_cold (r
 
 ### Output offset
 
-The differential output offset at the best code, from an operating point, has a sigma of 3.08 to 3.14 mV over the 30 mismatch samples of each corner (row output_offset), and the largest is 9.24 mV (ss_cold, sample 24).
+The differential output offset at the best code, from an operating point, has a sigma of 3.1 mV over the 30 sign-off samples, which are the same seeds at every corner. Other seed draws give a larger sigma, so this is no budget figure.
 
 ### Out-of-band IIP3
 
@@ -185,6 +185,8 @@ Two blockers at 20 and 39 MHz, 200 mVpp differential each at the source, put the
 | ff_cold | 4 | -42.0 dBc | +1.0 dBVp |
 
 From the `iip3` bench without mismatch (row out_of_band_iip3). The cold corners are worst, as for HD3, since the cells run at the least overdrive there.
+
+The source's common mode was returned into the vcm pin in these runs. A driver that only senses vcm, as the Ports section asks, gives a larger product and a lower IIP3, so the table is optimistic for it.
 
 ### Reference tolerance
 
